@@ -1,0 +1,1 @@
+"""Hoglet: sizing tool and layout generator for the source-switched charge pump."""

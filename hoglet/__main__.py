@@ -1,0 +1,5 @@
+import sys
+
+from hoglet.cli import main
+
+sys.exit(main())

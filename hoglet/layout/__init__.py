@@ -1,0 +1,1 @@
+"""Layout generator: every shape drawn with klayout.db, no kit PCell or macro."""
