@@ -9,6 +9,7 @@ from hoglet.design import DesignError, read_sizes, source_pairs
 from hoglet.grid import GridError
 from hoglet.kits import KitError, layout_rules
 from hoglet.layout.array import PatternError
+from hoglet.layout.draw import DrawError
 from hoglet.layout.rules import implant_faults
 from hoglet.layout.source_pair import draw_pair
 
@@ -34,7 +35,11 @@ def cells(kit: str, sizes_path: Path, out: Path) -> list[Path]:
         gds = out / f"{pair.cell}.gds"
         drawing.write(str(gds))
         spice = out / f"{pair.cell}.spice"
-        spice.write_text(pair.spice(kit, "hoglet cells (hoglet/design.py)"))
+        drain = (f"drain diffusion of {pair.a.name} (node {pair.a.d}) as drawn: "
+                 f"{pair.units_per_device} drains each shared by two fingers, "
+                 f"AD = {report.drain_area_um2:.2f} um2, PD = {report.drain_perimeter_um:.2f} um "
+                 f"(gate edges left out), {pair.a.w_um:g} um of drain-side gate edge")
+        spice.write_text(pair.spice(kit, "hoglet cells (hoglet/design.py)", (drain,)))
         written += [gds, spice]
         print(f"{pair.cell}: {report.width_um:.2f} x {report.height_um:.2f} um = {report.area_um2:.0f} um2, "
               f"centroid offset {report.centroid_offset_nm:.1f} nm, drain diffusion "
@@ -53,7 +58,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if args.command == "cells":
             cells(args.kit, args.sizes, args.out)
-    except (KitError, DesignError, PatternError, GridError) as e:
+    except (KitError, DesignError, PatternError, GridError, DrawError) as e:
         print(f"hoglet: error: {e}", file=sys.stderr)
         return 2
     return 0

@@ -84,9 +84,10 @@ class Pair:
     def units_per_device(self) -> int:
         return self.a.nf // 2
 
-    def spice(self, kit: str, generator: str) -> str:
+    def spice(self, kit: str, generator: str, notes: tuple[str, ...] = ()) -> str:
         lines = [f"* {self.cell}: written by {generator}; do not edit",
                  *(f"* {line}" for line in self.note.strip().splitlines()),
+                 *(f"* {line}" for line in notes),
                  f".subckt {self.cell} {' '.join(self.ports)}",
                  self.a.spice(kit), self.b.spice(kit), f".ends {self.cell}", ""]
         return "\n".join(lines)
@@ -119,6 +120,8 @@ def read_sizes(path: Path, cells: tuple[str, ...]) -> dict[str, PairSize]:
         if cell not in data:
             raise DesignError(f"{path}: cell [{cell}] is missing")
         entry = data[cell]
+        if not isinstance(entry, dict):
+            raise DesignError(f"{path}: {cell} = {entry!r} is not a table of sizes")
         for key in entry:
             if key not in SIZE_KEYS:
                 raise DesignError(f"{path}: unknown key {cell}.{key}")
@@ -140,13 +143,20 @@ PSRC_NOTE = """\
 MP, the up current source, and MPR, its bias twin (the source device of the PMOS replica stack).
 Gates VBP; sources PS (drain of the source switch SP) and PSR (drain of the replica's always-on
 switch copy); drains A and AR (the replica node held at A_on). Body VDD (n-well, n-tap ring).
-Sizes are first estimates for 10 uA at L = 2 um, replaced by the sizing tool later."""
+Sizes are first estimates for 10 uA at L = 2 um, replaced by the sizing tool later.
+Node A capacitance is the pump's central budget (design review O2, B1). At these sizes the drain
+junction of MP is 22.2 fF at 0 V, tt, 27 C (ngspice .op of the kit model with the drawn AD and PD,
+tests/cases/drain_junction.sp) against 22.5 fF by hand (cj AD + cjsw PD + cjswg W from the kit's
+tt parameters); 15 fF of it is the gate-edge sidewall of 64 um of gate. That alone is four times
+the 5.5 fF that C_A + C_B may total uncancelled: the turn-on charge must be cancelled."""
 
 NSRC_NOTE = """\
 MN, the down current source, and MNR, its bias twin (the source device of the NMOS replica stack).
 Gates VBN; sources NS (drain of the source switch SN) and NSR (drain of the replica's switch copy);
 drains B and BR (the replica node held at B_on). Body VSS (p-tap ring).
-Sizes are first estimates for 10 uA at L = 2 um, replaced by the sizing tool later."""
+Sizes are first estimates for 10 uA at L = 2 um, replaced by the sizing tool later.
+At these sizes the drain junction of MN (node B) is 13.9 fF at 0 V, tt, 27 C (ngspice .op,
+tests/cases/drain_junction.sp) against 14.0 fF by hand; 7.6 fF of it is the gate-edge sidewall."""
 
 
 def source_pairs(sizes: dict[str, PairSize]) -> dict[str, Pair]:

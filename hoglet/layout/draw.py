@@ -8,6 +8,10 @@ import klayout.db as db
 from hoglet.grid import GRID_NM, GridError
 
 
+class DrawError(ValueError):
+    """A shape or device the generator refuses to draw; the message names the rule."""
+
+
 @dataclass
 class Drawing:
     """One flat cell being drawn; coordinates are integers in nm (database unit 1 nm)."""
@@ -28,7 +32,7 @@ class Drawing:
             if not isinstance(v, int) or v % GRID_NM:
                 raise GridError(f"{layer} rectangle corner {v!r} nm is off the {GRID_NM} nm grid")
         if x1 <= x0 or y1 <= y0:
-            raise ValueError(f"{layer} rectangle ({x0}, {y0}, {x1}, {y1}) nm is empty")
+            raise DrawError(f"{layer} rectangle ({x0}, {y0}, {x1}, {y1}) nm is empty")
         box = db.Box(x0, y0, x1, y1)
         self.cell.shapes(self.layers[layer]).insert(box)
         return box

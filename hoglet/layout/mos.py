@@ -11,7 +11,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from hoglet.grid import on_grid_nm
-from hoglet.layout.draw import Drawing
+from hoglet.layout.draw import DrawError, Drawing
 
 
 @dataclass(frozen=True)
@@ -48,7 +48,7 @@ def contact_row(length: int, cut: int, space: int, margin: int) -> list[int]:
     to the grid so neither margin shrinks)."""
     n = (length - 2 * margin - cut) // (cut + space) + 1
     if n < 1:
-        raise ValueError(f"no contact fits in {length} nm")
+        raise DrawError(f"no contact fits in {length} nm")
     used = n * cut + (n - 1) * space
     start = margin + ((length - 2 * margin - used) // 2) // 5 * 5
     return [start + i * (cut + space) for i in range(n)]
@@ -56,12 +56,14 @@ def contact_row(length: int, cut: int, space: int, margin: int) -> list[int]:
 
 def draw_unit(d: Drawing, kit, unit: Unit, x0: int, y0: int, device: str) -> PlacedUnit:
     if unit.kind not in ("nmos", "pmos"):
-        raise ValueError(f"unit kind {unit.kind!r} is neither nmos nor pmos")
+        raise DrawError(f"unit kind {unit.kind!r} is neither nmos nor pmos")
     width, w = unit_size_nm(kit, unit)
-    if w < nm(kit, "difftap.2"):
-        raise ValueError(f"finger width {w} nm is below difftap.2")
     sd = on_grid_nm(kit.SD_EXT_UM)
     l = on_grid_nm(unit.l_um)
+    if w < nm(kit, "difftap.2"):
+        raise DrawError(f"finger width {w} nm is below difftap.2 ({nm(kit, 'difftap.2')} nm)")
+    if l < nm(kit, "poly.1a"):
+        raise DrawError(f"gate length {l} nm is below poly.1a ({nm(kit, 'poly.1a')} nm)")
     lic, lic_sp = nm(kit, "licon.1"), nm(kit, "licon.2")
     lic_diff = nm(kit, "licon.5c")
     li_enc = nm(kit, "li.5")

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from hoglet.grid import on_grid_nm
-from hoglet.layout.draw import Drawing
+from hoglet.layout.draw import DrawError, Drawing
 from hoglet.layout.mos import contact_row, nm
 
 
@@ -33,7 +33,7 @@ def _frame(d: Drawing, layer: str, x0: int, y0: int, x1: int, y1: int, width: in
 def draw_ring(d: Drawing, kit, inner: tuple[int, int, int, int], tap: str) -> Ring:
     """A tap ring whose tap's inner edge is `inner`."""
     if tap not in ("n", "p"):
-        raise ValueError(f"tap type {tap!r} is neither n nor p")
+        raise DrawError(f"tap type {tap!r} is neither n nor p")
     t = on_grid_nm(kit.RING_TAP_UM)
     m = on_grid_nm(kit.RING_METAL_UM)
     ix0, iy0, ix1, iy1 = inner
