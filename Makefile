@@ -8,9 +8,9 @@ SOURCES    := $(wildcard hoglet/*.py hoglet/*/*.py)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup cells test clean
+.PHONY: all setup cells tables test clean
 
-all: cells
+all: cells tables
 
 # The environment: Debian's python3-venv where it is missing, then a venv with the project.
 $(VENV)/.done: pyproject.toml
@@ -29,7 +29,18 @@ build/sky130/.cells: $(VENV)/.done designs/sky130/sources.toml $(SOURCES)
 	$(PY) -m hoglet cells --kit sky130 --sizes designs/sky130/sources.toml --out build/sky130
 	touch $@
 
-test: $(VENV)/.done
+# The gm/ID tables of each kit's devices (ngspice sweeps into build/tables/KIT/DEVICE_TEMP.npz) and
+# its Pelgrom fit (build/tables/KIT/pelgrom.json). They follow the sweeps and the runner only, so a
+# change to the lookup or the sizing never sweeps again.
+tables: build/tables/sky130/.done build/tables/sg13g2/.done
+
+build/tables/%/.done: hoglet/tables.py hoglet/mismatch.py hoglet/ngspice.py | $(VENV)/.done
+	$(PY) -m hoglet.tables --kit $* --out build/tables/$*
+	$(PY) -m hoglet.mismatch --kit $* --out build/tables/$*
+	touch $@
+
+# The tests read the built tables (tests/test_physics_ngspice.py), so they follow them.
+test: $(VENV)/.done tables
 	$(PY) -m pytest -q tests
 
 clean:

@@ -47,6 +47,52 @@ def cells(kit: str, sizes_path: Path, out: Path) -> list[Path]:
     return written
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text: str) -> float:
+    """A number as SPICE writes it: 2u, 0.2, 1.5meg; anything else is refused."""
+    t = text.strip().lower()
+    for suffix in sorted(SUFFIX, key=len, reverse=True):
+        if t.endswith(suffix):
+            head, scale = t[: -len(suffix)], SUFFIX[suffix]
+            break
+    else:
+        head, scale = t, 1.0
+    try:
+        value = float(head) * scale
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite number")
+    return value
+
+
+def lookup(args) -> list[str]:
+    from hoglet.kits import kit_path
+    from hoglet.lookup import at_density, at_gmid, at_vgs, load, table_path
+    kit_path(args.kit)
+    if args.device not in ("nmos", "pmos"):
+        raise DesignError(f"device {args.device!r} is neither nmos nor pmos")
+    table = load(table_path(args.tables, args.kit, args.device, args.temp))
+    l_um = args.l * 1e6
+    chosen = [x is not None for x in (args.gmid, args.density, args.vgs)]
+    if sum(chosen) != 1:
+        raise DesignError("give exactly one of --gmid, --density, --vgs")
+    if args.gmid is not None:
+        p = at_gmid(table, l_um, args.vds, args.vsb, args.gmid)
+    elif args.density is not None:
+        p = at_density(table, l_um, args.vds, args.vsb, args.density)
+    else:
+        p = at_vgs(table, l_um, args.vds, args.vsb, args.vgs)
+    return [f"l_um = {p.l_um:g}", f"vsb_v = {p.vsb_v:g}", f"vds_v = {p.vds_v:g}",
+            f"vgs_v = {p.vgs_v:.4f}", f"vth_v = {p.vth_v:.4f}", f"gm_id_per_v = {p.gm_id_per_v:.3f}",
+            f"id_ua_per_um = {p.id_a_per_um * 1e6:.5g}", f"gm_gds = {p.gm_gds:.4g}",
+            f"gds_id_per_v = {p.gds_id_per_v:.4g}", f"vdsat_v = {p.vdsat_v:.4f}",
+            f"cgg_ff_per_um = {p.cgg_f_per_um * 1e15:.4g}", f"cgd_ff_per_um = {p.cgd_f_per_um * 1e15:.4g}",
+            f"cdb_ff_per_um = {p.cdb_f_per_um * 1e15:.4g}"]
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="hoglet")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -54,11 +100,49 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--kit", required=True)
     c.add_argument("--sizes", required=True, type=Path)
     c.add_argument("--out", required=True, type=Path)
+    k = sub.add_parser("lookup", help="read a gm/ID table at one operating point")
+    k.add_argument("kit")
+    k.add_argument("device")
+    k.add_argument("--l", required=True, type=spice_number, help="gate length, m (2u)")
+    k.add_argument("--vds", required=True, type=spice_number, help="VDS (VSD for pmos), V")
+    k.add_argument("--vsb", default=0.0, type=spice_number, help="VSB (VBS for pmos), V")
+    k.add_argument("--gmid", type=spice_number, help="gm/ID, 1/V")
+    k.add_argument("--density", type=spice_number, help="ID/W, A/um")
+    k.add_argument("--vgs", type=spice_number, help="VGS (VSG for pmos), V")
+    k.add_argument("--temp", default=27.0, type=spice_number, help="27, 85 or -40 (C)")
+    k.add_argument("--tables", default=Path("build/tables"), type=Path)
+    z = sub.add_parser("size", help="size the pump from a specification")
+    z.add_argument("spec", type=Path)
+    z.add_argument("--kit", required=True)
+    z.add_argument("--tables", default=Path("build/tables"), type=Path)
+    z.add_argument("--out", type=Path, help="default designs/KIT")
+    t = sub.add_parser("tables", help="sweep each kit's models into gm/ID tables and fit Pelgrom")
+    t.add_argument("--kit", required=True)
+    t.add_argument("--out", required=True, type=Path)
     args = parser.parse_args(argv)
+    from hoglet.lookup import TableError
+    from hoglet.mismatch import MismatchError
+    from hoglet.sizing import SizingError
+    from hoglet.spec import SpecError
     try:
         if args.command == "cells":
             cells(args.kit, args.sizes, args.out)
-    except (KitError, DesignError, PatternError, GridError, DrawError) as e:
+        elif args.command == "lookup":
+            print("\n".join(lookup(args)))
+        elif args.command == "size":
+            from hoglet import sizing, spec
+            sp = spec.load(args.spec)
+            sp.kit(args.kit)
+            z = sizing.size(sp, args.kit, args.tables)
+            out = args.out or Path("designs") / args.kit
+            for path in sizing.write(z, sp, out, f"hoglet size {args.spec} --kit {args.kit}"):
+                print(f"wrote {path}")
+        elif args.command == "tables":
+            from hoglet import mismatch, tables
+            tables.main(["--kit", args.kit, "--out", str(args.out)])
+            mismatch.main(["--kit", args.kit, "--out", str(args.out)])
+    except (KitError, DesignError, PatternError, GridError, DrawError, TableError, MismatchError,
+            SizingError, SpecError) as e:
         print(f"hoglet: error: {e}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,453 @@
+"""The sweep half of the sizing tool's tables: one ngspice deck per kit, device and temperature, in
+which every gate length L and source-body voltage VSB is its own instance of one reference width,
+swept over VGS x VDS by one nested DC sweep; the per-um operating-point figures go to
+build/tables/KIT/DEVICE_TEMP.npz. The lookup half reads these files; this module never imports it.
+
+| kit    | W ref  | L (um)                                   | VSB (V)      | VGS, VDS         |
+|--------|--------|------------------------------------------|--------------|------------------|
+| sky130 | 5 um   | 0.15 0.18 0.25 0.5 1 2 4 8               | 0, 0.4, 0.8  | 0 to 1.8, 25 mV  |
+| sg13g2 | 5 um   | 0.13 0.18 0.25 0.5 1 2 4 8               | 0, 0.3, 0.6  | 0 to 1.2, 25 mV  |
+
+Method. All instances share one gate and one drain source; each (L, VSB) has its own body source.
+The sources are connected so that the swept values are magnitudes: for the PMOS the source is at
+0 V, gate and drain go negative and the body sits VSB above the source (VSG, VSD, VBS = body above
+source), so both devices fill the same table. One finger, W = 5 um on both kits: SKY130's
+nfet_01v8 and pfet_01v8 bins run from wmin up to wmax with W edges 3, 5 and 7 um, and ngspice puts
+W = 5 um in the 5-7 um bins (`show` names nshort_model.12, L 1-2 um by W 5-7 um, for L = 1 um);
+every L above is a bin's lower edge (0.18 um is the added L, the bin between 0.15 and 0.25 um).
+SG13G2's PSP model is one scalable card, valid for W 0.15-10 um and L 0.13-10 um. The
+drain is drawn as the project's layout draws it, the gate edge left out: AD = W x 0.29 um,
+PD = 2 x 0.29 um on SKY130, AD = W x 0.34 um, PD = 2 x 0.34 um on SG13G2; the source the same.
+Both models read PD as the perimeter with the gate edge in it (BSIM4 with permod = 1; PSP's JUNCAP2
+with swjunexp = 0) and take the gate edge's sidewall from W themselves; given PD < W they count no
+STI-edge sidewall, so the two drawn ends (2 x 0.29 um, 2 x 0.34 um) are left out of cdb, about 1 %
+of it at 0 V on both kits (one op of each while this was written). tests/cases/drain_junction.sp
+passes PD the same way.
+
+The figures are read from the device's operating-point variables at every sweep point and written
+per um of width as magnitudes:
+- SKY130 (BSIM4 m.xNAME.msky130_fd_pr__*fet_01v8): id, gm, gds, gmbs, vgs, vds, cgg, cgs, cgd,
+  cgso, cgdo, cgbo, capbd, vth. BSIM4 computes its charges in a DC sweep, so the capacitances come
+  from the same sweep. Its figures are those of the intrinsic device between the internal source
+  and drain nodes; the kit's default series resistance (nrs = nrd = 0.14/W squares) sits outside
+  it. The tables hold terminal figures: Rs and Rd are read per instance from the point of highest
+  current (Rs = (VGS - vgs)/id, Rd = (VDS - vds)/id - Rs), and with D = 1 + (gm + gmbs + gds) Rs +
+  gds Rd, gm = gm/D, gds = gds/D, cgg = Cgg + (Cgd Rd - Cgs Rs) gm, cgd = Cgd (1 - Rd gds) +
+  Cgs Rs gds, where Cgg = cgg + cgso + cgdo + cgbo, Cgd = -cgd + cgdo, Cgs = -cgs + cgso (the
+  overlap capacitances are not in BSIM4's cgg). cdb is capbd, the drain junction.
+- SG13G2 (PSP103 OSDI instance n.xNAME.nsg13_lv_nmos, found with `show` on a one-device deck):
+  ids, gm, gds, cgg, cgd, cgsol, cgdol, cjd, vth. The OSDI model gives every operating-point
+  variable, charges included, in a DC sweep. PSP's gm and gds are terminal figures (no external
+  resistance, nrs = nrd = 0); its cgg and cgd leave the overlaps out, so cgg = cgg + cgsol + cgdol
+  and cgd = cgd + cgdol. cdb is cjd, the drain junction.
+Neither kit gives zero capacitances in a DC sweep, so no separate op-point loop is needed. When
+the tables were first built, id, gm, gds, cgg and cgd were held against one device in a deck of its
+own (PMOS source at the rail): an .op for id, +-1 mV differences for gm and gds, an AC analysis at
+100 kHz (imaginary part of the gate current) for cgg and cgd, at eight bias points, two per kit and
+device, over the three temperatures and VSB from 0 to 0.8 V; all agreed within 0.1 %. cdb was not
+held against a second figure here (AC sees all of cdd); tests/test_drain_junction.py holds SKY130's
+capbd against a hand calculation. tests/test_tables.py holds gm/ID and ID/W against a one-device
+deck on each kit.
+
+A run that fails, a raw file without an expected vector, a sweep that is not the expected grid or
+a figure that is not finite raises, and nothing is written; the tables of a kit are written only
+when all its runs have finished. Runs go in parallel, one ngspice thread each, each in its own
+folder under OUT/work/DEVICE_TEMP/.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+from hoglet.kits import KitError, kit_path
+from hoglet.ngspice import Models, SimError, run
+
+
+class TableError(RuntimeError):
+    """A table file that is missing, unreadable or not of the expected keys and shapes."""
+
+
+@dataclass(frozen=True)
+class KitSweep:
+    kit: str
+    vdd_v: float
+    models: dict[str, str]          # device -> the kit's subcircuit name
+    w_ref_um: float
+    drain_um: float                 # drain diffusion length from the gate edge, as drawn
+    l_um: tuple[float, ...]
+    vsb_v: tuple[float, ...]
+
+
+SWEEPS: dict[str, KitSweep] = {
+    "sky130": KitSweep("sky130", 1.8,
+                       {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"},
+                       5.0, 0.29, (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0), (0.0, 0.4, 0.8)),
+    "sg13g2": KitSweep("sg13g2", 1.2, {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"},
+                       5.0, 0.34, (0.13, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0), (0.0, 0.3, 0.6)),
+}
+DEVICES = ("nmos", "pmos")
+TEMPS_C = (27.0, 85.0, -40.0)
+STEP_V = 0.025
+
+# Operating-point variables read per instance.
+OPVARS = {
+    "sky130": ("id", "gm", "gds", "gmbs", "vgs", "vds", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo",
+               "capbd", "vth"),
+    "sg13g2": ("ids", "gm", "gds", "cgg", "cgd", "cgsol", "cgdol", "cjd", "vth"),
+}
+FIGURES = ("id_a_per_um", "gm_s_per_um", "gds_s_per_um", "cgg_f_per_um", "cgd_f_per_um",
+           "cdb_f_per_um", "vth_v")
+
+
+@dataclass(frozen=True, eq=False)
+class Table:
+    """One kit, device and temperature. Axes ascending; figures [nl, nv, ng, nd], per um of
+    width, magnitudes."""
+    l_um: np.ndarray
+    vsb_v: np.ndarray
+    vgs_v: np.ndarray
+    vds_v: np.ndarray
+    id_a_per_um: np.ndarray
+    gm_s_per_um: np.ndarray
+    gds_s_per_um: np.ndarray
+    cgg_f_per_um: np.ndarray
+    cgd_f_per_um: np.ndarray
+    cdb_f_per_um: np.ndarray
+    vth_v: np.ndarray
+    kit: str
+    device: str
+    model: str
+    temp_c: float
+    w_ref_um: float
+    process: str
+
+
+AXES = ("l_um", "vsb_v", "vgs_v", "vds_v")
+SCALARS = ("kit", "device", "model", "temp_c", "w_ref_um", "process")
+KEYS = AXES + FIGURES + SCALARS
+
+
+def temp_tag(temp_c: float) -> str:
+    """27 -> '27', -40 -> 'm40'."""
+    t = int(round(temp_c))
+    if t != temp_c:
+        raise ValueError(f"temperature {temp_c} C is not a whole number of degrees")
+    return f"m{-t}" if t < 0 else f"{t}"
+
+
+def table_path(out: Path, device: str, temp_c: float) -> Path:
+    return out / f"{device}_{temp_tag(temp_c)}.npz"
+
+
+def bias_grid(vdd_v: float, step_v: float) -> np.ndarray:
+    n = round(vdd_v / step_v)
+    if abs(n * step_v - vdd_v) > 1e-9:
+        raise ValueError(f"step {step_v} V does not divide VDD = {vdd_v} V")
+    return np.round(np.arange(n + 1) * step_v, 9)
+
+
+def _inst(il: int, iv: int) -> str:
+    return f"xl{il}v{iv}"
+
+
+def device_path(kit: str, device: str, inst: str) -> str:
+    """The MOSFET inside the kit's subcircuit, as ngspice names it."""
+    model = SWEEPS[kit].models[device]
+    return f"m.{inst}.m{model}" if kit == "sky130" else f"n.{inst}.n{model}"
+
+
+def _num(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def instance_line(kit: str, device: str, inst: str, d: str, g: str, s: str, b: str,
+                  l_um: float) -> str:
+    """One finger of the reference width, drain and source drawn as the layout draws them."""
+    k = SWEEPS[kit]
+    w, ext = k.w_ref_um, k.drain_um
+    ad, pd = w * ext, 2 * ext
+    model = k.models[device]
+    if kit == "sky130":  # the kit's library sets scale = 1e-6: lengths in um, areas in um2
+        return (f"{inst} {d} {g} {s} {b} {model} w={_num(w)} l={_num(l_um)} nf=1 "
+                f"ad={_num(ad)} pd={_num(pd)} as={_num(ad)} ps={_num(pd)}")
+    return (f"{inst} {d} {g} {s} {b} {model} w={_num(w)}u l={_num(l_um)}u ng=1 "
+            f"ad={_num(ad)}p pd={_num(pd)}u as={_num(ad)}p ps={_num(pd)}u")
+
+
+def deck(kit: str, device: str, temp_c: float, models: Models, l_um: tuple[float, ...],
+         vsb_v: tuple[float, ...], step_v: float) -> str:
+    """The sweep deck: sources give magnitudes (PMOS gate and drain below the source, body above)."""
+    k = SWEEPS[kit]
+    p = device == "pmos"
+    lines = [f"* hoglet tables: {kit} {device} {k.models[device]}, {models.process}, {temp_c:g} C, "
+             f"W = {k.w_ref_um:g} um, {len(l_um)} L x {len(vsb_v)} VSB",
+             models.header().rstrip(),
+             f".temp {temp_c:g}",
+             # vg and vd read as VSG and VSD for the PMOS: the source is at 0 V, gate and drain below
+             "vg 0 g dc 0" if p else "vg g 0 dc 0",
+             "vd 0 d dc 0" if p else "vd d 0 dc 0"]
+    for iv, vsb in enumerate(vsb_v):
+        lines.append(f"vb{iv} b{iv} 0 dc {_num(vsb)}" if p else f"vb{iv} 0 b{iv} dc {_num(vsb)}")
+    for il, l in enumerate(l_um):
+        for iv in range(len(vsb_v)):
+            lines.append(instance_line(kit, device, _inst(il, iv), "d", "g", "0", f"b{iv}", l))
+    lines += [".control", "save v(g) v(d)"]
+    for il in range(len(l_um)):
+        for iv in range(len(vsb_v)):
+            dev = device_path(kit, device, _inst(il, iv))
+            lines.append("save " + " ".join(f"@{dev}[{v}]" for v in OPVARS[kit]))
+    top = _num(k.vdd_v)
+    lines += [f"dc vd 0 {top} {_num(step_v)} vg 0 {top} {_num(step_v)}",
+              "set filetype=binary",
+              "write sweep.raw",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _plain(name: str) -> str:
+    """A raw file's vector name as saved: ngspice writes some device vectors as i(@...) or v(@...)."""
+    name = name.lower()
+    if name[:3] in ("i(@", "v(@") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
+def read_raw(path: Path) -> dict[str, np.ndarray]:
+    """The vectors of an ngspice binary raw file of one real plot, by lower-case name."""
+    try:
+        data = path.read_bytes()
+    except OSError as e:
+        raise SimError(f"{path}: no raw file ({e.strerror})") from None
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        raise SimError(f"{path}: no 'Binary:' section")
+    head = data[:mark].decode("ascii", "replace").splitlines()
+    meta: dict[str, str] = {}
+    names: list[str] = []
+    in_vars = False
+    for line in head:
+        if in_vars and line.startswith(("\t", " ")):
+            parts = line.split()
+            if len(parts) < 3 or parts[0] != str(len(names)):
+                raise SimError(f"{path}: unreadable variable line {line!r}")
+            names.append(_plain(parts[1]))
+            continue
+        in_vars = False
+        key, _, value = line.partition(":")
+        meta[key.strip()] = value.strip()
+        if key.strip() == "Variables":
+            in_vars = True
+    try:
+        nvar, npts = int(meta["No. Variables"]), int(meta["No. Points"])
+    except (KeyError, ValueError):
+        raise SimError(f"{path}: no variable or point count in the header") from None
+    if meta.get("Flags", "").lower() != "real" or len(names) != nvar:
+        raise SimError(f"{path}: expected {nvar} real variables, found {len(names)} "
+                       f"(flags {meta.get('Flags')!r})")
+    body = data[mark + len(b"Binary:\n"):]
+    if len(body) != 8 * nvar * npts:
+        raise SimError(f"{path}: {len(body)} data bytes, expected {8 * nvar * npts}")
+    values = np.frombuffer(body, dtype="<f8").reshape(npts, nvar)
+    return {name: values[:, i].copy() for i, name in enumerate(names)}
+
+
+def _column(raw: dict[str, np.ndarray], name: str, path: Path) -> np.ndarray:
+    if name not in raw:
+        raise SimError(f"{path}: no vector {name}")
+    return raw[name]
+
+
+def _figures(kit: str, device: str, raw: dict[str, np.ndarray], path: Path, inst: str,
+             vgs: np.ndarray, vds: np.ndarray) -> dict[str, np.ndarray]:
+    """The seven figures of one instance at every point, whole device (not per um), [ng, nd]."""
+    dev = device_path(kit, device, inst)
+    shape = (len(vgs), len(vds))
+    op = {v: _column(raw, f"@{dev}[{v}]", path).reshape(shape) for v in OPVARS[kit]}
+    if kit == "sg13g2":
+        return {"id": np.abs(op["ids"]), "gm": np.abs(op["gm"]), "gds": np.abs(op["gds"]),
+                "cgg": op["cgg"] + op["cgsol"] + op["cgdol"], "cgd": op["cgd"] + op["cgdol"],
+                "cdb": op["cjd"], "vth": np.abs(op["vth"])}
+    # BSIM4 reports the PMOS in magnitudes as well (id, vgs, vds positive in the on state).
+    i_d, gm, gds, gmb = (np.abs(op[v]) for v in ("id", "gm", "gds", "gmbs"))
+    top = np.unravel_index(np.argmax(i_d), shape)
+    vg_top, vd_top = vgs[top[0]], vds[top[1]]
+    rs = (vg_top - abs(op["vgs"][top])) / i_d[top]
+    rd = (vd_top - abs(op["vds"][top])) / i_d[top] - rs
+    if not (np.isfinite(rs) and np.isfinite(rd) and -1e-3 < rs < 1e4 and -1e-3 < rd < 1e4):
+        raise SimError(f"{path}: {inst} series resistance Rs = {rs:g}, Rd = {rd:g} ohm is not "
+                       "a plausible figure")
+    rs, rd = max(rs, 0.0), max(rd, 0.0)
+    den = 1 + (gm + gmb + gds) * rs + gds * rd
+    gm_t, gds_t = gm / den, gds / den
+    c_gg = op["cgg"] + op["cgso"] + op["cgdo"] + op["cgbo"]
+    c_gd = -op["cgd"] + op["cgdo"]
+    c_gs = -op["cgs"] + op["cgso"]
+    return {"id": i_d, "gm": gm_t, "gds": gds_t,
+            "cgg": c_gg + (c_gd * rd - c_gs * rs) * gm_t,
+            "cgd": c_gd * (1 - rd * gds_t) + c_gs * rs * gds_t,
+            "cdb": op["capbd"], "vth": np.abs(op["vth"])}
+
+
+def assemble(kit: str, device: str, temp_c: float, process: str, raw: dict[str, np.ndarray],
+             path: Path, l_um: tuple[float, ...], vsb_v: tuple[float, ...],
+             step_v: float) -> Table:
+    """The table from one run's raw vectors; checks the sweep is the expected grid."""
+    k = SWEEPS[kit]
+    vgs, vds = bias_grid(k.vdd_v, step_v), bias_grid(k.vdd_v, step_v)
+    sign = -1.0 if device == "pmos" else 1.0
+    g, d = sign * _column(raw, "v(g)", path), sign * _column(raw, "v(d)", path)
+    want_g = np.repeat(vgs, len(vds))      # vd is the inner sweep
+    want_d = np.tile(vds, len(vgs))
+    if (g.shape != want_g.shape or np.max(np.abs(g - want_g)) > 1e-6
+            or np.max(np.abs(d - want_d)) > 1e-6):
+        raise SimError(f"{path}: the sweep is not the {len(vgs)} x {len(vds)} grid of "
+                       f"{step_v:g} V steps ({g.size} points)")
+    out = {name: np.empty((len(l_um), len(vsb_v), len(vgs), len(vds))) for name in FIGURES}
+    keys = dict(zip(("id", "gm", "gds", "cgg", "cgd", "cdb", "vth"), FIGURES))
+    for il in range(len(l_um)):
+        for iv in range(len(vsb_v)):
+            fig = _figures(kit, device, raw, path, _inst(il, iv), vgs, vds)
+            for short, name in keys.items():
+                scale = 1.0 if name == "vth_v" else 1.0 / k.w_ref_um
+                out[name][il, iv] = fig[short] * scale
+    for name, arr in out.items():
+        if not np.all(np.isfinite(arr)):
+            raise SimError(f"{path}: {name} has {np.count_nonzero(~np.isfinite(arr))} figures "
+                           "that are not finite")
+        if np.any(arr < 0):  # a sign convention read wrongly, never a magnitude
+            raise SimError(f"{path}: {name} has {np.count_nonzero(arr < 0)} negative figures")
+    return Table(l_um=np.array(l_um, float), vsb_v=np.array(vsb_v, float), vgs_v=vgs, vds_v=vds,
+                 **out, kit=kit, device=device, model=k.models[device], temp_c=float(temp_c),
+                 w_ref_um=k.w_ref_um, process=process)
+
+
+def sweep(kit: str, device: str, temp_c: float, work: Path, process: str = "tt",
+          l_um: tuple[float, ...] | None = None, vsb_v: tuple[float, ...] | None = None,
+          step_v: float = STEP_V) -> Table:
+    """One run: write the deck into its own folder, run ngspice, read the raw file."""
+    k = SWEEPS[kit]
+    l_um = k.l_um if l_um is None else tuple(sorted(l_um))
+    vsb_v = k.vsb_v if vsb_v is None else tuple(sorted(vsb_v))
+    models = Models(kit, process)
+    folder = work / f"{device}_{temp_tag(temp_c)}"
+    raw_path = folder / "sweep.raw"
+    if raw_path.exists():
+        raw_path.unlink()
+    run(models, deck(kit, device, temp_c, models, l_um, vsb_v, step_v), folder, name="sweep")
+    table = assemble(kit, device, temp_c, process, read_raw(raw_path), raw_path, l_um, vsb_v,
+                     step_v)
+    raw_path.unlink()  # the table holds it all; the deck and ngspice's log stay beside it
+    return table
+
+
+def save(table: Table, path: Path, tmp_dir: Path) -> None:
+    """numpy.savez, first into tmp_dir, then moved into place: a table is whole or absent."""
+    tmp_dir.mkdir(parents=True, exist_ok=True)
+    tmp = tmp_dir / (path.stem + ".part.npz")
+    np.savez(tmp, **{f.name: np.asarray(getattr(table, f.name)) for f in fields(table)})
+    os.replace(tmp, path)
+
+
+def load(path: Path) -> Table:
+    """A table file, with its keys, shapes and axes checked; any fault names the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such table file")
+    try:
+        with np.load(path, allow_pickle=False) as z:
+            data = {name: z[name] for name in z.files}
+    except Exception as e:  # numpy raises several kinds on a damaged file
+        raise TableError(f"{path}: not a readable table ({type(e).__name__}: {e})") from None
+    missing = [k for k in KEYS if k not in data]
+    extra = [k for k in data if k not in KEYS]
+    if missing or extra:
+        raise TableError(f"{path}: keys missing {missing}, unexpected {extra}")
+    for name in AXES:
+        a = data[name]
+        if a.ndim != 1 or a.size == 0 or not np.all(np.diff(a) > 0):
+            raise TableError(f"{path}: {name} is not a 1-D ascending axis")
+    shape = tuple(data[name].size for name in AXES)
+    for name in FIGURES:
+        if data[name].shape != shape:
+            raise TableError(f"{path}: {name} has shape {data[name].shape}, expected {shape}")
+        if not np.all(np.isfinite(data[name])):
+            raise TableError(f"{path}: {name} holds figures that are not finite")
+    for name in SCALARS:
+        if data[name].ndim != 0:
+            raise TableError(f"{path}: {name} is not a single value")
+    return Table(**{name: data[name] for name in AXES + FIGURES},
+                 kit=str(data["kit"]), device=str(data["device"]), model=str(data["model"]),
+                 temp_c=float(data["temp_c"]), w_ref_um=float(data["w_ref_um"]),
+                 process=str(data["process"]))
+
+
+@dataclass(frozen=True)
+class Built:
+    paths: tuple[Path, ...]
+    cpu_s: float      # user + sys of the ngspice runs
+    wall_s: float
+
+
+def build(kit: str, out: Path, process: str = "tt", devices: tuple[str, ...] = DEVICES,
+          temps_c: tuple[float, ...] = TEMPS_C, l_um: tuple[float, ...] | None = None,
+          vsb_v: tuple[float, ...] | None = None, step_v: float = STEP_V,
+          workers: int | None = None) -> Built:
+    """Every run of a kit in parallel (one ngspice thread each, up to the core count); the tables
+    are written only when all runs have finished."""
+    kit_path(kit)
+    if kit not in SWEEPS:
+        raise KitError(f"kit '{kit}' has no sweep in Hoglet")
+    Models(kit, process)
+    for dev in devices:
+        if dev not in DEVICES:
+            raise ValueError(f"device {dev!r} is neither nmos nor pmos")
+    jobs = [(dev, t) for dev in devices for t in temps_c]
+    work = out / "work"
+    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    n = max(1, min(workers or os.cpu_count() or 1, len(jobs)))
+    with ThreadPoolExecutor(max_workers=n) as pool:
+        futures = [pool.submit(sweep, kit, dev, t, work, process, l_um, vsb_v, step_v)
+                   for dev, t in jobs]
+        tables = [f.result() for f in futures]
+    wall = time.monotonic() - start
+    end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (end_cpu.ru_utime - start_cpu.ru_utime) + (end_cpu.ru_stime - start_cpu.ru_stime)
+    paths = []
+    for (dev, t), table in zip(jobs, tables):
+        path = table_path(out, dev, t)
+        save(table, path, work)
+        paths.append(path)
+    return Built(tuple(paths), cpu, wall)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m hoglet.tables",
+                                 description="Sweep a kit's devices into gm/ID tables.")
+    ap.add_argument("--kit", required=True)
+    ap.add_argument("--out", required=True, type=Path)
+    ap.add_argument("--process", default="tt")
+    args = ap.parse_args(argv)
+    try:
+        built = build(args.kit, args.out, args.process)
+    except (KitError, SimError, ValueError) as e:
+        print(f"hoglet.tables: {e}", file=sys.stderr)
+        return 1
+    for path in built.paths:
+        print(f"wrote {path}")
+    print(f"{args.kit}_runs = {len(built.paths)}")
+    print(f"{args.kit}_cpu_s = {built.cpu_s:.1f}")
+    print(f"{args.kit}_wall_s = {built.wall_s:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,8 +9,8 @@ no test or run of the project covers it; the part it needs is on signoff/pending
 | finding | what it is | covered by |
 |---|---|---|
 | O1 | off-state leakage can't meet 1 nA with biased cascode gates; the off side's cascode gate goes to its rail | not built yet (leak bench at every process corner, 85 C) |
-| O2 | net charge moves with V(OUT) as (C_A + C_B) V(OUT); the design must cancel the turn-on term | partly: cp_psrc and cp_nsrc keep node A and B drains to one column shared by two fingers and state their drain diffusion (designs/sky130/cp_psrc.spice, cp_nsrc.spice); net_charge row, turn-on study and check-prediction not built yet |
-| O3 | a 30-sample sigma can't carry the proof, and ran only at tt | the mismatch_sigma row runs 30 seeds at tt, ss_cold and ff_cold in the locked limits; the 60-sample proof not built yet |
+| O2 | net charge moves with V(OUT) as (C_A + C_B) V(OUT); the design must cancel the turn-on term | partly: cp_psrc and cp_nsrc keep node A and B drains to one column shared by two fingers and state their drain diffusion (designs/sky130/cp_psrc.spice, cp_nsrc.spice); physics.py's turn-on charge of a drain node against a transient of that node slewed by 1 uA, both kits (tests/test_physics_ngspice.py); net_charge row, turn-on study and check-prediction not built yet |
+| O3 | a 30-sample sigma can't carry the proof, and ran only at tt | the mismatch_sigma row runs 30 seeds at tt, ss_cold and ff_cold in the locked limits; the Pelgrom fit's predicted sigma against a direct 30-mirror Monte Carlo with its sampling band printed (tests/test_mismatch.py); the 60-sample proof not built yet |
 | O4 | signed currents broke the down-current row | not built yet (bench test with unequal currents in both orders) |
 | O5 | the datasheet had no place in the flow | not built yet (make datasheet, check-datasheet) |
 | L1 | the leakage fault holds at every corner, and the rail-switched cascode must rebuild its channel charge | not built yet (leak and charge benches) |
@@ -19,8 +19,8 @@ no test or run of the project covers it; the part it needs is on signoff/pending
 | B1 | a 2 ns pulse can't slew node A at matching sizes | not built yet (turn-on study, per-side charges, phase_gain) |
 | B2 | no budget tied leakage to buffer offset or counted switched gates | not built yet (leak bench, idd_avg_ua) |
 | B3 | the charge bench's step sets accuracy and CI time | not built yet (one recorded run at tt against a 10 ps step) |
-| B4 | the budget overran 2 cores | partly: .ci/run prints the wall time of each signoff run and of the whole run; tables and sizing not built yet |
-| B5 | the area line had no parts, the 30-sample sigma no margin | partly: signoff prints cp_psrc.area_um2 and cp_nsrc.area_um2 for the drawn source pairs; area per line in sizing.json not built yet |
+| B4 | the budget overran 2 cores | partly: .ci/run prints the wall time of each signoff run and of the whole run; one table deck per kit, device and temperature with every L and VSB as an instance, CPU time printed (58.7 s SKY130, 8.9 s SG13G2, docs/kits.md); the sweep apart from the lookup (tests/test_tables.py); sizing not built yet |
+| B5 | the area line had no parts, the 30-sample sigma no margin | partly: signoff prints cp_psrc.area_um2 and cp_nsrc.area_um2 for the drawn source pairs; the pair coefficients measured on both kits (docs/kits.md: 4.68 and 8.22 mV um on SKY130); area per line in sizing.json not built yet |
 
 ## Second review of the plan (issue 6)
 
