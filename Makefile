@@ -8,9 +8,9 @@ SOURCES    := $(wildcard hoglet/*.py hoglet/*/*.py)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup cells tables test clean
+.PHONY: all setup cells tables size study test clean
 
-all: cells tables
+all: cells tables size
 
 # The environment: Debian's python3-venv where it is missing, then a venv with the project.
 $(VENV)/.done: pyproject.toml
@@ -38,6 +38,18 @@ build/tables/%/.done: hoglet/tables.py hoglet/mismatch.py hoglet/ngspice.py | $(
 	$(PY) -m hoglet.tables --kit $* --out build/tables/$*
 	$(PY) -m hoglet.mismatch --kit $* --out build/tables/$*
 	touch $@
+
+# The sized pump of each kit that the tool sizes: chargepump.spice, sizing.json and pump.param in
+# build/KIT/, held equal to the committed copies in designs/KIT/ by signoff's [[rebuilt]].
+size: build/sky130/.sized
+
+build/sky130/.sized: build/tables/sky130/.done specs/cp_10u.toml $(SOURCES)
+	$(PY) -m hoglet size specs/cp_10u.toml --kit sky130 --out build/sky130
+	touch $@
+
+# The turn-on study's runs (docs/turn-on-study.md), not part of `make` or CI.
+study: build/sky130/.sized
+	benches/study.sh sky130
 
 # The tests read the built tables (tests/test_physics_ngspice.py), so they follow them.
 test: $(VENV)/.done tables

@@ -56,14 +56,15 @@ ERROR = re.compile(r"^(error|fatal)|could not find|no such|undefined (parameter|
                    r"simulation\(s\) aborted|cannot compute", re.I | re.M)
 
 
-def run(models: Models, deck: str, folder: Path, name: str = "deck") -> str:
+def run(models: Models | None, deck: str, folder: Path, name: str = "deck") -> str:
     """Write deck to folder/name.sp beside its .spiceinit, run ngspice in batch mode there and
-    return what it printed. The folder is the caller's own (one folder per worker)."""
+    return what it printed. The folder is the caller's own (one folder per worker). models None
+    is a deck of no kit (the benches' own tests on an ideal pump)."""
     exe = shutil.which("ngspice")
     if exe is None:
         raise SimError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(models.spiceinit())
+    (folder / ".spiceinit").write_text(models.spiceinit() if models else "set num_threads=1\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(pdk_root()))

@@ -169,6 +169,18 @@ def decap_size(t: Table, c_f: float) -> Size:
     return Size(w, 2.0, nf)
 
 
+def choose_tpulse(qnet_max_c: float, sigma_pct: float, current_a: float) -> tuple[float, bool]:
+    """The shortest tpulse on the grid, no shorter than TPULSE_MIN_S, with
+    abs(qnet) + 3 sigma iref tpulse <= 3 fC (second review, case 2), and whether the rule is met.
+    When no grid value meets it, the shortest allowed is returned with False: recorded as unmet,
+    never hidden (the net_charge row stays open)."""
+    allowed = [t for t in TPULSE_GRID_S if t >= TPULSE_MIN_S]
+    for t in allowed:
+        if abs(qnet_max_c) + 3 * sigma_pct / 100 * current_a * t <= QNET_LIMIT_C:
+            return t, True
+    return allowed[0], False
+
+
 def turn_on_residual_c(c_node_f: float, swing_v: float, c_dec_f: float) -> float:
     """Charge the pump still gives a node after it shares charge with a replica node of c_dec_f
     held at the on-level: C^2 swing / (C + C_dec)."""
@@ -238,11 +250,7 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
         return -turn_on_residual_c(c_a, a_on - v, c_dec_f) + turn_on_residual_c(c_b, v - b_on, c_dec_f)
 
     qmax = max(abs(qnet(v, c_dec)) for v in (lo, mid, hi))
-    tpulse = next((t for t in TPULSE_GRID_S if t >= TPULSE_MIN_S
-                   and qmax + 3 * sigma_pct / 100 * i_a * t <= QNET_LIMIT_C), None)
-    tpulse_rule_met = tpulse is not None
-    if tpulse is None:       # recorded as unmet, never hidden: the net_charge row stays open
-        tpulse = next(t for t in TPULSE_GRID_S if t >= TPULSE_MIN_S)
+    tpulse, tpulse_rule_met = choose_tpulse(qmax, sigma_pct, i_a)
 
     tn85, tp85 = load(table_path(tables_root, kit, "nmos", 85)), load(table_path(tables_root, kit, "pmos", 85))
     vds_leak = float(tn85.vds_v[1])

@@ -33,7 +33,11 @@ signoff runs, and prints signoff/pending and its wall time.
 |---|---|
 | cp_psrc: MP and its bias twin, common centroid, n-tap ring (SKY130) | drawn; drc, lvs, pex pass in signoff |
 | cp_nsrc: MN and its bias twin, common centroid, p-tap ring (SKY130) | drawn; drc, lvs, pex pass in signoff |
-| the whole pump, benches, sizing, SG13G2 | not built yet: see signoff/pending |
+| gm/ID tables and Pelgrom fits of both kits (`make tables`), lookups (`hoglet lookup`) | built; docs/kits.md |
+| the whole pump on SKY130: sized schematic from specs/cp_10u.toml (`hoglet size`) | sized; signoff holds the schematic to every row; most rows are not met yet (signoff/pending) |
+| benches: iout, charge, charge_small, leak | built; docs/benches.md |
+| the turn-on study | attempt 1 recorded, docs/turn-on-study.md |
+| the pump's layout, LEF, Verilog-A, faults, SG13G2 pump | not built yet: see signoff/pending |
 
-The sizes of the two cells are first estimates (designs/sky130/sources.toml), not yet sized by the
-tool. docs/review.md lists each design-review finding and what covers it.
+The sizes of the two source-pair cells are first estimates (designs/sky130/sources.toml), not yet
+taken from the sizing tool. docs/review.md lists each design-review finding and what covers it.
