@@ -29,7 +29,8 @@ MARGIN_V = 0.025             # VDS above 2/(gm/ID) for every stacked device
 SWITCH_DROP_V = 0.010        # source switch drop at the pump current
 FINGER_MAX_UM = 8.0          # widest finger the generator draws
 TPULSE_GRID_S = (1.0e-9, 1.5e-9, 2.0e-9, 2.5e-9, 3.0e-9)
-TPULSE_MIN_S = 1.5e-9        # longer than the pump's turn-on (logic, switch, pre-charge), no dead zone
+TPULSE_MIN_S = 1.5e-9        # the shortest overlap allowed, meant to exceed the pump's turn-on; the
+                             # sized pump does not turn on within it yet (docs/turn-on-study.md)
 QNET_LIMIT_C = 3e-15
 DECAP_REPLICA_F = 1e-12      # AR and BR, the pre-charge sources
 DECAP_BIAS_F = 0.2e-12       # VBN, VBNC, VBP, VBPC
@@ -282,10 +283,10 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
         "decoupling": device_area_um2(sizes.decap_bias_n, 3) + device_area_um2(sizes.decap_bias_p)
         + device_area_um2(sizes.decap_rep_n) + device_area_um2(sizes.decap_rep_p),
     }
+    from hoglet.design import Mos, Pair
+    from hoglet.kits import KitError, layout_rules
+    from hoglet.layout.source_pair import draw_pair
     try:
-        from hoglet.design import Mos, Pair
-        from hoglet.kits import layout_rules
-        from hoglet.layout.source_pair import draw_pair
         rules = layout_rules(kit)
         for key, s, kind in (("matched_sources_up", sizes.source_p, "pmos"), ("matched_sources_down", sizes.source_n, "nmos")):
             a = Mos("A1", kind, "D1", "G", "S1", "B", s.w_um, s.l_um, s.nf)
@@ -293,7 +294,7 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
             _, rep = draw_pair(rules, Pair("pair", a, b, ("D1", "G", "S1", "B", "D2", "S2"), 2 if s.nf >= 8 else 1, ""))
             area[key] = round(rep.area_um2, 1)
         area_note = "matched sources drawn by the generator; other lines estimated from W and L"
-    except Exception as e:  # a kit without layout rules yet: estimate the pairs too
+    except KitError as e:  # a kit without layout rules yet: estimate the pairs too
         area["matched_sources_up"] = device_area_um2(sizes.source_p, 2) * 1.6
         area["matched_sources_down"] = device_area_um2(sizes.source_n, 2) * 1.6
         area_note = f"every line estimated from W and L ({type(e).__name__}: {e})"

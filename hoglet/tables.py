@@ -71,10 +71,6 @@ from hoglet.kits import KitError, kit_path
 from hoglet.ngspice import Models, SimError, run
 
 
-class TableError(RuntimeError):
-    """A table file that is missing, unreadable or not of the expected keys and shapes."""
-
-
 @dataclass(frozen=True)
 class KitSweep:
     kit: str
@@ -354,39 +350,6 @@ def save(table: Table, path: Path, tmp_dir: Path) -> None:
     tmp = tmp_dir / (path.stem + ".part.npz")
     np.savez(tmp, **{f.name: np.asarray(getattr(table, f.name)) for f in fields(table)})
     os.replace(tmp, path)
-
-
-def load(path: Path) -> Table:
-    """A table file, with its keys, shapes and axes checked; any fault names the file."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: no such table file")
-    try:
-        with np.load(path, allow_pickle=False) as z:
-            data = {name: z[name] for name in z.files}
-    except Exception as e:  # numpy raises several kinds on a damaged file
-        raise TableError(f"{path}: not a readable table ({type(e).__name__}: {e})") from None
-    missing = [k for k in KEYS if k not in data]
-    extra = [k for k in data if k not in KEYS]
-    if missing or extra:
-        raise TableError(f"{path}: keys missing {missing}, unexpected {extra}")
-    for name in AXES:
-        a = data[name]
-        if a.ndim != 1 or a.size == 0 or not np.all(np.diff(a) > 0):
-            raise TableError(f"{path}: {name} is not a 1-D ascending axis")
-    shape = tuple(data[name].size for name in AXES)
-    for name in FIGURES:
-        if data[name].shape != shape:
-            raise TableError(f"{path}: {name} has shape {data[name].shape}, expected {shape}")
-        if not np.all(np.isfinite(data[name])):
-            raise TableError(f"{path}: {name} holds figures that are not finite")
-    for name in SCALARS:
-        if data[name].ndim != 0:
-            raise TableError(f"{path}: {name} is not a single value")
-    return Table(**{name: data[name] for name in AXES + FIGURES},
-                 kit=str(data["kit"]), device=str(data["device"]), model=str(data["model"]),
-                 temp_c=float(data["temp_c"]), w_ref_um=float(data["w_ref_um"]),
-                 process=str(data["process"]))
 
 
 @dataclass(frozen=True)

@@ -1,7 +1,8 @@
 """The sweep tables (hoglet.tables): gm/ID and ID/W read from a freshly built one-L, one-VSB table
 against one device of that size in a deck of the test's own (an .op for ID, the same .op moved
 +-1 mV on the gate for gm; the PMOS with its source at VDD), the table file's keys and shapes, its
-reader's refusals, and a kit that is not on the machine."""
+reader's refusals (hoglet.lookup.load, the project's one reader of them), and a kit that is not
+on the machine."""
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ import pytest
 
 from hoglet import tables
 from hoglet.kits import KitError
+from hoglet.lookup import TableError, load
 from hoglet.ngspice import Models, figures, run
 
 # L, VGS and VDS = VDD/2 of the point read on each kit, VSB = 0 (all on the table's grid). At
@@ -50,10 +52,10 @@ def test_table_against_one_device(kit, tmp_path):
     l_um, vgs, vds = POINT[kit]
     built = tables.build(kit, tmp_path / "tables", temps_c=(27.0,), l_um=(l_um,), vsb_v=(0.0,))
     for device in ("nmos", "pmos"):
-        t = tables.load(tmp_path / "tables" / f"{device}_27.npz")
+        t = load(tmp_path / "tables" / f"{device}_27.npz")
         ig, idd = int(np.argmin(abs(t.vgs_v - vgs))), int(np.argmin(abs(t.vds_v - vds)))
         assert t.vgs_v[ig] == pytest.approx(vgs) and t.vds_v[idd] == pytest.approx(vds)
-        id_w, gm = t.id_a_per_um[0, 0, ig, idd], t.gm_s_per_um[0, 0, ig, idd]
+        id_w, gm = t.data["id_a_per_um"][0, 0, ig, idd], t.data["gm_s_per_um"][0, 0, ig, idd]
         ref = one_device(kit, device, l_um, vgs, vds, tmp_path / "one")
         assert set(ref) == {"id_ua", "gm_us"}, ref
         assert id_w * 1e6 / (ref["id_ua"] / t.w_ref_um) == pytest.approx(1, abs=0.02), (device, id_w)
@@ -69,19 +71,20 @@ def test_table_file_keys_and_shapes(tmp_path):
         assert set(z.files) == set(tables.KEYS)
         assert all(z[k].shape == (2, 3, 13, 13) for k in tables.FIGURES)
         assert all(z[k].ndim == 0 for k in tables.SCALARS)
-    t = tables.load(tmp_path / "pmos_m40.npz")
-    assert (t.kit, t.device, t.model, t.temp_c) == ("sg13g2", "pmos", "sg13_lv_pmos", -40.0)
-    assert np.all(t.id_a_per_um >= 0) and t.vgs_v[-1] == pytest.approx(1.2)
+        assert str(z["model"]) == "sg13_lv_pmos"
+    t = load(tmp_path / "pmos_m40.npz")
+    assert (t.kit, t.device, t.temp_c) == ("sg13g2", "pmos", -40.0)
+    assert np.all(t.data["id_a_per_um"] >= 0) and t.vgs_v[-1] == pytest.approx(1.2)
 
 
 def test_missing_and_garbled_files_name_the_file(tmp_path):
     missing = tmp_path / "nmos_27.npz"
-    with pytest.raises(tables.TableError, match=str(missing)):
-        tables.load(missing)
+    with pytest.raises(TableError, match=str(missing)):
+        load(missing)
     garbled = tmp_path / "pmos_27.npz"
     garbled.write_bytes(np.random.default_rng(7).bytes(4096))
-    with pytest.raises(tables.TableError, match=str(garbled)):
-        tables.load(garbled)
+    with pytest.raises(TableError, match=str(garbled)):
+        load(garbled)
 
 
 def test_kit_not_on_the_machine(tmp_path, capsys):
