@@ -41,7 +41,8 @@ class PumpSizes:
     switch_p: Size       # SP, SPR
     switch_n: Size       # SN, SNR, SNI
     pass_n: Size         # the n side of SW1, SW2 and the cascode-gate transmission gates
-    pass_p: Size         # their p side, and the pre-charge switch SPCU
+    pass_p: Size         # their p side
+    pass_pc_p: Size      # SPCU, the pre-charge switch of node A
     pass_pc_n: Size      # SPCD, the pre-charge switch of node B
     rail_p: Size         # MGPU: GPC to VDD
     rail_n: Size         # MGND: GNC to VSS
@@ -111,7 +112,7 @@ def devices(z: PumpSizes) -> tuple[Mos, ...]:
     add(_m("SW2N", n, "B", "DNB", "VBUF", "VSS", z.pass_n))
     add(_m("SW2P", p, "B", "DN", "VBUF", "VDD", z.pass_p))
     # pre-charge at turn-on from the replica on-levels
-    add(_m("SPCU", p, "A", "PCUB", "AR", "VDD", z.pass_p))
+    add(_m("SPCU", p, "A", "PCUB", "AR", "VDD", z.pass_pc_p))
     add(_m("SPCD", n, "B", "PCD", "BR", "VSS", z.pass_pc_n))
 
     # series replica stack: VDD - SPR - MPR - AR - MPCR - VBP - MNCR - BR - MNR - SNR - VSS

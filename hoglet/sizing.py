@@ -22,7 +22,7 @@ from hoglet.pump import PumpSizes, Size
 from hoglet.spec import Spec
 
 GMID_GRID = tuple(float(g) for g in range(12, 25))
-SOURCE_L_GRID_UM = (1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+SOURCE_L_MIN_UM = 1.0        # sources from 1 um up, at the tables' own lengths only
 CASCODE_L_GRID_UM = (0.5, 1.0, 2.0)
 SIGMA_AIM_PCT = 1.2          # total up/down mismatch sigma aimed at (limit 1.5 %, 30 samples)
 MARGIN_V = 0.025             # VDS above 2/(gm/ID) for every stacked device
@@ -36,6 +36,7 @@ DECAP_REPLICA_F = 1e-12      # AR and BR, the pre-charge sources
 DECAP_BIAS_F = 0.2e-12       # VBN, VBNC, VBP, VBPC
 BIAS_RATIO = 8               # the cascode-bias branches run at I / 8
 BUF_TAIL_A = 1e-6
+PRECHARGE_DELAY_L_UM = 2.0   # the pre-charge pulse's delay inverters: the pulse outlasts PS's rise
 BUF_PAIR_GMID = {"nmos": 18.0, "pmos": 14.0}   # short-L pairs near weak inversion: the input range
 BUF_LOAD_GMID = 10.0                           # of the two followers overlaps across the window
 
@@ -88,6 +89,14 @@ def fingers(w_um: float) -> tuple[float, int]:
     return round(finger * nf, 4), nf
 
 
+def pair_fingers(w_um: float) -> tuple[float, int]:
+    """fingers(), the count a multiple of four: the generator's common-centroid source pair needs an
+    even number of two-finger units a device (hoglet.layout.array.interdigitate)."""
+    nf = 4 * math.ceil(w_um / (4 * FINGER_MAX_UM))
+    finger = _round_up(w_um / nf, 0.01)
+    return round(finger * nf, 4), nf
+
+
 def side(t: Table, current_a: float, headroom_v: float, pel: Coefficients, sigma_pct: float) -> StackSide:
     """Source and cascode of one side."""
     best = None
@@ -102,7 +111,7 @@ def side(t: Table, current_a: float, headroom_v: float, pel: Coefficients, sigma
     vds_s = 2 / gs + MARGIN_V
     vds_c = 2 / gc + MARGIN_V
     on_level = SWITCH_DROP_V + vds_s
-    for l_s in SOURCE_L_GRID_UM:
+    for l_s in (float(l) for l in t.l_um if l >= SOURCE_L_MIN_UM):
         try:
             ps = at_gmid(t, l_s, vds_s, 0.0, gs)
         except TableError:
@@ -112,7 +121,7 @@ def side(t: Table, current_a: float, headroom_v: float, pel: Coefficients, sigma
             break
     else:
         raise SizingError(f"no source length on the grid brings mismatch under {sigma_pct:.2f} %")
-    w_s, _ = fingers(w_s)
+    w_s, _ = pair_fingers(w_s)
     sig = 100 * sigma_ratio(gs, w_s, l_s, pel)
     l_c = CASCODE_L_GRID_UM[0]
     pc = at_gmid(t, l_c, vds_c, on_level, gc)
@@ -220,13 +229,15 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
     i_b = i_a / BIAS_RATIO
     half = BUF_TAIL_A / 2
     sizes = PumpSizes(
-        source_p=Size(up.w_source_um, up.l_source_um, fingers(up.w_source_um)[1]),
-        source_n=Size(down.w_source_um, down.l_source_um, fingers(down.w_source_um)[1]),
+        source_p=Size(up.w_source_um, up.l_source_um, pair_fingers(up.w_source_um)[1]),
+        source_n=Size(down.w_source_um, down.l_source_um, pair_fingers(down.w_source_um)[1]),
         cascode_p=Size(up.w_cascode_um, up.l_cascode_um), cascode_n=Size(down.w_cascode_um, down.l_cascode_um),
         switch_p=Size(switch_width_um(tp, lp, vdd, i_a), lp), switch_n=Size(switch_width_um(tn, ln, vdd, i_a), ln),
-        pass_n=Size(wn, ln), pass_p=Size(wp, lp), pass_pc_n=Size(wn, ln),
+        pass_n=Size(wn, ln), pass_p=Size(wp, lp),
+        # the pre-charge switches carry MP's (MN's) channel charge at turn-on: as wide as the source switches
+        pass_pc_p=Size(switch_width_um(tp, lp, vdd, i_a), lp), pass_pc_n=Size(switch_width_um(tn, ln, vdd, i_a), ln),
         rail_p=Size(wp, lp), rail_n=Size(wn, ln),
-        logic_n=Size(wn, ln), logic_p=Size(2 * wp, lp), delay_n=Size(wn, 0.5), delay_p=Size(2 * wp, 0.5),
+        logic_n=Size(wn, ln), logic_p=Size(2 * wp, lp), delay_n=Size(wn, PRECHARGE_DELAY_L_UM), delay_p=Size(2 * wp, PRECHARGE_DELAY_L_UM),
         buf_pair_n=at_gmid_size(tn, half, BUF_PAIR_GMID["nmos"], 0.3, wn),
         buf_load_p=at_gmid_size(tp, half, BUF_LOAD_GMID, 0.5, wp),
         buf_tail_n=Size(_round_up(down.w_source_um * BUF_TAIL_A / i_a, 0.01), down.l_source_um),
@@ -236,7 +247,9 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
         bias_src_p=Size(_round_up(up.w_source_um / BIAS_RATIO, 0.01), up.l_source_um),
         bias_diode_n=diode_size(tn, vbnc, i_b, wn),
         bias_src_n=Size(_round_up(down.w_source_um / BIAS_RATIO, 0.01), down.l_source_um),
-        bias_diode_p=diode_size(tp, vdd - vbpc, i_b, wp),
+        # VBPC sets A_on, so MP's VDS: its diode no narrower than the tables' reference width, where the
+        # lookup holds (a 0.79 um wide diode sat 70 mV above its predicted VBPC, MP in triode)
+        bias_diode_p=diode_size(tp, vdd - vbpc, i_b, tp.w_ref_um),
         decap_bias_n=decap_size(tn, DECAP_BIAS_F), decap_bias_p=decap_size(tp, DECAP_BIAS_F),
         decap_rep_n=decap_size(tn, DECAP_REPLICA_F), decap_rep_p=decap_size(tp, DECAP_REPLICA_F))
 
@@ -272,7 +285,8 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
         "matched_sources_up": 0.0, "matched_sources_down": 0.0,   # filled from the generator below
         "cascodes": device_area_um2(sizes.cascode_p, 2) + device_area_um2(sizes.cascode_n, 3),
         "switches": device_area_um2(sizes.switch_p, 2) + device_area_um2(sizes.switch_n, 3),
-        "pass_and_logic": device_area_um2(sizes.pass_n, 8) + device_area_um2(sizes.pass_p, 6)
+        "pass_and_logic": device_area_um2(sizes.pass_n, 8) + device_area_um2(sizes.pass_p, 5)
+        + device_area_um2(sizes.pass_pc_p) + device_area_um2(sizes.pass_pc_n)
         + device_area_um2(sizes.logic_n, 8) + device_area_um2(sizes.logic_p, 8)
         + device_area_um2(sizes.delay_n, 4) + device_area_um2(sizes.delay_p, 4),
         "buffer": 2 * sum(device_area_um2(z) for z in (sizes.buf_pair_n, sizes.buf_load_p, sizes.buf_pair_p,
@@ -346,7 +360,7 @@ def record(z: Sizing, spec: Spec, generator: str) -> str:
     body = {"kit": z.kit, "spec": spec.name, "tpulse_s": z.tpulse_s,
             "choices": {"sigma_aim_pct": SIGMA_AIM_PCT, "margin_v": MARGIN_V, "switch_drop_v": SWITCH_DROP_V,
                         "tpulse_min_s": TPULSE_MIN_S, "decap_replica_f": DECAP_REPLICA_F, "decap_bias_f": DECAP_BIAS_F, "bias_ratio": BIAS_RATIO,
-                        "buffer_tail_a": BUF_TAIL_A},
+                        "buffer_tail_a": BUF_TAIL_A, "precharge_delay_l_um": PRECHARGE_DELAY_L_UM},
             "up": asdict(z.up), "down": asdict(z.down),
             "sizes": {k: asdict(v) for k, v in asdict_shallow(z.sizes).items()},
             "predictions": z.predictions, "area_um2": z.area_um2}

@@ -8,14 +8,14 @@ XMIUN UPB UP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XMIUP UPB UP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 XMIDN DNB DN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XMIDP DNB DN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
-XMIU1N UPX1 UPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
-XMIU1P UPX1 UPB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1
-XMIU2N UPX UPX1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
-XMIU2P UPX UPX1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1
-XMID1N DNX1 DN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
-XMID1P DNX1 DN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1
-XMID2N DND DNX1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
-XMID2P DND DNX1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1
+XMIU1N UPX1 UPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1
+XMIU1P UPX1 UPB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1
+XMIU2N UPX UPX1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1
+XMIU2P UPX UPX1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1
+XMID1N DNX1 DN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1
+XMID1P DNX1 DN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1
+XMID2N DND DNX1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1
+XMID2P DND DNX1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1
 XMNAUP1 PCUB UP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 XMNAUP2 PCUB UPX VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 XMNAUN1 PCUB UP NAUX VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
@@ -40,8 +40,8 @@ XSW1N A UPB VBUF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XSW1P A UP VBUF VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 XSW2N B DNB VBUF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XSW2P B DN VBUF VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
-XSPCU A PCUB AR VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
-XSPCD B PCD BR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XSPCU A PCUB AR VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1
+XSPCD B PCD BR VSS sky130_fd_pr__nfet_01v8 W=0.78 L=0.15 nf=1
 XSPR PSR VSS VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1
 XMPR AR VBP PSR VDD sky130_fd_pr__pfet_01v8 W=84.24 L=4 nf=12
 XMPCR VBP VBPC AR VDD sky130_fd_pr__pfet_01v8 W=21.8 L=0.5 nf=1
@@ -54,7 +54,7 @@ XSNI NSI VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.78 L=0.15 nf=1
 XMBPS VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=10.53 L=4 nf=1
 XMBNC VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=0.64 L=8 nf=1
 XMBNS VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2.16 L=4 nf=1
-XMBPC VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=0.79 L=1 nf=1
+XMBPC VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=8.91 L=8 nf=1
 XMBT1 BTN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.73 L=4 nf=1
 XMBN1 BXN OUT BTN VSS sky130_fd_pr__nfet_01v8 W=0.68 L=1 nf=1
 XMBN2 VBUF VBUF BTN VSS sky130_fd_pr__nfet_01v8 W=0.68 L=1 nf=1

@@ -38,13 +38,14 @@ known by hand.
 
 | run | 10 ps | 100 ps (tedge) | difference |
 |---|---|---|---|
-| UP alone for 60 ns at mid-window, fifth cycle, charge into OUT | 330.93 fC | 329.81 fC | 1.12 fC |
-| locked at mid-window, tpulse 1.5 ns, fifth cycle | -0.012 fC | 0.015 fC | 0.027 fC |
+| attempt 1: UP alone for 60 ns at mid-window, fifth cycle, charge into OUT | 330.93 fC | 329.81 fC | 1.12 fC |
+| attempt 1: locked at mid-window, tpulse 1.5 ns, fifth cycle | -0.012 fC | 0.015 fC | 0.027 fC |
+| attempt 2: UP alone for 60 ns at mid-window | 436.76 fC | 436.64 fC | 0.12 fC |
+| attempt 2: locked at mid-window, tpulse 1.5 ns | -2.622 fC | -2.710 fC | 0.089 fC |
 
-Run: `make study` (benches/charge_step.sp at `.tran` maximum step 10 ps and 100 ps), tt, 27 C, on
-designs/sky130/chargepump.spice, working tree on top of ca8f3ae. The plan's bar is 0.2 fC: it holds
-for the locked pump (which barely conducts at this tpulse: the dead zone of docs/turn-on-study.md)
-and misses by 1.1 fC where the pump conducts for 60 ns with large, slow transients. Listed as
-hoglet:miss:charge_step; the record is to be run again on a pump that meets its rows. Before the
-benches were written, a one-pump deck at mid (not kept) gave a locked pump's net charge 0.28 fC
-off with a 1 ns step and 2.1 fC off with a 2 ns step, against 0.003 fC at 100 ps.
+Runs: `make study` (benches/charge_step.sp at `.tran` maximum step 10 ps and 100 ps), tt, 27 C, on
+designs/sky130/chargepump.spice of each attempt (docs/turn-on-study.md). The plan's bar is 0.2 fC:
+attempt 1's pump missed it by 1.1 fC where it conducted for 60 ns with its slow, large transients;
+the committed pump (attempt 2) is within it at both points. Before the benches were written, a
+one-pump deck at mid (not kept) gave attempt 1's locked net charge 0.28 fC off with a 1 ns step and
+2.1 fC off with a 2 ns step.

@@ -14,13 +14,13 @@ no test or run of the project covers it; the part it needs is on signoff/pending
 | O4 | signed currents broke the down-current row | tests/test_benches.py: the iout and charge benches on an ideal pump with unequal currents in both orders |
 | O5 | the datasheet had no place in the flow | not built yet (make datasheet, check-datasheet) |
 | L1 | the leakage fault holds at every corner, and the rail-switched cascode must rebuild its channel charge | leak and charge benches in sign-off (schematic); the turn-on study's probe reads GPC (docs/turn-on-study.md) |
-| L2 | a pump that never turns on passed net_charge | the phase_gain row (charge bench) and the project's phase_gain_small row (charge_small bench); at tt the sized schematic shows exactly this pump, 100 % phase-gain error (docs/turn-on-study.md) |
+| L2 | a pump that never turns on passed net_charge | the phase_gain row (charge bench) and the project's phase_gain_small row (charge_small bench); the sized schematic shows exactly this pump, 87 to 95 % phase-gain error over the corners (docs/turn-on-study.md) |
 | L3 | cascode_min_length may not fail current_window | partly: sizing.json predicts each fault's effect (cascode_min_length: 3.0 % against 5 %, not caught); the faults are not planted yet |
-| B1 | a 2 ns pulse can't slew node A at matching sizes | turn-on study attempt 1 (docs/turn-on-study.md), per-side charges qup_mid_fc and qdn_mid_fc, phase_gain; the finding holds on the sized schematic |
-| B2 | no budget tied leakage to buffer offset or counted switched gates | leak bench; idd_avg_ua of the charge bench (14.9 uA at tt on the schematic, run of docs/turn-on-study.md's commit) |
-| B3 | the charge bench's step sets accuracy and CI time | the step record in docs/benches.md: within 0.2 fC where the pump barely conducts, 1.0 to 3.7 fC off where it conducts for 60 ns (hoglet:miss:charge_step) |
+| B1 | a 2 ns pulse can't slew node A at matching sizes | turn-on study attempts 1 and 2 (docs/turn-on-study.md), per-side charges qup_mid_fc and qdn_mid_fc, phase_gain; the finding holds on the sized schematic |
+| B2 | no budget tied leakage to buffer offset or counted switched gates | leak bench; idd_avg_ua of the charge bench (14.6 to 15.7 uA over the corners on the schematic, signoff run of docs/turn-on-study.md's attempt 2) |
+| B3 | the charge bench's step sets accuracy and CI time | the step record in docs/benches.md: the committed pump within 0.2 fC of a 10 ps step at two points at tt (0.12 and 0.089 fC); attempt 1's pump missed by 1.1 fC |
 | B4 | the budget overran 2 cores | partly: .ci/run prints the wall time of each signoff run and of the whole run; one table deck per kit, device and temperature with every L and VSB as an instance, CPU time printed (58.7 s SKY130, 8.9 s SG13G2, docs/kits.md); the sweep apart from the lookup (tests/test_tables.py); sizing not built yet |
-| B5 | the area line had no parts, the 30-sample sigma no margin | partly: signoff prints cp_psrc.area_um2 and cp_nsrc.area_um2 for the drawn source pairs; the pair coefficients measured on both kits (docs/kits.md: 4.68 and 8.22 mV um on SKY130); area per line in designs/sky130/sizing.json (7019 um2 predicted, over the 6000 um2 row) |
+| B5 | the area line had no parts, the 30-sample sigma no margin | partly: signoff prints cp_psrc.area_um2 and cp_nsrc.area_um2 for the drawn source pairs; the pair coefficients measured on both kits (docs/kits.md: 4.68 and 8.22 mV um on SKY130); area per line in designs/sky130/sizing.json (7166 um2 predicted, over the 6000 um2 row) |
 
 ## Second review of the plan (issue 6)
 

@@ -3,12 +3,14 @@
 The central design study of the plan (design review O2, L2, B1): at each turn-on, node A (B) must
 reach its on-level before the side's current reaches OUT, and what that takes out of the pump moves
 net charge with V(OUT). A row that stays out of reach needs analysis and three recorded attempts.
-This is attempt 1.
+Attempts 1 and 2 are recorded.
 
 | attempt | what it is | up side lost, lo / mid / hi | down side lost, lo / mid / hi | verdict |
 |---|---|---|---|---|
-| 0 (reference) | the same pump with the pre-charge switches held off | 390 / 277 / 233 fC | 96 / 100 / 102 fC | - |
-| 1 | pre-charge of A from AR and of B from BR for three gate delays at each turn-on, AR and BR decoupled by 1 pF | 379 / 270 / 230 fC | 89 / 96 / 101 fC | removes 2 to 8 % of the loss; the loss is not node A's swing alone |
+| 0 (reference) | attempt 1's pump with the pre-charge switches held off | 390 / 277 / 233 fC | 96 / 100 / 102 fC | - |
+| 1 | pre-charge of A from AR and of B from BR for three gate delays (0.35 ns) at each turn-on, AR and BR decoupled by 1 pF | 379 / 270 / 230 fC | 89 / 96 / 101 fC | removes 2 to 8 % of the loss; the loss is not node A's swing alone |
+| 2 | pre-charge pulse longer than PS's rise (delay inverters at L = 2 um, about 2.9 ns), pre-charge switches as wide as the source switches, the VBPC diode no narrower than the tables' 5 um (8.91 x 8 um) | 200 / 164 / 149 fC | 84 / 88 / 90 fC | halves the up side's loss; still a dead zone at tpulse 1.5 ns (phase gain 89.6 % at tt) |
+| 2, reference | attempt 2's pump with the pre-charge switches held off | 344 / 290 / 233 fC | 100 / 103 / 105 fC | - |
 
 "Lost" is iref x (tlong + tedge) less the charge a side alone gives OUT in a 60 ns pulse, the fifth
 cycle from rest (601 fC would be a loss of none).
@@ -27,10 +29,11 @@ cycle from rest (601 fC would be a loss of none).
   once as sized and once with SPCU's gate on VDD and SPCD's gate on VSS (the reference).
 - Probe: benches/turn_on_probe.sp, one pump, UP alone at mid-window, 60 ns pulses: VBP, PS, A,
   GPC and the OUT current read at points of the fourth cycle.
-- Runs: `make study` (benches/study.sh sky130, outside CI), on the working tree on top of ca8f3ae,
-  whose designs/sky130/chargepump.spice is the one committed with this record.
+- Runs: `make study` (benches/study.sh sky130, outside CI). Attempt 1: on the working tree on top
+  of ca8f3ae (designs/sky130/chargepump.spice as committed in 726ed90). Attempt 2: on the working
+  tree on top of 1ecfa9a, whose designs/sky130/chargepump.spice is the one committed with this record.
 
-## Figures
+## Figures of attempt 1
 
 - The loss is far above the hand figure and falls with V(OUT) by about 143 fC/V on the up side
   (390 to 233 fC over 1.1 V), near C_A; an offset of about 230 fC stays at vhi, where A swings 0.3 V.
@@ -43,13 +46,52 @@ cycle from rest (601 fC would be a loss of none).
   the 155 fC that A dumps on VBUF at each turn-off within a cycle, so SW1 does not hold A at
   V(OUT). At 5 ns A is at 1.09 V (MPC on, A discharging into OUT).
 - So in attempt 1 the pre-charge sets A near AR, but the loss comes from the source's gate kick and
-  from a buffer that cannot do its part; node A's swing is the smaller term.
+  from a buffer that cannot do its part; node A's swing is the smaller term. (Attempt 2 revised the
+  second part: a stronger buffer made the loss worse; MP's channel charge, drawn from A while PS
+  rises, is the larger term.)
 - Consequence on the rows, charge bench at tt on the schematic (benches/charge.sp, same run): with
   tpulse 1.5 ns neither side turns on (up alone 0.012 fC against 16 fC), net charge 0.52 fC and a
   phase-gain error of 100 %: a dead zone, as the second review's case 1 foresaw.
 
-## What attempt 2 will change
+## Attempt 2
 
-Decouple VBP and VBN many times the sources' gate-source capacitance (or hold PS near VDD while the
-side is off so that no kick reaches VBP), give the buffer the current to restore A and B within
-a cycle, and size the sources with the smallest gate area the mismatch aim allows. Not run yet.
+What attempt 1 pointed at was tried in variants, each re-sized by `hoglet size` and run through the
+study's decks (benches/study.sh) and, for the best, the charge and iout benches at tt on the
+schematic, in a copy of the working tree on top of 726ed90 and 1ecfa9a (runs not kept):
+
+| variant | change | area predicted | up lost lo / mid / hi | down lost | phase gain at 1.5 ns |
+|---|---|---|---|---|---|
+| V1a, V1b | VBP, VBN, VBPC, VBNC decoupled by 5 pF, 10 pF | 13855, 20984 um2 | 187 / 138 / 121, 155 / 120 / 107 fC | 62-74, 48-58 fC | - |
+| V2a, V2b | buffer tails 4 uA, 10 uA | 7225, 7670 um2 | 344 / 330 / 332, 294 / 284 / 290 fC | 88-99, 85-96 fC | - |
+| V4e | pre-charge pulse about 2.9 ns, pre-charge switches as wide as SP and SN | 7053 um2 | 293 / 198 / 187 fC | 82-88 fC | - |
+| V5b | V4e and the VBPC diode at the tables' width: adopted as attempt 2 | 7166 um2 | 200 / 164 / 149 fC | 84-90 fC | 89.6 % |
+| V7 | V5b, 10 pF decoupling and a 1.67 % mismatch aim (MP 41 x 2 um) | 18683 um2 | 26 / 28 / 31 fC | 39-42 fC | 49.5 %; 20.6 % at 2.5 ns with 3.6 fC net charge |
+
+Findings:
+- MP's channel charge is taken from A while PS rises (about 2 ns): with a 0.35 ns pre-charge A fell
+  to 0.28 V (to -0.6 V with a stronger buffer) and MPC stayed off for 5 to 10 ns. A stronger buffer
+  makes the loss worse (V2) and breaks the supply row (20.5 and 32.5 uA predicted): not adopted.
+- GPC's swing kicked VBPC by 103 mV through 0.2 pF; the VBPC diode, 0.79 um wide, sat outside the
+  tables' 5 um reference and put VBPC 60 mV above its prediction, MP in triode at VDS 0.08 V. At
+  the tables' width (V5b) mismatch_max fell from 2.04 % to 0.46 % at tt.
+- Decoupling halves the loss but costs 6046 um2 at 5 pF and 11529 um2 at 10 pF against the
+  6000 um2 area row: not adopted at that size.
+- The source's gate area sets its turn-on: at 41 x 2 um (mismatch aim 1.67 %, above the plan's
+  1.2 % aim for a 1.5 % row: not adopted) the up side turns on nearly as fast as the down side,
+  but no tpulse met both net_charge and phase_gain (2.5 ns: 20.6 %, 3.6 fC; 3 ns: 6.1 %, 5.1 fC).
+
+Adopted as attempt 2: V5b (hoglet/sizing.py PRECHARGE_DELAY_L_UM, the pre-charge switch widths, the
+VBPC diode's minimum width; hoglet/pump.py's pass_pc_p role). Figures of the adopted design, `make
+study` on the working tree of this record: the table's attempt 2 rows, and VBP kicked by 40 mV (0.646
+to 0.686 V at 5 ns), A at 1.562 V before the pulse and 1.648 V at 5 ns, the up current into OUT 3.7 /
+7.4 / 8.6 uA at 5 / 20 / 55 ns. signoff run on the schematic, all corners: mismatch_window 0.34-0.83 %,
+mismatch_sigma 1.23-1.40 %, current_window 0.27-0.48 %, leakage 0.010-0.013 nA, pump currents 9.97-10.01 uA
+met; net_charge 0.14-4.12 fC, phase_gain 87-95 %, phase_gain_small 90-107 % and charge_settled
+(999 fC at three corners: not settled in five cycles) missed.
+
+## What attempt 3 will change
+
+Match the two sides' dead times rather than lower the loss further (the up side lags the down side
+by about 0.5 ns): equal channel charge in the two sources, a faster GPC pass gate against MPC's
+21.8 um gate, then tpulse near 3 ns; and decoupling sized to the area that the matched arrays leave.
+Not run yet.
