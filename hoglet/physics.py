@@ -15,6 +15,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from hoglet.lookup import Table, TableError, at_gmid, curves, nearest
+from hoglet.mismatch import Coefficients, sigma_ratio  # noqa: F401  (the law's one home, named here)
 
 
 # --- channel-length modulation -----------------------------------------------------------------
@@ -66,11 +67,6 @@ def rout_ohm(id_a: float, lambda_v: float) -> float:
 def cascode_rout_ohm(gm_cas_s: float, ro_cas_ohm: float, ro_src_ohm: float) -> float:
     """Output resistance of a cascoded source: ro_src + ro_cas + gm_cas ro_cas ro_src."""
     return ro_src_ohm + ro_cas_ohm + gm_cas_s * ro_cas_ohm * ro_src_ohm
-
-
-# --- Pelgrom mismatch: sigma_ratio and the fit live in hoglet.mismatch --------------------------
-
-from hoglet.mismatch import Coefficients, sigma_ratio  # noqa: E402,F401  (one home for the law)
 
 
 # --- switches ----------------------------------------------------------------------------------
