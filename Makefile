@@ -47,7 +47,7 @@ build/sky130/.sized: build/tables/sky130/.done specs/cp_10u.toml $(SOURCES)
 	$(PY) -m hoglet size specs/cp_10u.toml --kit sky130 --out build/sky130
 	touch $@
 
-# The turn-on study's runs (docs/turn-on-study.md), not part of `make` or CI.
+# The turn-on study's runs (doc/turn-on-study.md), not part of `make` or CI.
 study: build/sky130/.sized
 	benches/study.sh sky130
 

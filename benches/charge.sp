@@ -67,6 +67,9 @@ xua vdd 0 ibua upk zero oua chargepump
 irda vref ibda {iref}
 vmda omi oda 0
 xda vdd 0 ibda zero dnk oda chargepump
+* reltol 1e-5: at the default 1e-3 net charge moved by 0.5 fC with the deck's make-up and the
+* drift figures read the solver (doc/benches.md)
+.options reltol=1e-5
 .tran {tedge} {tend} 0 {tedge}
 .meas tran iklo integ i(vmklo) from={t7} to={t8}
 .meas tran ikmi integ i(vmkmi) from={t7} to={t8}

@@ -33,6 +33,8 @@ xd1 vdd 0 ibd1 upk dn1 od1 chargepump
 ird2 vref ibd2 {iref}
 vmd2 omi od2 0
 xd2 vdd 0 ibd2 upk dn2 od2 chargepump
+* reltol 1e-5: at the default 1e-3 a step's error moved by up to 22 points (doc/benches.md)
+.options reltol=1e-5
 .tran {tedge} {tend} 0 {tedge}
 .meas tran ikmi integ i(vmkmi) from={t8} to={tend}
 .meas tran iu1 integ i(vmu1) from={t8} to={tend}

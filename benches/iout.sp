@@ -1,48 +1,48 @@
-* iout: pump current over the output window, UP on and DN off (xup), DN on and UP off (xdn)
-* One source holds OUT of both and ramps it from vlo to vhi at 1 V/ms after 1 us at vlo, a
-* quasi-static sweep with a time step of 10 us (10 mV): a DC sweep of this pump needed gmin stepping
-* at every 10 mV point (about 0.4 s a point). OUT's capacitance, 9 fF by an AC run at 100 kHz, takes
-* 9 pA at this rate, under 0.0001 % of the pump current. vmu and vmd carry each side's current,
-* vout their difference.
-* Only raw vectors are measured (a par() expression adds a behavioural source to the circuit); the
-* figures are param expressions of those. mismatch_max_pct divides the largest difference by the
-* smallest mean over the window, so it never reads below abs(|Iup| - |Idn|) / mean at any point.
-.param vmid = {(vlo + vhi) / 2}
-.param rate = 1e3
-.param tr = {(vhi - vlo) / rate}
-.param tmid = {1u + tr / 2}
+* iout: pump current over the output window, one pump, UP on and then DN on
+* OUT is held by a source that ramps from vlo to vhi in 1.1 ms after 10 us at vlo, a quasi-static
+* sweep read on a 10 us grid (111 points, 10 mV apart on SKY130): a DC sweep of this pump needed gmin
+* stepping at every point. The same pump runs twice, UP on and then DN on (alterparam and reset), so
+* a Monte Carlo sample reads the up and down currents of one pump. OUT's capacitance, 9 fF by an AC
+* run at 100 kHz, takes under 10 pA at this rate.
+* Both runs are linearized onto the grid, so point k is the same V(OUT) in each; k = 56 is
+* mid-window. vm carries the pump's OUT current: the up current leaves OUT through it (i(vm) < 0).
+.param upon = 1
+.param dnon = 0
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-iru vref ibu {iref}
-ird vref ibd {iref}
-vupu upu 0 {vdd}
-vdnu dnu 0 0
-vupd upd 0 0
-vdnd dnd 0 {vdd}
-vout o 0 pwl(0 {vlo} 1u {vlo} {1u + tr} {vhi})
-vmu o ou 0
-vmd o od 0
-xup vdd 0 ibu upu dnu ou chargepump
-xdn vdd 0 ibd upd dnd od chargepump
-.tran 1u {1u + tr} 0 {0.01 / rate}
-* up current leaves OUT of xup (i(vmu) < 0); down current enters OUT of xdn (i(vmd) > 0)
-.meas tran iu_mid_a find i(vmu) at={tmid}
-.meas tran id_mid_a find i(vmd) at={tmid}
-.meas tran iu_lo_a max i(vmu) from=1u to={1u + tr}
-.meas tran iu_hi_a min i(vmu) from=1u to={1u + tr}
-.meas tran id_lo_a min i(vmd) from=1u to={1u + tr}
-.meas tran id_hi_a max i(vmd) from=1u to={1u + tr}
-.meas tran diff_hi_a max i(vout) from=1u to={1u + tr}
-.meas tran diff_lo_a min i(vout) from=1u to={1u + tr}
-.meas tran iu_a_a find i(vmu) at={tmid - 0.05 / rate}
-.meas tran iu_b_a find i(vmu) at={tmid + 0.05 / rate}
-.meas tran id_a_a find i(vmd) at={tmid - 0.05 / rate}
-.meas tran id_b_a find i(vmd) at={tmid + 0.05 / rate}
-.meas tran iup_mid_ua param='-iu_mid_a * 1e6'
-.meas tran idn_mid_ua param='id_mid_a * 1e6'
-.meas tran mismatch_mid_pct param='200 * (-iu_mid_a - id_mid_a) / (-iu_mid_a + id_mid_a)'
-.meas tran mismatch_max_pct param='200 * max(diff_hi_a, -diff_lo_a) / (-iu_lo_a + id_lo_a)'
-.meas tran ipump_dev_max_pct param='100 * max(max(-iu_hi_a + iu_mid_a, -iu_mid_a + iu_lo_a) / (-iu_mid_a), max(id_hi_a - id_mid_a, id_mid_a - id_lo_a) / id_mid_a)'
-.meas tran rout_up_mohm param='0.1 / abs(iu_b_a - iu_a_a) / 1e6'
-.meas tran rout_dn_mohm param='0.1 / abs(id_b_a - id_a_a) / 1e6'
+ir vref ib {iref}
+vup up 0 {vdd * upon}
+vdn dn 0 {vdd * dnon}
+vout o 0 pwl(0 {vlo} 10u {vlo} 1.11m {vhi})
+vm o out 0
+xdut vdd 0 ib up dn out chargepump
+.control
+tran 10u 1.11m 0 10u
+linearize i(vm) v(o)
+let iu = -i(vm)
+let vo = v(o)
+set upplot = $curplot
+alterparam upon = 0
+alterparam dnon = 1
+reset
+tran 10u 1.11m 0 10u
+linearize i(vm)
+
+* the window's points, 0 to 110; mid-window is 55
+let iu = abs({$upplot}.iu[1,111])
+let id = abs(i(vm)[1,111])
+let vw = {$upplot}.vo[1,111]
+let mm = 200 * (iu - id) / (iu + id)
+let iup_mid_ua = iu[55] * 1e6
+let idn_mid_ua = id[55] * 1e6
+let mismatch_mid_pct = mm[55]
+let mismatch_max_pct = vecmax(abs(mm))
+let devu = vecmax(abs(iu - iu[55])) / iu[55]
+let devd = vecmax(abs(id - id[55])) / id[55]
+* the larger of the two as (a + b + abs(a - b)) / 2: a ternary in `let` picked the wrong one
+let ipump_dev_max_pct = 50 * (devu + devd + abs(devu - devd))
+let rout_up_mohm = (vw[60] - vw[50]) / abs(iu[60] - iu[50]) / 1e6
+let rout_dn_mohm = (vw[60] - vw[50]) / abs(id[60] - id[50]) / 1e6
+print iup_mid_ua idn_mid_ua mismatch_mid_pct mismatch_max_pct ipump_dev_max_pct rout_up_mohm rout_dn_mohm
+.endc
 .end

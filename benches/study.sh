@@ -1,5 +1,5 @@
 #!/bin/sh
-# The turn-on study's runs (docs/turn-on-study.md), outside sign-off: each study deck with the kit's
+# The turn-on study's runs (doc/turn-on-study.md), outside sign-off: each study deck with the kit's
 # tt models, the corner's parameters and the committed pump, once as sized and once with the
 # pre-charge switches held off. Writes build/study/NAME.out. Usage: benches/study.sh [KIT]
 set -eu

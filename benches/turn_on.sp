@@ -1,5 +1,5 @@
 * turn_on: the charge each side gives OUT in one long pulse, and what its turn-on takes, at vlo, mid, vhi
-* The turn-on study's bench (docs/turn-on-study.md), not a sign-off bench. Six pumps, each side alone
+* The turn-on study's bench (doc/turn-on-study.md), not a sign-off bench. Six pumps, each side alone
 * at each window point, on for tlong (60 ns, long enough for node A or B to reach its on-level);
 * the charge into OUT in the fifth cycle, less iref x tlong, is what the turn-on took from the pump
 * (the turn-off returns nothing to OUT: SW1 and SW2 take A and B back to VBUF). tpulse is unused.

@@ -1,5 +1,5 @@
 * turn_on_probe: VBP, PS, A, GPC and the OUT current through one up pulse, UP alone at mid-window
-* The turn-on study's probe (docs/turn-on-study.md), not a sign-off bench: one pump, 60 ns pulses,
+* The turn-on study's probe (doc/turn-on-study.md), not a sign-off bench: one pump, 60 ns pulses,
 * readings in the fourth cycle from rest, 19 ns (before), 25, 40 and 75 ns after its start.
 .param per = {1 / fref}
 vdd vdd 0 {vdd}

@@ -30,7 +30,7 @@ SWITCH_DROP_V = 0.010        # source switch drop at the pump current
 FINGER_MAX_UM = 8.0          # widest finger the generator draws
 TPULSE_GRID_S = (1.0e-9, 1.5e-9, 2.0e-9, 2.5e-9, 3.0e-9)
 TPULSE_MIN_S = 1.5e-9        # the shortest overlap allowed, meant to exceed the pump's turn-on; the
-                             # sized pump does not turn on within it yet (docs/turn-on-study.md)
+                             # sized pump does not turn on within it yet (doc/turn-on-study.md)
 QNET_LIMIT_C = 3e-15
 DECAP_REPLICA_F = 1e-12      # AR and BR, the pre-charge sources
 DECAP_BIAS_F = 0.2e-12       # VBN, VBNC, VBP, VBPC
@@ -371,7 +371,7 @@ def record(z: Sizing, spec: Spec, generator: str) -> str:
 NOTE = """\
 Sized by the tool from the specification, the kit's gm/ID tables (tt, 27 C) and its Pelgrom fit;
 sizes a role, every device of the role alike. The turn-on pre-charge of A and B from AR and BR is
-the first candidate of the turn-on study (docs/turn-on-study.md); sizing.json gives its predicted
+the first candidate of the turn-on study (doc/turn-on-study.md); sizing.json gives its predicted
 residual net charge."""
 
 

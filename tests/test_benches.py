@@ -32,6 +32,13 @@ def test_iout_unequal_currents_both_orders(tmp_path, iup, idn):
     assert f["mismatch_max_pct"] == pytest.approx(abs(mm), rel=1e-3)
 
 
+def test_iout_reads_one_pump():
+    # a Monte Carlo sample must read the up and down currents of the same pump
+    deck = (ROOT / "benches" / "iout.sp").read_text()
+    instances = [line for line in deck.splitlines() if line.split()[-1:] == ["chargepump"]]
+    assert len(instances) == 1
+
+
 @pytest.mark.parametrize("kup, kdn", [(0.05, 1e-4), (1e-4, -0.08)])
 def test_iout_current_over_the_window(tmp_path, kup, kdn):
     # I = I0 (1 + k (V - 0.9)): the largest deviation from mid-window is k x 0.55 V, and

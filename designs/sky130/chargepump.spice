@@ -1,7 +1,7 @@
 * chargepump: written by hoglet size specs/cp_10u.toml --kit sky130; do not edit
 * Sized by the tool from the specification, the kit's gm/ID tables (tt, 27 C) and its Pelgrom fit;
 * sizes a role, every device of the role alike. The turn-on pre-charge of A and B from AR and BR is
-* the first candidate of the turn-on study (docs/turn-on-study.md); sizing.json gives its predicted
+* the first candidate of the turn-on study (doc/turn-on-study.md); sizing.json gives its predicted
 * residual net charge.
 .subckt chargepump VDD VSS IBIAS UP DN OUT
 XMIUN UPB UP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1

@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan of the pump was reviewed once before any work was filed ("Hoglet: design review of the
+plan"), by reading and by small ngspice probes on SKY130 test circuits, and a second time after the
+first sizing (the second review, three cases). Each finding is listed below with the case that
+fails, how much it matters, what was done and what covers it in the project today. "Not built
+yet" means no test or run covers it; the missing part stands on signoff/pending.
+
+Severity is high where a binding row of the specification fails without the fix, medium where a
+row can pass for the wrong reason or a figure goes unchecked, and low where only time, cost or a
+record is at stake.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - With the cascode gates biased, the leak bench at tt and 85 C gave 12.4 nA at 0.35 V and
+       15.8 nA at 1.45 V for each 1 mV of buffer offset, against a 1 nA limit.
+     - high (the leakage row fails at every corner)
+     - The off side's cascode gate is switched to its rail (MGPU, MGND in hoglet/pump.py).
+     - tests/test_pump.py; the leak bench at every corner at 85 C (leakage row, on the schematic
+       until the layout exists).
+   * - O2
+     - Equal 2 ns pulses at 10 uA gave net charge of -6.3, -2.9 and +6.4 fC at 0.35, 0.9 and
+       1.45 V: the swing of nodes A and B is lost at OUT and moves with V(OUT).
+     - high (net_charge fails at the window ends)
+     - The turn-on charge is modelled in hoglet/physics.py and the design cancels it (the turn-on
+       study); the charge bench prints each side alone.
+     - tests/test_physics_ngspice.py (turn-on charge of a drain node against a transient, both
+       kits); the net_charge row; doc/turn-on-study.md. check-prediction is not built yet.
+   * - O3
+     - A 30-sample sigma has about 13 % sampling error, so a right prediction misses a 15 % bar
+       about a quarter of the time, and the sigma was run at tt only.
+     - medium (the proof can pass or fail by chance)
+     - The proof uses 60 samples and prints the sampling band; the row runs 30 seeds at tt,
+       ss_cold and ff_cold; sizing aims at 1.2 %.
+     - The mismatch_sigma row (locked limits); tests/test_mismatch.py (Pelgrom fit against a
+       30-mirror Monte Carlo with its band). The 60-sample proof is not built yet.
+   * - O4
+     - With current into OUT positive, the down current printed about -10 uA and failed
+       9-11 uA at every corner; a signed up-minus-down mismatch read about 200 %.
+     - high (two rows fail on a sign)
+     - Every _ua figure is a magnitude; mismatch is (abs(Iup) - abs(Idn)) / mean.
+     - tests/test_benches.py: iout and charge on an ideal pump with unequal currents in both
+       orders.
+   * - O5
+     - CI ended at the open list, so a committed datasheet could keep an older run's figures.
+     - low (a record goes stale, no row changes)
+     - make datasheet after each signoff run, make check-datasheet in CI.
+     - Not built yet (hoglet:unbuilt:datasheet).
+   * - L1
+     - 33-43 nA at 1 mV of offset over all five process corners at 85 C; a rail-switched 60/1
+       cascode must rebuild about 80 fC of channel charge at each turn-on.
+     - high (leakage at every corner; the remedy costs turn-on charge)
+     - As O1; the cascodes are kept small and VBPC and VBNC decoupled.
+     - The leak and charge benches in sign-off (schematic); the turn-on study's probe reads GPC.
+   * - L2
+     - A test stack with 2 ns pulses gave under 0.03 fC from the up side, and net charge of
+       0.03 fC at mid-window passed a pump with a dead zone.
+     - high (net_charge passes a pump that does not pump)
+     - The phase_gain row; tpulse is the design's choice, recorded in its description.
+     - The phase_gain row (charge bench) and the project's phase_gain_small row (charge_small
+       bench). The sized schematic is such a pump today: 87 to 95 % phase-gain error.
+   * - L3
+     - The cascode_min_length fault moved current_window from 0.10 % to 1.4 % in one probe
+       (limit 5 %) and from 4 % to 17 % in another.
+     - medium (a planted fault may pass unseen)
+     - Sizing predicts each fault's effect; a fault not caught is listed, and the design is
+       never weakened to catch it.
+     - designs/sky130/sizing.json (cascode_min_length predicted at 3.0 %, not caught). The
+       faults are not planted yet.
+   * - B1
+     - With ideal bias and buffer, SP 20/0.15, MP 80/2 and MPC 40/1 delivered 0.007 fC of an ideal
+       29 fC in a 2 ns pulse at 0.9 V: node A never slewed.
+     - high (phase_gain and net_charge)
+     - The turn-on charge budget, the pre-charge study, per-side charges, the phase_gain row.
+     - doc/turn-on-study.md (attempts 1 and 2); qup_mid_fc and qdn_mid_fc of the charge bench. The
+       finding still holds on the sized schematic.
+   * - B2
+     - 23 nA per mV of offset at 1.45 V with the cascodes biased; switching gates of about
+       0.3 pF through 1 V at 4.6 MHz costs about 1.4 uA per side.
+     - medium (leakage, and the supply-current stretch row)
+     - Cascode gates to the rails (O1); the switched gates counted in decoupling, turn-on time
+       and supply current.
+     - The leak bench; idd_avg_ua of the charge bench (14.6 to 15.7 uA over the corners).
+   * - B3
+     - A 1 ns step gave -9.2 fC where 10 ps gave -3.42 fC; 10 ps steps cost about 60 minutes on
+       SG13G2 alone.
+     - medium (net_charge read wrong, or CI too slow)
+     - Maximum step tedge (100 ps), one comparison at tt against 10 ps within 0.2 fC.
+     - The step record in doc/benches.md (within 0.2 fC at two points at tt).
+   * - B4
+     - 3 minutes of tables and 20 of sign-off per kit on 8 cores came to about 186 minutes on 2
+       cores, and several lines had no budget.
+     - low (CI time only)
+     - Budgets in CPU-minutes and run counts; one table deck per kit, device and temperature;
+       the sweep apart from the lookup.
+     - .ci/run prints its wall and CPU time; tests/test_tables.py; doc/kits.md (table CPU time).
+   * - B5
+     - At gm/ID near 16 a 1.2 % sigma needs about 960 um2 of matched gate on SKY130 before
+       dummies, rings and decoupling, and the area line had no parts.
+     - medium (the area row)
+     - Area per line in sizing.json; sizing aims at 1.2 %.
+     - designs/sky130/sizing.json (7166 um2 predicted, over the 6000 um2 row); signoff prints
+       cp_psrc.area_um2 and cp_nsrc.area_um2.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With a 0.65 ns turn-on and tpulse 0.5 ns, errors under 0.15 ns give no charge while the
+       1 ns step of phase_gain reads only 15 % short, so phase_gain passes a dead zone.
+     - high (a dead zone passes sign-off)
+     - benches/charge_small.sp applies 0.1 and 0.2 ns either way; the project's row
+       phase_gain_small holds each step within 20 %.
+     - tests/test_benches.py (an ideal pump with the case's turn-on passes phase_gain and fails
+       phase_gain_small); the phase_gain_small row.
+   * - 2
+     - Net charge is held to 3 fC with nominal devices only: at tpulse 10 ns a 1.5 % sigma adds
+       1.5 fC per sigma.
+     - high (net_charge fails in silicon for long pulses)
+     - Sizing applies abs(qnet) + 3 sigma iref tpulse <= 3 fC when it picks tpulse.
+     - designs/sky130/sizing.json (tpulse_rule, unmet at 39.0 fC). No Monte Carlo of the charge
+       bench yet: hoglet:miss:review/net_charge_mismatch.
+   * - 3
+     - Two cycles within 0.1 fC bound the drift per cycle, not the drift to come: a 3.2 us node
+       still rising 0.1 fC a cycle at 2.0 fC ends near 3.4 fC.
+     - medium (net_charge read before it settles)
+     - The charge bench prints the drift to come from its last three cycles; the project's row
+       charge_settled holds it under 0.1 fC.
+     - tests/test_benches.py (an ideal pump drifting with 3.2 us); the charge_settled row.

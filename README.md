@@ -25,7 +25,7 @@ On a fresh Debian machine, from the project's root:
   ihp-sg13g2).
 
 `.ci/run` does all of it from a clean clone: installs what it uses, `make`, `make test`, both
-signoff runs, and prints signoff/pending and its wall time.
+signoff runs, and prints signoff/pending, its wall time and its CPU time.
 
 ## What is built
 
@@ -33,11 +33,12 @@ signoff runs, and prints signoff/pending and its wall time.
 |---|---|
 | cp_psrc: MP and its bias twin, common centroid, n-tap ring (SKY130) | drawn; drc, lvs, pex pass in signoff |
 | cp_nsrc: MN and its bias twin, common centroid, p-tap ring (SKY130) | drawn; drc, lvs, pex pass in signoff |
-| gm/ID tables and Pelgrom fits of both kits (`make tables`), lookups (`hoglet lookup`) | built; docs/kits.md |
+| gm/ID tables and Pelgrom fits of both kits (`make tables`), lookups (`hoglet lookup`) | built; doc/kits.md |
 | the whole pump on SKY130: sized schematic from specs/cp_10u.toml (`hoglet size`) | sized; signoff holds the schematic to every row; most rows are not met yet (signoff/pending) |
-| benches: iout, charge, charge_small, leak | built; docs/benches.md |
-| the turn-on study | attempt 1 recorded, docs/turn-on-study.md |
+| benches: iout (one pump, UP on then DN on), charge, charge_small (both at reltol 1e-5), leak | built; doc/benches.md |
+| the turn-on study | attempts 1 and 2 recorded, doc/turn-on-study.md |
 | the pump's layout, LEF, Verilog-A, faults, SG13G2 pump | not built yet: see signoff/pending |
 
 The sizes of the two source-pair cells are first estimates (designs/sky130/sources.toml), not yet
-taken from the sizing tool. docs/review.md lists each design-review finding and what covers it.
+taken from the sizing tool. doc/design_review.rst lists each design-review finding, its severity
+and what covers it.

@@ -1,0 +1,122 @@
+# Benches
+
+Plain ngspice decks in benches/, run by signoff with the corner's models, parameters (vlo, vhi,
+iref, fref, tphase, tedge) and the design's tpulse (designs/KIT/pump.param). Each prints its figures
+as `name = value`. tests/test_benches.py runs each on an ideal pump (tests/cases/) whose figures are
+known by hand.
+
+| bench | method | figures |
+|---|---|---|
+| iout | one pump, OUT held by a source ramped from vlo to vhi in 1.1 ms and read on a 10 us grid (111 points); run once with UP on and once with DN on (alterparam, reset) | iup_mid_ua, idn_mid_ua, mismatch_mid_pct, mismatch_max_pct, ipump_dev_max_pct, rout_up_mohm, rout_dn_mohm |
+| charge | eleven pumps, OUT held at vlo, mid, vhi: locked, UP leading by tphase, DN leading, each side alone at mid; five cycles from rest, step at most tedge, reltol 1e-5 | qnet_lo_fc, qnet_mid_fc, qnet_hi_fc, qnet_max_fc, qup_mid_fc, qdn_mid_fc, qgain_err_max_pct, idd_avg_ua, qdrift_lo/mid/hi/max_fc |
+| charge_small | five pumps at mid: locked, UP and DN leading by 0.1 and 0.2 ns; reltol 1e-5 | qgain_small_err_max_pct (row phase_gain_small, the project's own) |
+| leak | UP = DN = 0, OUT ramped as in iout, at 85 C by the row's `at` | ileak_max_na, ileak_mid_na |
+| turn_on, turn_on_probe | the turn-on study's decks, outside sign-off (`make study`) | lost charge per side, node voltages |
+
+## The iout bench
+
+The up and down currents come from the same pump, as in silicon: the deck runs the ramp twice,
+UP on and then DN on, with `alterparam` and `reset` between the runs, and linearizes both onto the
+same 10 us grid so that point k is the same V(OUT) in each. A Monte Carlo sample keeps its
+mismatch across the reset (the same up current to ten digits in both runs of one ff_cold sample,
+and a different one with another seed). mismatch_max_pct is the largest pointwise
+abs(abs(Iup) - abs(Idn)) / mean over the 111 points.
+
+An earlier form took Iup from one pump instance and Idn from another, so each Monte Carlo sample
+carried a second pump's input mirror. Both forms on the nominal pump at tt (`signoff sim
+signoff/chargepump_sky130.toml iout --corner tt --schematic`, on ba7f1b5 and on the working tree
+above it):
+
+| figure | two pumps | one pump |
+|---|---|---|
+| iup_mid_ua | 9.99162 | 9.99161 |
+| idn_mid_ua | 10.0034 | 10.0034 |
+| mismatch_mid_pct | -0.118314 | -0.118351 |
+| mismatch_max_pct | 0.461636 | 0.461447 |
+| ipump_dev_max_pct | 0.274617 | 0.274935 |
+| rout_up_mohm | 30.0096 | 29.9999 |
+| rout_dn_mohm | 68.8561 | 68.8579 |
+| mismatch_sigma, 30 samples at tt | 1.2302 % | 0.9373 % |
+
+Every nominal figure agrees within 0.0004 percentage points or 0.03 %. The sigma reads one pump;
+30 samples carry about 13 % sampling error, so the fall from 1.23 % to 0.94 % is the removed
+second mirror plus chance. A DC sweep of the same netlist gave iup_mid_ua 9.951354 against
+9.95134 from a ramp (an earlier pump). At reltol 1e-5 and 1e-6 the iout figures moved by under
+0.0003 percentage points and 0.1 % from the default tolerance, so iout keeps the defaults.
+
+## Tolerances of the charge benches
+
+Net charge is a difference of two charges of about 20 fC each, read to 0.1 fC, so the Newton
+tolerance matters: at the default reltol 1e-3 an error of 10 nA in a 10 uA current lasts the
+cycle. The charge and charge_small decks, as signoff writes them for the committed pump, were run
+with their `.options` changed and nothing else, on ngspice 45 with signoff's start-up file (/tmp, one folder and one thread a run), at tt
+and ss_cold (trap is ngspice's default method):
+
+| figure | corner | trap, 1e-3 | trap, 1e-4 | trap, 1e-5 | trap, 1e-6 | gear, 1e-3 | gear, 1e-5 | gear, 1e-6 |
+|---|---|---|---|---|---|---|---|---|
+| qnet_lo_fc | tt | -2.7051 | -2.6533 | -2.6366 | -2.6363 | -2.8871 | -2.6481 | -2.6385 |
+| qnet_mid_fc | tt | -2.4415 | -2.6067 | -2.5980 | -2.5970 | -2.8873 | -2.6167 | -2.6006 |
+| qnet_hi_fc | tt | -2.3842 | -2.3267 | -2.3213 | -2.3202 | -2.6187 | -2.3391 | -2.3232 |
+| qdn_mid_fc | tt | -2.4440 | -2.6119 | -2.6210 | -2.6189 | -2.7645 | -2.6325 | -2.6212 |
+| gdn_hi_pct | tt | 54.171 | 54.831 | 53.206 | 53.204 | 53.132 | 53.136 | 53.191 |
+| qgain_err_max_pct | tt | 89.604 | 89.474 | 89.556 | 89.545 | 89.893 | 89.592 | 89.554 |
+| largest cycle-to-cycle change of a lock pump, fC | tt | 0.053 | 0.065 | 0.0046 | 0.0023 | 0.0042 | 0.0036 | 0.0026 |
+| qdrift_max_fc | tt | 0.0090 | 999 | 0.0018 | 0.0005 | 0.0042 | 0.0006 | 0.0001 |
+| qnet_hi_fc | ss_cold | 0.1431 | 0.1198 | 0.1177 | 0.1177 | -0.0218 | 0.1148 | 0.1168 |
+| qdn_mid_fc | ss_cold | -0.0789 | -0.0933 | -0.0930 | -0.0901 | -0.1675 | -0.0932 | -0.0909 |
+| gdn_hi_pct | ss_cold | 92.132 | 93.133 | 92.781 | 92.788 | 92.246 | 92.728 | 92.781 |
+| largest cycle-to-cycle change of a lock pump, fC | ss_cold | 0.0023 | 0.0182 | 0.0008 | 0.0006 | 0.0103 | 0.0006 | 0.0004 |
+| qdrift_max_fc | ss_cold | 0.0023 | 999 | 0.0003 | 0.0006 | 0.0029 | 0.0005 | 0.0001 |
+| gs_d1_pct (charge_small) | tt | 81.959 | 59.955 | 60.187 | 59.681 | 63.124 | 60.051 | 59.617 |
+| gs_d1_pct (charge_small) | ss_cold | 107.241 | 98.021 | 98.275 | 98.347 | 101.202 | 98.547 | 98.393 |
+| CPU s, charge | tt | 187 | 207 | 267 | 339 | 258 | 297 | 392 |
+| CPU s, charge_small | ss_cold | 68 | 71 | 75 | 103 | 61 | 78 | 113 |
+
+The benches run at reltol 1e-5 with trap. Against 1e-6 every charge moved by under 0.004 fC, every
+percentage of the charge bench by under 0.08 points, each small step by under 0.51 points (0.005 fC),
+and every cycle-to-cycle change by under 0.003 fC, so the drift row
+reads the pump: its largest change in the last cycles was 0.0046 fC at tt and 0.0008 fC at
+ss_cold, against 0.065 fC at 1e-4, where the row read 999 by chance. At 1e-5 trap and gear agree
+within 0.02 fC and 0.1 points, so the method stays trap. At the default tolerance they differed
+by 0.45 fC and 19 points, which is the ringing that an earlier probe saw. The cost is 1.4 times
+the CPU time of the default: about 270 s a corner for charge and 75 s for charge_small on the
+committed schematic. The decks keep all eleven (five) pumps together: splitting them was not
+needed to meet the bar.
+
+Runs: the decks of `signoff run signoff/chargepump_sky130.toml` on ba7f1b5 (build/signoff/.../spec/
+charge/tt and ss_cold), with the `.options` line added before `.tran`, run by hand with ngspice in
+a folder each; the folders were not kept.
+
+## Method notes
+
+- DC sweeps of this pump needed gmin stepping at every point (about 0.4 s a point, 80 s a sweep),
+  so iout and leak sweep OUT by a slow ramp in a transient instead. OUT's capacitance, 9 fF by an
+  AC run at 100 kHz, takes 9 pA at 1 V/ms: under 0.0001 % of the pump current, and read as leakage
+  on the leak bench (about 1 % of its 1 nA limit, reading high).
+- A `par()` expression in a `.meas` adds a behavioural source to the circuit, which broke DC
+  convergence; the benches measure raw vectors and compute figures with `param=` lines, or in the
+  iout deck with vector arithmetic in its `.control` block (which holds the analyses, so the deck
+  has no `.tran` line of its own).
+
+## Rules carried from the second review of the plan
+
+| part | rule | case | state |
+|---|---|---|---|
+| charge_small | phase errors of +-0.1 and +-0.2 ns at mid; each step, less the locked net charge, within 20 % of iref x error | 1 | built, row phase_gain_small |
+| charge | settling: from the last three cycles' net charges, d1 = q4 - q3, d2 = q5 - q4, r = d2 / d1; the drift to come, d2 r / (1 - r) for abs(r) < 1, under 0.1 fC; both changes under 0.005 fC count as settled; otherwise 999 fC (not settled in the fixed count) | 3 | built, row charge_settled |
+| sizing | tpulse so that abs(qnet) + 3 sigma iref tpulse <= 3 fC at the predicted qnet and sigma | 2 | built (sizing.json tpulse_rule), unmet |
+| charge, Monte Carlo | a fixed-seed Monte Carlo of the charge bench confirms the sizing rule | 2 | not built |
+
+## Time step of the charge benches (design review B3)
+
+| run | 10 ps | 100 ps (tedge) | difference |
+|---|---|---|---|
+| attempt 1: UP alone for 60 ns at mid-window, fifth cycle, charge into OUT | 330.93 fC | 329.81 fC | 1.12 fC |
+| attempt 1: locked at mid-window, tpulse 1.5 ns, fifth cycle | -0.012 fC | 0.015 fC | 0.027 fC |
+| attempt 2: UP alone for 60 ns at mid-window | 436.76 fC | 436.64 fC | 0.12 fC |
+| attempt 2: locked at mid-window, tpulse 1.5 ns | -2.622 fC | -2.710 fC | 0.089 fC |
+
+Runs: `make study` (benches/charge_step.sp at `.tran` maximum step 10 ps and 100 ps), tt, 27 C, on
+designs/sky130/chargepump.spice of each attempt (doc/turn-on-study.md), at the default tolerances.
+The plan's bar is 0.2 fC. Attempt 1's pump missed it by 1.1 fC where it conducted for 60 ns with
+its slow, large transients. The committed pump (attempt 2) is within it at both points.
