@@ -148,3 +148,49 @@ Second review of the plan
      - The charge bench prints the drift to come from its last three cycles; the project's row
        charge_settled holds it under 0.1 fC.
      - tests/test_benches.py (an ideal pump drifting with 3.2 us); the charge_settled row.
+
+Review of the first landing
+---------------------------
+
+Found by trying the project as a new user would, on a clean clone of ba7f1b5, and by probes on
+copies of its netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The open list held whole checks (chargepump_sky130:spec), so a met row that regressed, such
+       as mismatch_sigma on the schematic at 1.40 % of 1.5 %, still gave a green CI.
+     - medium (a met row can regress unseen)
+     - signoff/pending lists items (NAME:spec:ITEM) with their figures; met items gate CI.
+     - Every signoff run in CI. A scratch copy with MN widened to 21.6 um failed the run on
+       pump_current_down/schematic (12.44 uA) and mismatch_window/schematic (22.4 %).
+   * - F2
+     - The iout bench took Iup from one pump and Idn from another, so each Monte Carlo sample
+       carried a second input mirror: 1.23 % against 0.94 % for one pump at tt (30 samples).
+     - medium (mismatch_sigma read a circuit that does not exist)
+     - One pump, run with UP on and then DN on (alterparam, reset), read on one grid.
+     - tests/test_benches.py (one instance, unequal currents in both orders); doc/benches.md
+       (both forms on the nominal pump agree within 0.0004 points).
+   * - F3
+     - At the default tolerances net charge moved by 0.5 fC with the deck's make-up, a small step by
+       22 points, and the drift row read 999 or passed by chance.
+     - high (net_charge, phase_gain_small and charge_settled read the solver)
+     - The charge and charge_small decks run at reltol 1e-5, within 0.004 fC and 0.51 points of
+       1e-6.
+     - doc/benches.md (tolerance table at tt and ss_cold).
+   * - F4
+     - A Monte Carlo sample at ff_cold (seed 20261220) rested with its bias dead: the loop MBPS,
+       VBNC, MNCR, VBP held a zero-current state, and the ideal reference drove IBIAS to 48.8 V.
+       With a reference that cannot pull IBIAS above VDD the committed pump never started at tt.
+     - high (a pump that does not start fails every row)
+     - The cascode biases are fed forward from IBIAS: MBPS is the VBPC diode's twin, gate on
+       VBPC, so no bias loop has a zero-current state.
+     - The powerup bench and the project's rows startup (every corner) and startup_mismatch (30
+       samples at tt, ss_cold and ff_cold); `signoff run --seed 20261220` with no dead sample.

@@ -56,7 +56,7 @@ class PumpSizes:
     buf_pair_p: Size     # PMOS input pair and its NMOS mirror load
     buf_load_n: Size
     buf_tail_p: Size
-    bias_src_p: Size     # MBPS: feeds the VBNC diode from VBP
+    bias_src_p: Size     # MBPS: feeds the VBNC diode, a twin of the VBPC diode
     bias_diode_n: Size   # MBNC
     bias_src_n: Size     # MBNS: feeds the VBPC diode from VBN
     bias_diode_p: Size   # MBPC
@@ -126,8 +126,10 @@ def devices(z: PumpSizes) -> tuple[Mos, ...]:
     add(_m("MNCI", n, "IBIAS", "VBNC", "BI", "VSS", z.cascode_n))
     add(_m("MNI", n, "BI", VBN, "NSI", "VSS", z.source_n))
     add(_m("SNI", n, "NSI", "VDD", "VSS", "VSS", z.switch_n))
-    # cascode biases: diodes fed from the other side's mirror
-    add(_m("MBPS", p, "VBNC", "VBP", "VDD", "VDD", z.bias_src_p))
+    # cascode biases, fed forward from IBIAS: MBNS sets the VBPC diode's current and MBPS copies it
+    # into the VBNC diode. MBPS once hung on VBP, which closed a loop through the replica's
+    # cascode (MBPS, VBNC, MNCR, VBP) with a stable zero-current state.
+    add(_m("MBPS", p, "VBNC", "VBPC", "VDD", "VDD", z.bias_src_p))
     add(_m("MBNC", n, "VBNC", "VBNC", "VSS", "VSS", z.bias_diode_n))
     add(_m("MBNS", n, "VBPC", VBN, "VSS", "VSS", z.bias_src_n))
     add(_m("MBPC", p, "VBPC", "VBPC", "VDD", "VDD", z.bias_diode_p))

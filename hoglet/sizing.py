@@ -228,6 +228,9 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
     vbpc = a_on - up.vgs_cascode_v
     i_b = i_a / BIAS_RATIO
     half = BUF_TAIL_A / 2
+    # VBPC sets A_on, so MP's VDS: its diode no narrower than the tables' reference width, where the
+    # lookup holds (a 0.79 um wide diode sat 70 mV above its predicted VBPC, MP in triode)
+    bias_diode_p = diode_size(tp, vdd - vbpc, i_b, tp.w_ref_um)
     sizes = PumpSizes(
         source_p=Size(up.w_source_um, up.l_source_um, pair_fingers(up.w_source_um)[1]),
         source_n=Size(down.w_source_um, down.l_source_um, pair_fingers(down.w_source_um)[1]),
@@ -244,12 +247,9 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
         buf_pair_p=at_gmid_size(tp, half, BUF_PAIR_GMID["pmos"], 0.3, wp),
         buf_load_n=at_gmid_size(tn, half, BUF_LOAD_GMID, 0.5, wn),
         buf_tail_p=Size(_round_up(up.w_source_um * BUF_TAIL_A / i_a, 0.01), up.l_source_um),
-        bias_src_p=Size(_round_up(up.w_source_um / BIAS_RATIO, 0.01), up.l_source_um),
         bias_diode_n=diode_size(tn, vbnc, i_b, wn),
         bias_src_n=Size(_round_up(down.w_source_um / BIAS_RATIO, 0.01), down.l_source_um),
-        # VBPC sets A_on, so MP's VDS: its diode no narrower than the tables' reference width, where the
-        # lookup holds (a 0.79 um wide diode sat 70 mV above its predicted VBPC, MP in triode)
-        bias_diode_p=diode_size(tp, vdd - vbpc, i_b, tp.w_ref_um),
+        bias_diode_p=bias_diode_p, bias_src_p=bias_diode_p,
         decap_bias_n=decap_size(tn, DECAP_BIAS_F), decap_bias_p=decap_size(tp, DECAP_BIAS_F),
         decap_rep_n=decap_size(tn, DECAP_REPLICA_F), decap_rep_p=decap_size(tp, DECAP_REPLICA_F))
 

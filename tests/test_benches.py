@@ -120,10 +120,42 @@ def test_a_growing_drift_reads_as_unsettled(tmp_path):
     assert f["qdrift_max_fc"] == 999
 
 
-def test_a_bench_without_its_parameters_fails(tmp_path):
+def test_powerup_reads_a_pump_that_starts(tmp_path):
+    f = run_bench("powerup", tmp_path, iup=10e-6, idn=9.8e-6)
+    assert f["iup_fast_ua"] == pytest.approx(10.0, rel=1e-4)
+    assert f["iup_slow_ua"] == pytest.approx(10.0, rel=1e-4)
+    assert f["idn_fast_ua"] == pytest.approx(9.8, rel=1e-4)
+    assert f["idn_slow_ua"] == pytest.approx(9.8, rel=1e-4)
+    assert f["istart_min_ua"] == pytest.approx(9.8, rel=1e-4)
+
+
+@pytest.mark.parametrize("iup, idn", [(10e-6, 9.3e-6), (9.3e-6, 10e-6)])
+def test_powerup_takes_the_least_current_in_either_order(tmp_path, iup, idn):
+    f = run_bench("powerup", tmp_path, iup=iup, idn=idn)
+    assert f["istart_min_ua"] == pytest.approx(9.3, rel=1e-4)
+
+
+def test_powerup_fails_a_pump_whose_bias_is_held_off(tmp_path):
+    # the startup rows hold istart_min_ua at 9 uA or more
+    f = run_bench("powerup", tmp_path, iup=0.0, idn=0.0)
+    assert f["istart_min_ua"] < 9
+
+
+def test_powerup_reference_cannot_pull_ibias_above_vdd(tmp_path):
+    # the ideal pump loads IBIAS with 650 kohm: 10 uA would need 6.5 V, so the source gives what VDD allows
+    pump = tmp_path / "pump.spice"
+    pump.write_text(IDEAL.read_text().replace("rb IBIAS VSS 65k", "rb IBIAS VSS 650k"))
+    deck = (ROOT / "benches" / "powerup.sp").read_text().replace(
+        "print iup_fast_ua", "let vib = v(ib)[length(v(ib)) - 1]\nprint vib iup_fast_ua")
+    f = run_bench_raw(tmp_path, deck, CORNER | PUMP, pump)
+    assert 1.5 < f["vib"] < 1.8
+
+
+@pytest.mark.parametrize("bench", ["iout", "powerup"])
+def test_a_bench_without_its_parameters_fails(tmp_path, bench):
     values = CORNER | PUMP
     del values["iref"]
-    body = (ROOT / "benches" / "iout.sp").read_text()
+    body = (ROOT / "benches" / f"{bench}.sp").read_text()
     with pytest.raises(SimError):
         run_bench_raw(tmp_path, body, values)
 

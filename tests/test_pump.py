@@ -53,3 +53,12 @@ def test_off_side_cascode_gates_go_to_their_rails():
 def test_sizes_render_per_role():
     text = ChargePump(SIZES, 1.5e-9).spice("sky130", "test")
     assert re.search(r"^XMP A VBP PS VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=2$", text, re.M)
+
+
+def test_cascode_biases_are_fed_forward_from_ibias():
+    # MBPS on VBP closed a loop (MBPS, VBNC, MNCR, VBP) that held a zero-current state
+    by = {d.name: d for d in devices(SIZES)}
+    assert by["MBNS"].g == "IBIAS" and by["MBNS"].d == "VBPC"
+    assert by["MBPC"].g == by["MBPC"].d == "VBPC"
+    assert by["MBPS"].g == "VBPC" and by["MBPS"].d == "VBNC"
+    assert by["MBNC"].g == by["MBNC"].d == "VBNC"

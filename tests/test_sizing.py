@@ -74,3 +74,9 @@ def test_too_little_headroom_stops():
     pel = load_pelgrom(TABLES / "sky130" / "pelgrom.json")["nmos"]
     with pytest.raises(sizing.SizingError, match="headroom"):
         sizing.side(t, 10e-6, 0.20, pel, 0.85)
+
+
+def test_the_vbnc_feed_is_the_vbpc_diodes_twin(tmp_path):
+    size_into(tmp_path)
+    sizes = json.loads((tmp_path / "sizing.json").read_text())["sizes"]
+    assert sizes["bias_src_p"] == sizes["bias_diode_p"]

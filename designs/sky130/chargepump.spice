@@ -51,7 +51,7 @@ XSNR NSR VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.78 L=0.15 nf=1
 XMNCI IBIAS VBNC BI VSS sky130_fd_pr__nfet_01v8 W=4.03 L=0.5 nf=1
 XMNI BI IBIAS NSI VSS sky130_fd_pr__nfet_01v8 W=17.28 L=4 nf=4
 XSNI NSI VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.78 L=0.15 nf=1
-XMBPS VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=10.53 L=4 nf=1
+XMBPS VBNC VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=8.91 L=8 nf=1
 XMBNC VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=0.64 L=8 nf=1
 XMBNS VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2.16 L=4 nf=1
 XMBPC VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=8.91 L=8 nf=1

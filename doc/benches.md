@@ -11,6 +11,7 @@ known by hand.
 | charge | eleven pumps, OUT held at vlo, mid, vhi: locked, UP leading by tphase, DN leading, each side alone at mid; five cycles from rest, step at most tedge, reltol 1e-5 | qnet_lo_fc, qnet_mid_fc, qnet_hi_fc, qnet_max_fc, qup_mid_fc, qdn_mid_fc, qgain_err_max_pct, idd_avg_ua, qdrift_lo/mid/hi/max_fc |
 | charge_small | five pumps at mid: locked, UP and DN leading by 0.1 and 0.2 ns; reltol 1e-5 | qgain_small_err_max_pct (row phase_gain_small, the project's own) |
 | leak | UP = DN = 0, OUT ramped as in iout, at 85 C by the row's `at` | ileak_max_na, ileak_mid_na |
+| powerup | one pump, VDD ramped from 0 in 1 us and then in 1 ms (alterparam, reset), a reference that cannot pull IBIAS above VDD; UP and then DN on at mid-window after the ramp; gear integration | iup_fast_ua, idn_fast_ua, iup_slow_ua, idn_slow_ua, istart_min_ua (rows startup and startup_mismatch, the project's own) |
 | turn_on, turn_on_probe | the turn-on study's decks, outside sign-off (`make study`) | lost charge per side, node voltages |
 
 ## The iout bench
@@ -43,6 +44,32 @@ Every nominal figure agrees within 0.0004 percentage points or 0.03 %. The sigma
 second mirror plus chance. A DC sweep of the same netlist gave iup_mid_ua 9.951354 against
 9.95134 from a ramp (an earlier pump). At reltol 1e-5 and 1e-6 the iout figures moved by under
 0.0003 percentage points and 0.1 % from the default tolerance, so iout keeps the defaults.
+
+## The powerup bench
+
+The pump must start from a dead supply with a real reference. The reference is a current source
+whose output falls to nothing as IBIAS reaches VDD, iref x (1 - exp(-(VDD - V(IBIAS)) / 50 mV)),
+as a PMOS mirror's would: it cannot drive IBIAS to 48.8 V as the ideal source of the other benches
+did when a Monte Carlo sample's bias rested dead. VDD rises from 0 in 1 us and, in a second run of
+the same pump, in 1 ms. Both sides stay off through the ramp, then UP is on from 1.05 to 1.08 ms and
+DN from 1.08 to 1.11 ms with OUT held at mid-window, and each current is read 20 us after its edge.
+The least of the four currents is held to 9 uA at every corner (row startup) and on 30 mismatch
+samples at tt, ss_cold and ff_cold (row startup_mismatch).
+
+The deck integrates with gear: with trap at its 10 us step the currents read after an edge rang by
+up to 20 % (7.60 uA against 9.90 uA for one ff_cold sample), while gear gives the DC operating
+point's figures at a 10 us and a 0.1 us step alike (9.7683 and 9.9042 uA, as the iout bench reads
+the same sample). A run takes about 1 CPU-s.
+
+| pump | powerup at tt | startup over the corners | startup_mismatch, 90 samples |
+|---|---|---|---|
+| ba7f1b5 (MBPS on VBP) | 2.6e-6 uA: the bias never starts | 1.2e-5 uA at best | 2.5e-11 to 2.9e-6 uA |
+| MBPS on VBPC | 9.9915 uA | 9.972 to 9.999 uA | 9.726 to 10.111 uA |
+
+Runs: `signoff sim signoff/chargepump_sky130.toml powerup iout --schematic`, on ba7f1b5's netlist
+with this bench, and on the netlist of the start-up issue's commit. With `--seed 20261220` the new
+netlist gave startup_mismatch 9.627 to 10.067 uA and mismatch_sigma 1.155 to 1.343 %, with no
+dead sample (the old one gave 36.5 % at ff_cold).
 
 ## Tolerances of the charge benches
 
