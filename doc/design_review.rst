@@ -194,3 +194,111 @@ copies of its netlist.
        VBPC, so no bias loop has a zero-current state.
      - The powerup bench and the project's rows startup (every corner) and startup_mismatch (30
        samples at tt, ss_cold and ff_cold); `signoff run --seed 20261220` with no dead sample.
+
+Review of the turn-on plan
+--------------------------
+
+One reviewer, given only the requirements and the first version of doc/turn-on-plan.md, worked
+cases through it by hand and with ngspice test circuits of the plan's devices with ideal bias
+sources (SKY130 at all six corners, SG13G2 at tt, ss_cold and ff_cold; no project bench, no
+extracted netlist). Sizes the plan did not give were guessed by the reviewer. The plan now carries
+each fix; "the turn-on issue" is the next issue, which builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - PS rests 0.264 V below VDD and takes 1.15 ns to settle through a 3.36 um SP, so the up side
+       gave 4.6 of 20 fC at tt and net charge was -11.9 to -17.1 fC at every corner.
+     - high (net_charge and phase_gain at every corner)
+     - SP (and SN) sized so Ron x Cgs of the source is under 0.15 ns, with its own driver.
+     - Not built yet: the turn-on issue's per-side turn-on time in the charge bench.
+   * - P2
+     - With the replica's own nodes as AR and BR, AR fell from 1.60 V to 0.96 V at vlo inside the
+       window and both sides gave 0 to 3.9 fC; net charge read -0.7 to -3.9 fC for the wrong
+       reason.
+     - high (net_charge and phase_gain once AR and BR are real)
+     - Reservoir capacitors on AR and BR sized from the droop budget, and a compensation
+       capacitor CQ for the part left linear in OUT.
+     - Not built yet: the charge bench at every corner with the real reservoirs.
+   * - P3
+     - MGNN drives 0.41 uA/um at ss_cold (not 1.3), so GNC is still 10 mV short 1.8 ns after the
+       edge; with a wider SP, five of six corners still missed 3 fC (-5.4 fC at sf_hot).
+     - high (net_charge at several corners)
+     - VBNC about 60 mV lower (MNC at gm/ID 20), MGNN about 5 um, sides matched at ss_cold and
+       ff_cold.
+     - Not built yet: per-side turn-on time at all six corners.
+   * - P4
+     - On SG13G2 MGPN has 0.6 to 0.7 V of drive, the up side gave 0.6 to 2.5 fC at the cold corners,
+       and with a 5 um MGPN net charge still sloped 3.9 to 4.2 fC over the window.
+     - high (net_charge on SG13G2)
+     - An SG13G2 section in the plan: MGPN about 5 um, a longer or higher-gm/ID down cascode, CQ
+       sized for its slope.
+     - Not built yet: the SG13G2 schematic under signoff (sizing issue).
+   * - P5
+     - 10 mV + 0.168 + 0.134 V = 0.312 V is more than SG13G2's 0.3 V; open loop the systematic
+       mismatch reached 2.9 % at ss_cold.
+     - medium (mismatch_window passes only through the replica's tracking)
+     - SG13G2 sources at gm/ID 16 to 18, cascodes near 20, sigma regained with length.
+     - Not built yet: iout on the SG13G2 schematic.
+   * - P6
+     - gm/ID rises to 14.3 to 14.5 at the cold corners, so a tt-sized 1.13 % becomes 1.35 %, and a
+       30-sample estimate reads over 1.5 % with about 34 % chance over the two cold corners.
+     - medium (mismatch_sigma fails on its fixed draw)
+     - The sizing aims at 1.2 % at the coldest corner.
+     - The mismatch_sigma row at ss_cold and ff_cold; check-prediction (sizing issue).
+   * - P7
+     - C_A is about 114 fF and C_B about 80 fF (the plan said 80 and 57; MPC's and MNC's Cgs were
+       undercounted), so the window slope was 2.1 to 2.8 fC, not 1.5 fC.
+     - medium (a budget term at half its size)
+     - physics.py counts two thirds of the cascode's gate as Cgs; the budget uses the measured
+       capacitances.
+     - Not built yet: qnet_hi_fc - qnet_lo_fc against the sizing's prediction.
+   * - P8
+     - A well-driven PMOS capacitor puts 7.53 fC per um2 on VBP, flat over the corners, so the
+       plan's 140 fF of CKP would over-cancel the 110 fC kick by 26 %; the residue acts on OUT at
+       about 0.16 fC per fC.
+     - medium (a part sized from a wrong figure)
+     - CKP and CKN sized from the measured charge per um2; the residue budgeted in output charge.
+     - Not built yet: the charge bench with each kick capacitor removed in turn.
+   * - P9
+     - GPC draws 35 fC from VBPC and GNC 9.6 fC from VBNC, not 90 and 16 fC: anti-phase capacitors
+       sized to the plan would over-cancel by 2.6 and 1.7 times.
+     - medium (a part sized from a wrong figure)
+     - Sized from the measured charge, and built only if the measured turn-on needs them.
+     - Not built yet: VBPC and VBNC excursions printed by the turn-on study's probe.
+   * - P10
+     - At turn-off the up side puts 114 fC into VBUF and the down side takes 66 fC, leaving 20 to
+       76 fC for the 1 uA buffer to return.
+     - medium (decides the buffer's current)
+     - Budgeted: returned in 20 to 80 ns, before the next edge; the replica's drains are not on
+       VBUF here.
+     - Not built yet: VBUF's excursion in the turn-on study's probe.
+   * - P11
+     - With the non-quasi-static model on MP and MN the down side's charge in 2 ns halved (8.1 to
+       3.9 fC); the kit's cards run quasi-static.
+     - medium (a row can pass for a reason silicon will not share)
+     - Recorded; one charge bench run with the non-quasi-static model, for information.
+     - Not built yet: that run in the turn-on study.
+   * - P12
+     - Kick drivers, a wider SP's driver and the pre-charge draw push the supply current from
+       15.2 to 15.7 uA to about 19 to 20 uA.
+     - medium (a stretch row fails)
+     - idd_avg_ua predicted line by line; the stretch row stays printed.
+     - The supply_current stretch row at every corner.
+   * - P13
+     - The plan named MNR as cancelling; with IBIAS into MNI, MNI cancels and MN pairs with MNR.
+     - low (the sigma figure is unchanged; the array pairing is)
+     - The plan names the current path; cp_nsrc already pairs MN with MNR.
+     - tests/test_pump.py (the bias is fed forward from IBIAS).
+   * - P14
+     - With a 1 um MGPN GPC settles within 10 mV of VBPC in 0.5 ns at tt, not under 0.1 ns.
+     - low (timing only)
+     - MGPN sized for 0.3 ns at ss_cold, carried in the timing table.
+     - Not built yet: per-side turn-on time.
