@@ -15,6 +15,7 @@ x1 vdd 0 ib1 upl zero o1 chargepump
 ir2 vref ib2 {iref}
 vm2 omi o2 0
 x2 vdd 0 ib2 upk dnk o2 chargepump
+.options reltol=1e-5
 .tran {tedge} {5 * per} 0 {tmax}
 .meas tran qa integ i(vm1) from={4 * per} to={5 * per}
 .meas tran qb integ i(vm2) from={4 * per} to={5 * per}

@@ -139,8 +139,9 @@ Second review of the plan
        1.5 fC per sigma.
      - high (net_charge fails in silicon for long pulses)
      - Sizing applies abs(qnet) + 3 sigma iref tpulse <= 3 fC when it picks tpulse.
-     - designs/sky130/sizing.json (tpulse_rule, unmet at 39.0 fC). No Monte Carlo of the charge
-       bench yet: hoglet:miss:review/net_charge_mismatch.
+     - The goal net_charge_with_mismatch_fc in signoff (worst net charge plus three sigma of the
+       mismatch charge, 2.98 fC against 3 fC on the schematic). No Monte Carlo of the charge bench
+       yet: hoglet:miss:review/net_charge_mismatch.
    * - 3
      - Two cycles within 0.1 fC bound the drift per cycle, not the drift to come: a 3.2 us node
        still rising 0.1 fC a cycle at 2.0 fC ends near 3.4 fC.
@@ -218,7 +219,8 @@ each fix; "the turn-on issue" is the next issue, which builds it.
        gave 4.6 of 20 fC at tt and net charge was -11.9 to -17.1 fC at every corner.
      - high (net_charge and phase_gain at every corner)
      - SP (and SN) sized so Ron x Cgs of the source is under 0.15 ns, with its own driver.
-     - Not built yet: the turn-on issue's per-side turn-on time in the charge bench.
+     - benches/turn_on.sp prints each side's time to 90 % of iref (t90_up_ns 1.18 at tt, `make
+       study`); tests/test_sizing.py holds Ron x Cgs at 0.15 ns.
    * - P2
      - With the replica's own nodes as AR and BR, AR fell from 1.60 V to 0.96 V at vlo inside the
        window and both sides gave 0 to 3.9 fC; net charge read -0.7 to -3.9 fC for the wrong
@@ -226,14 +228,16 @@ each fix; "the turn-on issue" is the next issue, which builds it.
      - high (net_charge and phase_gain once AR and BR are real)
      - Reservoir capacitors on AR and BR sized from the droop budget, and a compensation
        capacitor CQ for the part left linear in OUT.
-     - Not built yet: the charge bench at every corner with the real reservoirs.
+     - Built: ARS and BRS with keepers outside the replica (tests/test_pump.py). The charge bench at
+       every corner through the net_charge row; the turn_on bench prints the droop and A's gap.
    * - P3
      - MGNN drives 0.41 uA/um at ss_cold (not 1.3), so GNC is still 10 mV short 1.8 ns after the
        edge; with a wider SP, five of six corners still missed 3 fC (-5.4 fC at sf_hot).
      - high (net_charge at several corners)
      - VBNC about 60 mV lower (MNC at gm/ID 20), MGNN about 5 um, sides matched at ss_cold and
        ff_cold.
-     - Not built yet: per-side turn-on time at all six corners.
+     - The phase_gain_small row at every corner (15.9 % at ss_cold, attempt 3); the turn_on bench
+       at tt.
    * - P4
      - On SG13G2 MGPN has 0.6 to 0.7 V of drive, the up side gave 0.6 to 2.5 fC at the cold corners,
        and with a 5 um MGPN net charge still sloped 3.9 to 4.2 fC over the window.
@@ -259,27 +263,28 @@ each fix; "the turn-on issue" is the next issue, which builds it.
      - medium (a budget term at half its size)
      - physics.py counts two thirds of the cascode's gate as Cgs; the budget uses the measured
        capacitances.
-     - Not built yet: qnet_hi_fc - qnet_lo_fc against the sizing's prediction.
+     - sizing.json's turn_on record against the turn_on bench (doc/turn-on-study.md, attempt 3);
+       its droop slope is a listed miss.
    * - P8
      - A well-driven PMOS capacitor puts 7.53 fC per um2 on VBP, flat over the corners, so the
        plan's 140 fF of CKP would over-cancel the 110 fC kick by 26 %; the residue acts on OUT at
        about 0.16 fC per fC.
      - medium (a part sized from a wrong figure)
      - CKP and CKN sized from the measured charge per um2; the residue budgeted in output charge.
-     - Not built yet: the charge bench with each kick capacitor removed in turn.
+     - `make study`: the turn_on bench with CKP and CKN held still (doc/turn-on-study.md).
    * - P9
      - GPC draws 35 fC from VBPC and GNC 9.6 fC from VBNC, not 90 and 16 fC: anti-phase capacitors
        sized to the plan would over-cancel by 2.6 and 1.7 times.
      - medium (a part sized from a wrong figure)
      - Sized from the measured charge, and built only if the measured turn-on needs them.
-     - Not built yet: VBPC and VBNC excursions printed by the turn-on study's probe.
+     - `make study`: VBPC and VBNC excursions with CKPC and CKNC and without.
    * - P10
      - At turn-off the up side puts 114 fC into VBUF and the down side takes 66 fC, leaving 20 to
        76 fC for the 1 uA buffer to return.
      - medium (decides the buffer's current)
      - Budgeted: returned in 20 to 80 ns, before the next edge; the replica's drains are not on
        VBUF here.
-     - Not built yet: VBUF's excursion in the turn-on study's probe.
+     - `make study`: VBUF's distance from OUT 1 ns before the edge (turn_on bench).
    * - P11
      - With the non-quasi-static model on MP and MN the down side's charge in 2 ns halved (8.1 to
        3.9 fC); the kit's cards run quasi-static.
@@ -301,4 +306,4 @@ each fix; "the turn-on issue" is the next issue, which builds it.
      - With a 1 um MGPN GPC settles within 10 mV of VBPC in 0.5 ns at tt, not under 0.1 ns.
      - low (timing only)
      - MGPN sized for 0.3 ns at ss_cold, carried in the timing table.
-     - Not built yet: per-side turn-on time.
+     - The turn_on bench's t90 at tt; sizing's pass-gate rule at -40 C.

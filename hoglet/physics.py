@@ -14,7 +14,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from hoglet.lookup import Table, TableError, at_gmid, curves, nearest
+from hoglet.lookup import Table, TableError, at_gmid, at_vgs, curves, nearest
 from hoglet.mismatch import Coefficients, sigma_ratio  # noqa: F401  (the law's one home, named here)
 
 
@@ -123,3 +123,39 @@ def drain_node_c(table: Table, l_um: float, w_um: float, vgs_v: float, vsb_v: fl
     j = nearest(table.vgs_v, vgs_v, "VGS (V)")
     c = table.data["cdb_f_per_um"][il, iv, j, :] + table.data["cgd_f_per_um"][il, iv, j, :]
     return table.vds_v.copy(), c * w_um
+
+
+# --- turn-on kicks ------------------------------------------------------------------------------
+
+def gate_charge_over_swing_c(table: Table, l_um: float, w_um: float, vds_v: float, vgs_from_v: float,
+                             vgs_to_v: float, vsb_v: float = 0.0, steps: int = 40) -> float:
+    """Charge through the gate-source capacitance (cgg - cgd) of a device of width w_um as its VGS
+    moves from vgs_from to vgs_to at a fixed VDS: what a switched source pushes into the bias
+    node on its gate. Signed like vgs_to - vgs_from."""
+    vs = np.linspace(vgs_from_v, vgs_to_v, steps + 1)
+    q = 0.0
+    for a, b in zip(vs[:-1], vs[1:]):
+        p = at_vgs(table, l_um, vds_v, vsb_v, (a + b) / 2)
+        q += (p.cgg_f_per_um - p.cgd_f_per_um) * (b - a)
+    return q * w_um
+
+
+def kick_charge_per_um2(table: Table, l_um: float, v_gate_v: float, vdd_v: float, steps: int = 72) -> float:
+    """Charge per um2 of gate that a PMOS capacitor puts on the node at its gate (v_gate) as its
+    channel and n-well are driven from 0 to VDD: Cox while the well is below the gate
+    (accumulation), the table's cgg at VSG = V(well) - v_gate above it."""
+    cox = cox_f_per_um2(table, l_um)
+    vs = np.linspace(0.0, vdd_v, steps + 1)
+    q = 0.0
+    for a, b in zip(vs[:-1], vs[1:]):
+        vsg = (a + b) / 2 - v_gate_v
+        c = cox * l_um if vsg <= 0 else at_vgs(table, l_um, 0.0, 0.0, vsg).cgg_f_per_um
+        q += c * (b - a)
+    return q / l_um
+
+
+def on_resistance_ohm_um(table: Table, l_um: float, vgs_v: float, vsb_v: float = 0.0) -> float:
+    """Resistance times width of a switch fully on, at the table's smallest non-zero VDS."""
+    vds = float(table.vds_v[1])
+    p = at_vgs(table, l_um, vds, vsb_v, vgs_v)
+    return vds / p.id_a_per_um

@@ -1,16 +1,15 @@
 """The whole charge pump as a typed, kit-free description (architecture section 1), rendered to
 `.subckt chargepump VDD VSS IBIAS UP DN OUT` with each kit's device names. Sizes come per role
-from the sizing tool (hoglet.sizing); nothing here is ideal: switches, logic, buffer and
-decoupling are all kit MOS devices.
+from the sizing tool (hoglet.sizing); nothing here is ideal: switches, logic, buffer, kick and
+reservoir capacitors are all kit MOS devices.
 
 Net names follow the plan's figure: VDD, SP, PS, MP, A, MPC, OUT on the up side; VSS, SN, NS, MN,
-B, MNC on the down side; UPB, DNB; VBP, VBPC, VBN, VBNC; GPC, GNC; VBUF. Replica nodes carry an R:
-PSR, AR, BR, NSR. The series replica stack (always-on switch copies SPR and SNR, twins MPR and
-MNR, cascodes MPCR and MNCR) carries the NMOS mirror's current through both twins, so no third
-matched device enters the up/down mismatch; its middle node is VBP (the PMOS low-voltage cascode
-diode). AR and BR sit at the on-levels A_on and B_on: at each turn-on a short pulse (PCUB, PCD)
-joins A to AR and B to BR (the turn-on study's first candidate), then SW1 and SW2 hold A and B at
-VBUF for the off time, with the off side's cascode gate at its rail.
+B, MNC on the down side; UPB, DNB; VBP, VBPC, VBN, VBNC; GPC, GNC; VBUF. The series replica stack
+(always-on switch copies SPR and SNR, twins MPR and MNR, cascodes MPCR and MNCR) carries MNR's copy
+of the input current through both twins; its middle node is VBP. The turn-on follows
+doc/turn-on-plan.md: at each edge the side's node A (B) is first joined to its reservoir ARS (BRS),
+held at the on-level by a keeper of its own, then the source switch closes, while capacitors driven
+in anti-phase cancel what the switching source and cascode gate push into VBP, VBPC, VBN and VBNC.
 """
 from __future__ import annotations
 
@@ -40,15 +39,19 @@ class PumpSizes:
     cascode_n: Size      # MNC, MNCR, MNCI
     switch_p: Size       # SP, SPR
     switch_n: Size       # SN, SNR, SNI
-    pass_n: Size         # the n side of SW1, SW2 and the cascode-gate transmission gates
-    pass_p: Size         # their p side
-    pass_pc_p: Size      # SPCU, the pre-charge switch of node A
-    pass_pc_n: Size      # SPCD, the pre-charge switch of node B
+    pass_n: Size         # the n side of SW1, SW2 and of GNC's pass gate's partner
+    pass_p: Size         # the p side of SW1, SW2 and of the cascode-gate pass gates
+    pass_gpc_n: Size     # MGPN: passes VBPC to GPC
+    pass_gnc_n: Size     # MGNN: passes VBNC to GNC
+    pass_pc_p: Size      # SPCU: A to ARS
+    pass_pc_n: Size      # SPCD: B to BRS
     rail_p: Size         # MGPU: GPC to VDD
     rail_n: Size         # MGND: GNC to VSS
     logic_n: Size        # inverters, NAND, NOR
     logic_p: Size
-    delay_n: Size        # the pre-charge pulse's delay inverters
+    drive_n: Size        # the stages that drive SP, SN, the kick capacitors and the switches
+    drive_p: Size
+    delay_n: Size        # the pre-charge window's delay inverters
     delay_p: Size
     buf_pair_n: Size     # buffer: NMOS input pair and its PMOS mirror load
     buf_load_p: Size
@@ -60,10 +63,20 @@ class PumpSizes:
     bias_diode_n: Size   # MBNC
     bias_src_n: Size     # MBNS: feeds the VBPC diode from VBN
     bias_diode_p: Size   # MBPC
+    keep_src_p: Size     # MPKS: the keeper of ARS, a scaled copy of MP
+    keep_cas_p: Size     # MPCD: sets ARS at the on-level, a scaled copy of MPC
+    keep_src_n: Size     # MNKS, MNCD: the keeper of BRS
+    keep_cas_n: Size
+    kick_p: Size         # CKP: anti-phase capacitor on VBP
+    kick_pc: Size        # CKPC: on VBPC
+    kick_n: Size         # CKN: on VBN (IBIAS)
+    kick_nc: Size        # CKNC: on VBNC
     decap_bias_n: Size   # MOS decoupling of VBNC, VBP, VBPC: gate on the node, channel on VSS
     decap_bias_p: Size   # of VBN: gate on the node, channel and n-well on VDD
-    decap_rep_n: Size    # of the pre-charge source AR, on VSS
+    decap_rep_n: Size    # of the replica node AR, on VSS
     decap_rep_p: Size    # of BR, on VDD
+    reservoir_n: Size    # of ARS, on VSS
+    reservoir_p: Size    # of BRS, on VDD
 
 
 def _m(name, kind, d, g, s, b, size: Size) -> Mos:
@@ -75,45 +88,60 @@ def devices(z: PumpSizes) -> tuple[Mos, ...]:
     n, p = "nmos", "pmos"
     out: list[Mos] = []
     add = out.append
-    # logic: UPB, DNB; pre-charge pulses PCUB (low just after UP rises) and PCD (high just after DN rises)
-    for name, a, y in (("IU", "UP", "UPB"), ("ID", "DN", "DNB"), ("IU1", "UPB", "UPX1"), ("IU2", "UPX1", "UPX"),
-                       ("ID1", "DN", "DNX1"), ("ID2", "DNX1", "DND")):
-        delay = name[-1] in "12"
-        add(_m(f"M{name}N", n, y, a, "VSS", "VSS", z.delay_n if delay else z.logic_n))
-        add(_m(f"M{name}P", p, y, a, "VDD", "VDD", z.delay_p if delay else z.logic_p))
+
+    def inverter(name: str, a: str, y: str, zn: Size, zp: Size) -> None:
+        add(_m(f"M{name}N", n, y, a, "VSS", "VSS", zn))
+        add(_m(f"M{name}P", p, y, a, "VDD", "VDD", zp))
+
+    # logic. The up side closes SP three stages after UP (UPB, UPS1, SPG) and the down side SN four
+    # after DN (DNB, DNS1, DNS2, SNG), so each side's pre-charge switch (one and two stages) leads
+    # its source switch by two stages; the kick drivers fire with the source switches.
+    inverter("IU", "UP", "UPB", z.drive_n, z.drive_p)
+    inverter("ID", "DN", "DNB", z.drive_n, z.drive_p)
+    inverter("IU1", "UPB", "UPX1", z.delay_n, z.delay_p)
+    inverter("IU2", "UPX1", "UPX", z.delay_n, z.delay_p)
+    inverter("ID1", "DN", "DNX1", z.delay_n, z.delay_p)
+    inverter("ID2", "DNX1", "DND", z.delay_n, z.delay_p)
+    inverter("IUS1", "UPB", "UPS1", z.logic_n, z.logic_p)
+    inverter("IUS2", "UPS1", "SPG", z.drive_n, z.drive_p)
+    inverter("IUK", "UPS1", "UPK", z.drive_n, z.drive_p)
+    inverter("IDS1", "DNB", "DNS1", z.logic_n, z.logic_p)
+    inverter("IDS2", "DNS1", "DNS2", z.logic_n, z.logic_p)
+    inverter("IDS3", "DNS2", "SNG", z.drive_n, z.drive_p)
+    inverter("IDK", "DNS2", "DNK", z.drive_n, z.drive_p)
     # PCUB = NAND(UP, UPX): UPX is UPB delayed, so both are high for the delay after UP rises
-    add(_m("MNAUP1", p, "PCUB", "UP", "VDD", "VDD", z.logic_p))
-    add(_m("MNAUP2", p, "PCUB", "UPX", "VDD", "VDD", z.logic_p))
-    add(_m("MNAUN1", n, "PCUB", "UP", "NAUX", "VSS", z.logic_n))
-    add(_m("MNAUN2", n, "NAUX", "UPX", "VSS", "VSS", z.logic_n))
+    add(_m("MNAUP1", p, "PCUB", "UP", "VDD", "VDD", z.drive_p))
+    add(_m("MNAUP2", p, "PCUB", "UPX", "VDD", "VDD", z.drive_p))
+    add(_m("MNAUN1", n, "PCUB", "UP", "NAUX", "VSS", z.drive_n))
+    add(_m("MNAUN2", n, "NAUX", "UPX", "VSS", "VSS", z.drive_n))
     # PCD = NOR(DNB, DND): both low for the delay after DN rises
-    add(_m("MNODP1", p, "NODX", "DNB", "VDD", "VDD", z.logic_p))
-    add(_m("MNODP2", p, "PCD", "DND", "NODX", "VDD", z.logic_p))
-    add(_m("MNODN1", n, "PCD", "DNB", "VSS", "VSS", z.logic_n))
-    add(_m("MNODN2", n, "PCD", "DND", "VSS", "VSS", z.logic_n))
+    add(_m("MNODP1", p, "NODX", "DNB", "VDD", "VDD", z.drive_p))
+    add(_m("MNODP2", p, "PCD", "DND", "NODX", "VDD", z.drive_p))
+    add(_m("MNODN1", n, "PCD", "DNB", "VSS", "VSS", z.drive_n))
+    add(_m("MNODN2", n, "PCD", "DND", "VSS", "VSS", z.drive_n))
 
     # output stacks
-    add(_m("SP", p, "PS", "UPB", "VDD", "VDD", z.switch_p))
+    add(_m("SP", p, "PS", "SPG", "VDD", "VDD", z.switch_p))
     add(_m("MP", p, "A", "VBP", "PS", "VDD", z.source_p))
     add(_m("MPC", p, "OUT", "GPC", "A", "VDD", z.cascode_p))
     add(_m("MNC", n, "OUT", "GNC", "B", "VSS", z.cascode_n))
     add(_m("MN", n, "B", VBN, "NS", "VSS", z.source_n))
-    add(_m("SN", n, "NS", "DN", "VSS", "VSS", z.switch_n))
+    add(_m("SN", n, "NS", "SNG", "VSS", "VSS", z.switch_n))
     # cascode gates: to the rail when off, to the bias when on
     add(_m("MGPU", p, "GPC", "UP", "VDD", "VDD", z.rail_p))
     add(_m("MGPP", p, "GPC", "UPB", "VBPC", "VDD", z.pass_p))
-    add(_m("MGPN", n, "GPC", "UP", "VBPC", "VSS", z.pass_n))
+    add(_m("MGPN", n, "GPC", "UP", "VBPC", "VSS", z.pass_gpc_n))
     add(_m("MGND", n, "GNC", "DNB", "VSS", "VSS", z.rail_n))
-    add(_m("MGNN", n, "GNC", "DN", "VBNC", "VSS", z.pass_n))
+    add(_m("MGNN", n, "GNC", "DN", "VBNC", "VSS", z.pass_gnc_n))
     add(_m("MGNP", p, "GNC", "DNB", "VBNC", "VDD", z.pass_p))
     # SW1, SW2: A and B to VBUF while their side is off
     add(_m("SW1N", n, "A", "UPB", "VBUF", "VSS", z.pass_n))
     add(_m("SW1P", p, "A", "UP", "VBUF", "VDD", z.pass_p))
     add(_m("SW2N", n, "B", "DNB", "VBUF", "VSS", z.pass_n))
     add(_m("SW2P", p, "B", "DN", "VBUF", "VDD", z.pass_p))
-    # pre-charge at turn-on from the replica on-levels
-    add(_m("SPCU", p, "A", "PCUB", "AR", "VDD", z.pass_pc_p))
-    add(_m("SPCD", n, "B", "PCD", "BR", "VSS", z.pass_pc_n))
+    # pre-charge at turn-on from the reservoirs
+    add(_m("SPCU", p, "A", "PCUB", "ARS", "VDD", z.pass_pc_p))
+    add(_m("SPCD", n, "B", "PCD", "BRS", "VSS", z.pass_pc_n))
 
     # series replica stack: VDD - SPR - MPR - AR - MPCR - VBP - MNCR - BR - MNR - SNR - VSS
     add(_m("SPR", p, "PSR", "VSS", "VDD", "VDD", z.switch_p))
@@ -133,6 +161,12 @@ def devices(z: PumpSizes) -> tuple[Mos, ...]:
     add(_m("MBNC", n, "VBNC", "VBNC", "VSS", "VSS", z.bias_diode_n))
     add(_m("MBNS", n, "VBPC", VBN, "VSS", "VSS", z.bias_src_n))
     add(_m("MBPC", p, "VBPC", "VBPC", "VDD", "VDD", z.bias_diode_p))
+    # keepers: ARS sits a copy of MPC's gate-source drop above VBPC, BRS a copy of MNC's below
+    # VBNC, each fed by a scaled copy of its source, so the reservoirs refill outside the replica
+    add(_m("MPKS", p, "ARS", "VBP", "VDD", "VDD", z.keep_src_p))
+    add(_m("MPCD", p, "VSS", "VBPC", "ARS", "VDD", z.keep_cas_p))
+    add(_m("MNKS", n, "BRS", VBN, "VSS", "VSS", z.keep_src_n))
+    add(_m("MNCD", n, "VDD", "VBNC", "BRS", "VSS", z.keep_cas_n))
 
     # buffer: two 5-transistor followers in parallel, NMOS and PMOS input, outputs joined at VBUF
     add(_m("MBT1", n, "BTN", VBN, "VSS", "VSS", z.buf_tail_n))
@@ -146,10 +180,17 @@ def devices(z: PumpSizes) -> tuple[Mos, ...]:
     add(_m("MBL3", n, "BXP", "BXP", "VSS", "VSS", z.buf_load_n))
     add(_m("MBL4", n, "VBUF", "BXP", "VSS", "VSS", z.buf_load_n))
 
+    # kick cancellation: PMOS capacitors, gate on the bias node, channel and n-well on the driver,
+    # which falls as the up side's SP closes (UPK) and rises as the down side's SN closes (DNK)
+    for name, node, drive, size in (("CKP", "VBP", "UPK", z.kick_p), ("CKPC", "VBPC", "UPK", z.kick_pc),
+                                    ("CKN", VBN, "DNK", z.kick_n), ("CKNC", "VBNC", "DNK", z.kick_nc)):
+        add(_m(name, p, drive, node, drive, drive, size))
+
     # decoupling: nodes low in the supply on PMOS caps to VDD, high ones on NMOS caps to VSS
     for node, tag, kind, size in ((VBN, "VBN", p, z.decap_bias_p), ("VBNC", "VBNC", n, z.decap_bias_n),
                                   ("VBP", "VBP", n, z.decap_bias_n), ("VBPC", "VBPC", n, z.decap_bias_n),
-                                  ("BR", "BR", p, z.decap_rep_p), ("AR", "AR", n, z.decap_rep_n)):
+                                  ("BR", "BR", p, z.decap_rep_p), ("AR", "AR", n, z.decap_rep_n),
+                                  ("BRS", "BRS", p, z.reservoir_p), ("ARS", "ARS", n, z.reservoir_n)):
         if kind == n:
             add(_m(f"CD{tag}", n, "VSS", node, "VSS", "VSS", size))
         else:

@@ -1,11 +1,8 @@
-"""Sizing of the whole pump from the specification, the gm/ID tables and the Pelgrom fit.
-
-Every choice is made on a fixed grid, so the result is deterministic. The order follows the
-stack's headroom: the switch drop, then gm/ID of source and cascode (the least that fits the
-window end with a margin a device), then the source length that brings the pair's mismatch under
-its share of the 1.2 % aim (design review O3, B5), then widths from the tables; bias diodes are
-sized so each cascode gate sits at its device's on-level; tpulse so that net charge plus three
-sigma of mismatch charge stays inside 3 fC (second review, case 2).
+"""Sizing of the whole pump from the specification, the gm/ID tables and the Pelgrom fit, on a
+fixed grid so the result is deterministic. The order follows the stack's headroom, then the
+mismatch aim at the coldest corner, then the turn-on of doc/turn-on-plan.md: switch and pass-gate
+widths from their time constants, keepers and reservoirs for the pre-charge, and kick capacitors
+sized to the charge each switched node pushes into its bias node.
 """
 from __future__ import annotations
 
@@ -14,29 +11,40 @@ import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from hoglet.lookup import Table, TableError, at_gmid, at_vgs, load, table_path
+from hoglet.lookup import Table, TableError, at_density, at_gmid, at_vgs, load, table_path
 from hoglet.mismatch import Coefficients, sigma_ratio
 from hoglet.mismatch import load as load_pelgrom
-from hoglet.physics import cascode_rout_ohm, cox_f_per_um2, rout_ohm
+from hoglet.physics import (cascode_rout_ohm, cox_f_per_um2, gate_charge_over_swing_c, kick_charge_per_um2,
+                            on_resistance_ohm_um, rout_ohm)
 from hoglet.pump import PumpSizes, Size
 from hoglet.spec import Spec
 
-GMID_GRID = tuple(float(g) for g in range(12, 25))
+GMID_GRID = tuple(float(g) for g in range(10, 25))
+GMID_CASCODE = {"pmos": 15.0, "nmos": 18.0}   # MNC higher: a lower VBNC gives GNC's pass gate drive
 SOURCE_L_MIN_UM = 1.0        # sources from 1 um up, at the tables' own lengths only
-CASCODE_L_GRID_UM = (0.5, 1.0, 2.0)
-SIGMA_AIM_PCT = 1.2          # total up/down mismatch sigma aimed at (limit 1.5 %, 30 samples)
+CASCODE_L_UM = 0.5           # 0.25 um moves the on-levels three times as far over the window
+SIGMA_AIM_PCT = 1.2          # up/down mismatch sigma aimed at, at the coldest corner (limit 1.5 %, 30 samples)
 MARGIN_V = 0.025             # VDS above 2/(gm/ID) for every stacked device
-SWITCH_DROP_V = 0.010        # source switch drop at the pump current
+SWITCH_DROP_V = 0.010        # source switch drop at the pump current, at most
+TAU_SWITCH_S = 0.15e-9       # Ron(SP) x Cgs(MP): PS (NS) settles within about 1 ns
+TAU_PASS_S = 0.1e-9          # Ron(MGPN) x the cascode's gate, at -40 C
+TAU_PRECHARGE_S = 0.1e-9     # Ron(SPCU) x C_A
 FINGER_MAX_UM = 8.0          # widest finger the generator draws
 TPULSE_GRID_S = (1.0e-9, 1.5e-9, 2.0e-9, 2.5e-9, 3.0e-9)
-TPULSE_MIN_S = 1.5e-9        # the shortest overlap allowed, meant to exceed the pump's turn-on; the
-                             # sized pump does not turn on within it yet (doc/turn-on-study.md)
+TPULSE_MIN_S = 2.0e-9        # each side reaches its current within about 1 ns of its edge
 QNET_LIMIT_C = 3e-15
-DECAP_REPLICA_F = 1e-12      # AR and BR, the pre-charge sources
+DECAP_REPLICA_F = 1e-12      # AR and BR, inside the replica loop
 DECAP_BIAS_F = 0.2e-12       # VBN, VBNC, VBP, VBPC
+RESERVOIR_F = 3.2e-12        # ARS and BRS
+KEEPER_FINGERS = 8           # sources and cascodes in at least 8 fingers; a keeper is one of each
 BIAS_RATIO = 8               # the cascode-bias branches run at I / 8
 BUF_TAIL_A = 1e-6
-PRECHARGE_DELAY_L_UM = 2.0   # the pre-charge pulse's delay inverters: the pulse outlasts PS's rise
+DRIVE_FACTOR = 4             # the drive stages, times the logic's minimum width
+PRECHARGE_DELAY_L_UM = 1.0   # the window's delay inverters: about 0.7 ns at tt
+KICK_L_UM = 2.0              # kick capacitors
+# PS (NS) rests about two decades of subthreshold current below the on-point when the side is off:
+# 0.264 V at tt in the turn-on plan's review against 0.284 V read from the tables at two decades.
+KICK_DECADES = 2.0
 BUF_PAIR_GMID = {"nmos": 18.0, "pmos": 14.0}   # short-L pairs near weak inversion: the input range
 BUF_LOAD_GMID = 10.0                           # of the two followers overlaps across the window
 
@@ -59,8 +67,9 @@ class StackSide:
     vgs_source_v: float
     vgs_cascode_v: float
     vds_source_v: float
-    on_level_v: float         # A_on or B_on
-    sigma_pct: float
+    on_level_v: float         # A_on or B_on, from the side's own rail
+    sigma_pct: float          # the pair, at 27 C
+    sigma_cold_pct: float     # the pair, at -40 C
     rout_ohm: float
 
 
@@ -90,53 +99,91 @@ def fingers(w_um: float) -> tuple[float, int]:
 
 
 def pair_fingers(w_um: float) -> tuple[float, int]:
-    """fingers(), the count a multiple of four: the generator's common-centroid source pair needs an
-    even number of two-finger units a device (hoglet.layout.array.interdigitate)."""
-    nf = 4 * math.ceil(w_um / (4 * FINGER_MAX_UM))
+    """fingers(), the count a multiple of four and at least KEEPER_FINGERS: the generator's
+    common-centroid source pair needs an even number of two-finger units a device
+    (hoglet.layout.array.interdigitate), and each keeper is one finger of its side."""
+    nf = max(KEEPER_FINGERS, 4 * math.ceil(w_um / (4 * FINGER_MAX_UM)))
     finger = _round_up(w_um / nf, 0.01)
     return round(finger * nf, 4), nf
 
 
-def side(t: Table, current_a: float, headroom_v: float, pel: Coefficients, sigma_pct: float) -> StackSide:
-    """Source and cascode of one side."""
-    best = None
-    for gs in GMID_GRID:
-        for gc in GMID_GRID:
-            need = SWITCH_DROP_V + 2 / gs + 2 / gc + 2 * MARGIN_V
-            if need <= headroom_v and (best is None or gs + gc < best[0] + best[1]):
-                best = (gs, gc)
-    if best is None:
-        raise SizingError(f"no gm/ID on the grid fits {headroom_v:.3f} V of headroom")
-    gs, gc = best
-    vds_s = 2 / gs + MARGIN_V
-    vds_c = 2 / gc + MARGIN_V
-    on_level = SWITCH_DROP_V + vds_s
-    for l_s in (float(l) for l in t.l_um if l >= SOURCE_L_MIN_UM):
+def source_gmid(headroom_v: float, gmid_cascode: float) -> float:
+    """The least gm/ID on the grid whose source fits the headroom beside the switch and cascode."""
+    for g in GMID_GRID:
+        if SWITCH_DROP_V + 2 / g + 2 / gmid_cascode + 2 * MARGIN_V <= headroom_v:
+            return g
+    raise SizingError(f"no source gm/ID on the grid fits {headroom_v:.3f} V of headroom beside a cascode "
+                      f"at gm/ID {gmid_cascode:g}")
+
+
+@dataclass(frozen=True)
+class SourceChoice:
+    l_um: float
+    w_um: float
+    sigma_pct: float
+    sigma_cold_pct: float
+    gate_f: float
+
+
+def source_choices(t: Table, t_cold: Table, current_a: float, gmid: float, vds_v: float,
+                   pel: Coefficients) -> list[SourceChoice]:
+    """Each tabulated length from SOURCE_L_MIN_UM: the width at gm/ID, the pair's sigma at 27 C and
+    at -40 C (gm/ID read at the same current density, where it is highest), and the gate's
+    capacitance."""
+    out = []
+    for l_um in (float(l) for l in t.l_um if l >= SOURCE_L_MIN_UM):
         try:
-            ps = at_gmid(t, l_s, vds_s, 0.0, gs)
+            p = at_gmid(t, l_um, vds_v, 0.0, gmid)
+            cold = at_density(t_cold, l_um, vds_v, 0.0, p.id_a_per_um)
         except TableError:
             continue
-        w_s = current_a / ps.id_a_per_um
-        if 100 * sigma_ratio(gs, w_s, l_s, pel) <= sigma_pct:
-            break
-    else:
-        raise SizingError(f"no source length on the grid brings mismatch under {sigma_pct:.2f} %")
-    w_s, _ = pair_fingers(w_s)
-    sig = 100 * sigma_ratio(gs, w_s, l_s, pel)
-    l_c = CASCODE_L_GRID_UM[0]
-    pc = at_gmid(t, l_c, vds_c, on_level, gc)
+        w = current_a / p.id_a_per_um
+        out.append(SourceChoice(l_um, w, 100 * sigma_ratio(gmid, w, l_um, pel),
+                                100 * sigma_ratio(cold.gm_id_per_v, w, l_um, pel), p.cgg_f_per_um * w))
+    return out
+
+
+def pick_sources(up: list[SourceChoice], down: list[SourceChoice], aim_pct: float) -> tuple[SourceChoice, SourceChoice]:
+    """The pair of lengths whose cold sigma meets the aim with the least gate capacitance in all:
+    gate charge sets each side's turn-on and its kick."""
+    best = None
+    for u in up:
+        for d in down:
+            if math.hypot(u.sigma_cold_pct, d.sigma_cold_pct) <= aim_pct:
+                if best is None or u.gate_f + d.gate_f < best[0].gate_f + best[1].gate_f:
+                    best = (u, d)
+    if best is None:
+        raise SizingError(f"no pair of source lengths on the grid brings mismatch under {aim_pct:.2f} % at -40 C")
+    return best
+
+
+def side(t: Table, choice: SourceChoice, current_a: float, gmid_s: float, gmid_c: float, on_vsb_v: float) -> StackSide:
+    """Source and cascode of one side at the chosen length."""
+    vds_s = 2 / gmid_s + MARGIN_V
+    vds_c = 2 / gmid_c + MARGIN_V
+    on_level = SWITCH_DROP_V + vds_s
+    w_s, _ = pair_fingers(choice.w_um)
+    ps = at_gmid(t, choice.l_um, vds_s, 0.0, gmid_s)
+    pc = at_gmid(t, CASCODE_L_UM, vds_c, on_vsb_v, gmid_c)
     w_c = _round_up(current_a / pc.id_a_per_um, 0.01)
-    ro_s = rout_ohm(current_a, ps.gds_id_per_v)
-    ro_c = rout_ohm(current_a, pc.gds_id_per_v)
-    rout = cascode_rout_ohm(pc.gm_id_per_v * current_a, ro_c, ro_s)
-    return StackSide(gs, gc, l_s, w_s, l_c, w_c, ps.vgs_v, pc.vgs_v, vds_s, on_level, sig, rout)
+    rout = cascode_rout_ohm(pc.gm_id_per_v * current_a, rout_ohm(current_a, pc.gds_id_per_v),
+                            rout_ohm(current_a, ps.gds_id_per_v))
+    return StackSide(gmid_s, gmid_c, choice.l_um, w_s, CASCODE_L_UM, w_c, ps.vgs_v, pc.vgs_v, vds_s, on_level,
+                     choice.sigma_pct, choice.sigma_cold_pct, rout)
 
 
-def switch_width_um(t: Table, l_um: float, vdd_v: float, current_a: float) -> float:
-    """Width that drops SWITCH_DROP_V at current_a, fully on (VGS = VDD, triode)."""
-    p = at_vgs(t, l_um, float(t.vds_v[1]), 0.0, vdd_v)
-    r_w = float(t.vds_v[1]) / p.id_a_per_um          # ohm um
-    return _round_up(current_a * r_w / SWITCH_DROP_V, 0.01)
+def switch_width_um(t: Table, l_um: float, vdd_v: float, current_a: float, c_load_f: float) -> float:
+    """A source switch fully on: no more than SWITCH_DROP_V at the pump current, and its
+    resistance against the source's gate capacitance under TAU_SWITCH_S."""
+    r = on_resistance_ohm_um(t, l_um, vdd_v)
+    return _round_up(max(current_a * r / SWITCH_DROP_V, r * c_load_f / TAU_SWITCH_S), 0.01)
+
+
+def pass_width_um(t_cold: Table, l_um: float, vgs_v: float, vsb_v: float, c_load_f: float, tau_s: float,
+                  w_min_um: float) -> float:
+    """A pass switch whose resistance, at -40 C with its body effect, charges c_load within tau."""
+    r = on_resistance_ohm_um(t_cold, l_um, vgs_v, vsb_v)
+    return max(w_min_um, _round_up(r * c_load_f / tau_s, 0.01))
 
 
 DIODE_L_GRID_UM = (0.5, 1.0, 2.0, 4.0, 8.0)
@@ -144,7 +191,7 @@ DIODE_L_GRID_UM = (0.5, 1.0, 2.0, 4.0, 8.0)
 
 def diode_size(t: Table, vgs_v: float, current_a: float, w_min_um: float) -> Size:
     """A diode that carries current_a at vgs_v: the shortest L on the grid whose width is at least
-    the kit's minimum (a longer L asks a wider device for the same current and voltage)."""
+    w_min_um (a longer L asks a wider device for the same current and voltage)."""
     for l_um in DIODE_L_GRID_UM:
         p = at_vgs(t, l_um, vgs_v, 0.0, vgs_v)
         w = _round_up(current_a / p.id_a_per_um, 0.01)
@@ -152,7 +199,6 @@ def diode_size(t: Table, vgs_v: float, current_a: float, w_min_um: float) -> Siz
             return Size(w, l_um)
     raise SizingError(f"a diode at {vgs_v:.3f} V and {current_a * 1e6:.2f} uA is narrower than "
                       f"{w_min_um} um even at L = {DIODE_L_GRID_UM[-1]} um")
-
 
 
 def at_gmid_size(t: Table, current_a: float, gmid_per_v: float, vds_v: float, w_min_um: float,
@@ -179,6 +225,35 @@ def decap_size(t: Table, c_f: float) -> Size:
     return Size(w, 2.0, nf)
 
 
+def kick_size(t: Table, charge_c: float, v_gate_v: float, vdd_v: float, w_min_um: float) -> Size:
+    """A kick capacitor that puts charge_c on its bias node as its driver swings through VDD."""
+    q = kick_charge_per_um2(t, KICK_L_UM, v_gate_v, vdd_v)
+    return Size(max(w_min_um, _round_up(charge_c / q / KICK_L_UM, 0.01)), KICK_L_UM)
+
+
+def source_kick_c(t: Table, s: StackSide, current_a: float) -> tuple[float, float]:
+    """The charge a side's source pushes into its gate's bias node as its switch closes, and the
+    source node's swing: from KICK_DECADES of subthreshold current below the on-point, with the
+    body effect of the source's own drop, up to the on-point. The swing is found once at no body
+    bias and once at the body bias that swing gives; the charge is read at half of it."""
+    dens = current_a / s.w_source_um
+    vds = 2 * s.vds_source_v
+    on = at_density(t, s.l_source_um, vds, 0.0, dens)
+    swing = on.vgs_v - at_density(t, s.l_source_um, vds, 0.0, dens * 10 ** -KICK_DECADES).vgs_v
+    off = at_density(t, s.l_source_um, vds, swing, dens * 10 ** -KICK_DECADES)
+    swing = on.vgs_v - off.vgs_v
+    q = gate_charge_over_swing_c(t, s.l_source_um, s.w_source_um, vds, off.vgs_v, on.vgs_v, swing / 2)
+    return q, swing
+
+
+def cascode_gate_charge_c(t: Table, s: StackSide, gate_swing_v: float) -> float:
+    """The charge a cascode's gate draws from its bias as it swings from its rail to the bias: the
+    table's cgg over VGS from 0 to the on-point, and the VGS = 0 value across the rest."""
+    q_on = gate_charge_over_swing_c(t, s.l_cascode_um, s.w_cascode_um, s.vds_source_v, 0.0, s.vgs_cascode_v)
+    p0 = at_vgs(t, s.l_cascode_um, s.vds_source_v, 0.0, 0.0)
+    return q_on + p0.cgg_f_per_um * s.w_cascode_um * max(gate_swing_v - s.vgs_cascode_v, 0.0)
+
+
 def choose_tpulse(qnet_max_c: float, sigma_pct: float, current_a: float) -> tuple[float, bool]:
     """The shortest tpulse on the grid, no shorter than TPULSE_MIN_S, with
     abs(qnet) + 3 sigma iref tpulse <= 3 fC (second review, case 2), and whether the rule is met.
@@ -191,18 +266,12 @@ def choose_tpulse(qnet_max_c: float, sigma_pct: float, current_a: float) -> tupl
     return allowed[0], False
 
 
-def turn_on_residual_c(c_node_f: float, swing_v: float, c_dec_f: float) -> float:
-    """Charge the pump still gives a node after it shares charge with a replica node of c_dec_f
-    held at the on-level: C^2 swing / (C + C_dec)."""
-    return c_node_f * c_node_f * swing_v / (c_node_f + c_dec_f)
-
-
-def node_c_f(ts: Table, tc: Table, s: StackSide) -> float:
-    """Node A (B): the source's drain junction and gate-drain capacitance, and two thirds of the
-    saturated cascode's gate capacitance (its source side), from the tables at the on-point."""
+def node_c_f(ts: Table, s: StackSide) -> float:
+    """Node A (B) at the on-point: the source's drain junction and gate-drain capacitance, and the
+    saturated cascode's gate-source capacitance (cgg less cgd)."""
     ps = at_gmid(ts, s.l_source_um, s.vds_source_v, 0.0, s.gmid_source)
-    pc = at_gmid(tc, s.l_cascode_um, 2 / s.gmid_cascode + MARGIN_V, s.on_level_v, s.gmid_cascode)
-    return s.w_source_um * (ps.cdb_f_per_um + ps.cgd_f_per_um) + s.w_cascode_um * pc.cgg_f_per_um * 2 / 3
+    pc = at_gmid(ts, s.l_cascode_um, 2 / s.gmid_cascode + MARGIN_V, 0.0, s.gmid_cascode)
+    return s.w_source_um * (ps.cdb_f_per_um + ps.cgd_f_per_um) + s.w_cascode_um * (pc.cgg_f_per_um - pc.cgd_f_per_um)
 
 
 def device_area_um2(z: Size, count: int = 1) -> float:
@@ -212,59 +281,108 @@ def device_area_um2(z: Size, count: int = 1) -> float:
 
 def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
     ks = spec.kit(kit)
-    tn = load(table_path(tables_root, kit, "nmos", 27))
-    tp = load(table_path(tables_root, kit, "pmos", 27))
+    tn, tp = (load(table_path(tables_root, kit, d, 27)) for d in ("nmos", "pmos"))
+    tn_cold, tp_cold = (load(table_path(tables_root, kit, d, -40)) for d in ("nmos", "pmos"))
     pel = load_pelgrom(Path(tables_root) / kit / "pelgrom.json")
     i_a = spec.pump_current_ua * 1e-6
     vdd = ks.vdd_v
-    share = SIGMA_AIM_PCT / math.sqrt(2)
-    down = side(tn, i_a, ks.window_lo_v, pel["nmos"], share)
-    up = side(tp, i_a, vdd - ks.window_hi_v, pel["pmos"], share)
+    lo, mid, hi = ks.window_lo_v, ks.window_mid_v, ks.window_hi_v
     wn, ln = MIN_SIZE_UM[kit]["nmos"]
     wp, lp = MIN_SIZE_UM[kit]["pmos"]
+
+    # stacks: gm/ID from the headroom, lengths from the mismatch aim at -40 C
+    gs_up = source_gmid(vdd - hi, GMID_CASCODE["pmos"])
+    gs_dn = source_gmid(lo, GMID_CASCODE["nmos"])
+    vds_up, vds_dn = 2 / gs_up + MARGIN_V, 2 / gs_dn + MARGIN_V
+    cu, cd = pick_sources(source_choices(tp, tp_cold, i_a, gs_up, vds_up, pel["pmos"]),
+                          source_choices(tn, tn_cold, i_a, gs_dn, vds_dn, pel["nmos"]), SIGMA_AIM_PCT)
+    up = side(tp, cu, i_a, gs_up, GMID_CASCODE["pmos"], SWITCH_DROP_V + vds_up)
+    down = side(tn, cd, i_a, gs_dn, GMID_CASCODE["nmos"], SWITCH_DROP_V + vds_dn)
     b_on = down.on_level_v
     a_on = vdd - up.on_level_v
     vbnc = b_on + down.vgs_cascode_v
     vbpc = a_on - up.vgs_cascode_v
+    vbp = vdd - SWITCH_DROP_V - up.vgs_source_v
+    vbn = SWITCH_DROP_V + down.vgs_source_v
     i_b = i_a / BIAS_RATIO
+    nf_up, nf_dn = pair_fingers(up.w_source_um)[1], pair_fingers(down.w_source_um)[1]
+    i_k = (i_a / nf_up + i_a / nf_dn) / 2
     half = BUF_TAIL_A / 2
-    # VBPC sets A_on, so MP's VDS: its diode no narrower than the tables' reference width, where the
-    # lookup holds (a 0.79 um wide diode sat 70 mV above its predicted VBPC, MP in triode)
+
+    # turn-on: source switches, pass gates, pre-charge switches
+    ps_up = at_gmid(tp, up.l_source_um, up.vds_source_v, 0.0, up.gmid_source)
+    ps_dn = at_gmid(tn, down.l_source_um, down.vds_source_v, 0.0, down.gmid_source)
+    cgs_up = (ps_up.cgg_f_per_um - ps_up.cgd_f_per_um) * up.w_source_um
+    cgs_dn = (ps_dn.cgg_f_per_um - ps_dn.cgd_f_per_um) * down.w_source_um
+    w_sp = switch_width_um(tp, lp, vdd, i_a, cgs_up)
+    w_sn = switch_width_um(tn, ln, vdd, i_a, cgs_dn)
+    c_a, c_b = node_c_f(tp, up), node_c_f(tn, down)
+    pc_up = at_gmid(tp, up.l_cascode_um, 2 / up.gmid_cascode + MARGIN_V, 0.0, up.gmid_cascode)
+    pc_dn = at_gmid(tn, down.l_cascode_um, 2 / down.gmid_cascode + MARGIN_V, 0.0, down.gmid_cascode)
+    c_gate_up = pc_up.cgg_f_per_um * up.w_cascode_um
+    c_gate_dn = pc_dn.cgg_f_per_um * down.w_cascode_um
+    vsb_grid = lambda t, v: min((float(x) for x in t.vsb_v), key=lambda x: abs(x - v))  # noqa: E731
+    w_gpc = pass_width_um(tn_cold, ln, vdd - vbpc, vsb_grid(tn_cold, vbpc), c_gate_up, TAU_PASS_S, wn)
+    w_gnc = pass_width_um(tn_cold, ln, vdd - vbnc, vsb_grid(tn_cold, vbnc), c_gate_dn, TAU_PASS_S, wn)
+    w_pcu = pass_width_um(tp, lp, a_on, vsb_grid(tp, vdd - a_on), c_a, TAU_PRECHARGE_S, wp)
+    w_pcd = pass_width_um(tn, ln, vdd - b_on, vsb_grid(tn, b_on), c_b, TAU_PRECHARGE_S, wn)
+
+    # kicks: what each switched node pushes into its bias node, and the capacitor that returns it
+    q_kick_up, dps = source_kick_c(tp, up, i_a)
+    q_kick_dn, dns = source_kick_c(tn, down, i_a)
+    q_gpc = cascode_gate_charge_c(tp, up, vdd - vbpc)
+    q_gnc = cascode_gate_charge_c(tn, down, vbnc)
+
+    # the bias diodes: VBPC leaves MP its VDSAT and margin; no narrower than the tables' width
     bias_diode_p = diode_size(tp, vdd - vbpc, i_b, tp.w_ref_um)
     sizes = PumpSizes(
-        source_p=Size(up.w_source_um, up.l_source_um, pair_fingers(up.w_source_um)[1]),
-        source_n=Size(down.w_source_um, down.l_source_um, pair_fingers(down.w_source_um)[1]),
-        cascode_p=Size(up.w_cascode_um, up.l_cascode_um), cascode_n=Size(down.w_cascode_um, down.l_cascode_um),
-        switch_p=Size(switch_width_um(tp, lp, vdd, i_a), lp), switch_n=Size(switch_width_um(tn, ln, vdd, i_a), ln),
+        source_p=Size(up.w_source_um, up.l_source_um, nf_up),
+        source_n=Size(down.w_source_um, down.l_source_um, nf_dn),
+        # cascodes in as many fingers as their sources, so each keeper is one finger of its side's
+        # source and one of its cascode: a single narrow keeper sat 21 mV off A_on, through the
+        # width-dependent VT
+        cascode_p=Size(_round_up(up.w_cascode_um / nf_up, 0.01) * nf_up, up.l_cascode_um, nf_up),
+        cascode_n=Size(_round_up(down.w_cascode_um / nf_dn, 0.01) * nf_dn, down.l_cascode_um, nf_dn),
+        switch_p=Size(*fingers(w_sp)[:1], lp, fingers(w_sp)[1]) if w_sp > FINGER_MAX_UM else Size(w_sp, lp),
+        switch_n=Size(*fingers(w_sn)[:1], ln, fingers(w_sn)[1]) if w_sn > FINGER_MAX_UM else Size(w_sn, ln),
         pass_n=Size(wn, ln), pass_p=Size(wp, lp),
-        # the pre-charge switches carry MP's (MN's) channel charge at turn-on: as wide as the source switches
-        pass_pc_p=Size(switch_width_um(tp, lp, vdd, i_a), lp), pass_pc_n=Size(switch_width_um(tn, ln, vdd, i_a), ln),
+        pass_gpc_n=Size(w_gpc, ln), pass_gnc_n=Size(w_gnc, ln),
+        pass_pc_p=Size(w_pcu, lp), pass_pc_n=Size(w_pcd, ln),
         rail_p=Size(wp, lp), rail_n=Size(wn, ln),
-        logic_n=Size(wn, ln), logic_p=Size(2 * wp, lp), delay_n=Size(wn, PRECHARGE_DELAY_L_UM), delay_p=Size(2 * wp, PRECHARGE_DELAY_L_UM),
+        logic_n=Size(wn, ln), logic_p=Size(2 * wp, lp),
+        drive_n=Size(DRIVE_FACTOR * wn, ln), drive_p=Size(2 * DRIVE_FACTOR * wp, lp),
+        delay_n=Size(wn, PRECHARGE_DELAY_L_UM), delay_p=Size(2 * wp, PRECHARGE_DELAY_L_UM),
         buf_pair_n=at_gmid_size(tn, half, BUF_PAIR_GMID["nmos"], 0.3, wn),
         buf_load_p=at_gmid_size(tp, half, BUF_LOAD_GMID, 0.5, wp),
         buf_tail_n=Size(_round_up(down.w_source_um * BUF_TAIL_A / i_a, 0.01), down.l_source_um),
         buf_pair_p=at_gmid_size(tp, half, BUF_PAIR_GMID["pmos"], 0.3, wp),
         buf_load_n=at_gmid_size(tn, half, BUF_LOAD_GMID, 0.5, wn),
         buf_tail_p=Size(_round_up(up.w_source_um * BUF_TAIL_A / i_a, 0.01), up.l_source_um),
+        bias_src_p=bias_diode_p,
         bias_diode_n=diode_size(tn, vbnc, i_b, wn),
         bias_src_n=Size(_round_up(down.w_source_um / BIAS_RATIO, 0.01), down.l_source_um),
-        bias_diode_p=bias_diode_p, bias_src_p=bias_diode_p,
+        bias_diode_p=bias_diode_p,
+        keep_src_p=Size(round(up.w_source_um / nf_up, 4), up.l_source_um),
+        keep_cas_p=Size(_round_up(up.w_cascode_um / nf_up, 0.01), up.l_cascode_um),
+        keep_src_n=Size(round(down.w_source_um / nf_dn, 4), down.l_source_um),
+        keep_cas_n=Size(_round_up(down.w_cascode_um / nf_dn, 0.01), down.l_cascode_um),
+        kick_p=kick_size(tp, q_kick_up, vbp, vdd, wp), kick_pc=kick_size(tp, q_gpc, vbpc, vdd, wp),
+        kick_n=kick_size(tp, q_kick_dn, vbn, vdd, wp), kick_nc=kick_size(tp, q_gnc, vbnc, vdd, wp),
         decap_bias_n=decap_size(tn, DECAP_BIAS_F), decap_bias_p=decap_size(tp, DECAP_BIAS_F),
-        decap_rep_n=decap_size(tn, DECAP_REPLICA_F), decap_rep_p=decap_size(tp, DECAP_REPLICA_F))
+        decap_rep_n=decap_size(tn, DECAP_REPLICA_F), decap_rep_p=decap_size(tp, DECAP_REPLICA_F),
+        reservoir_n=decap_size(tn, RESERVOIR_F), reservoir_p=decap_size(tp, RESERVOIR_F))
 
+    # net charge against V(OUT): each reservoir droops by the charge it gives A (B), which the
+    # source then makes up: C^2 (V_on - V_before) / C_res, plus the on-levels' travel
     sigma_pct = math.hypot(up.sigma_pct, down.sigma_pct)
-    c_a, c_b = node_c_f(tp, tp, up), node_c_f(tn, tn, down)
-    c_dec = DECAP_REPLICA_F
-    lo, mid, hi = ks.window_lo_v, ks.window_mid_v, ks.window_hi_v
+    sigma_cold_pct = math.hypot(up.sigma_cold_pct, down.sigma_cold_pct)
 
-    def qnet(v: float, c_dec_f: float | None) -> float:
-        if c_dec_f is None:        # no pre-charge: the whole swing comes out of the pump
-            return -c_a * (a_on - v) + c_b * (v - b_on)
-        return -turn_on_residual_c(c_a, a_on - v, c_dec_f) + turn_on_residual_c(c_b, v - b_on, c_dec_f)
+    def droop_c(v_out: float) -> float:
+        return (c_a * c_a * (a_on - v_out) - c_b * c_b * (v_out - b_on)) / RESERVOIR_F
 
-    qmax = max(abs(qnet(v, c_dec)) for v in (lo, mid, hi))
-    tpulse, tpulse_rule_met = choose_tpulse(qmax, sigma_pct, i_a)
+    qnet = {v: -c_a * c_a * (a_on - v) / RESERVOIR_F + c_b * c_b * (v - b_on) / RESERVOIR_F for v in (lo, mid, hi)}
+    qmax = max(abs(q - qnet[mid]) for q in qnet.values())
+    tpulse, tpulse_rule_met = choose_tpulse(qmax, sigma_cold_pct, i_a)
 
     tn85, tp85 = load(table_path(tables_root, kit, "nmos", 85)), load(table_path(tables_root, kit, "pmos", 85))
     vds_leak = float(tn85.vds_v[1])
@@ -277,25 +395,33 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
 
     def rout_with(t: Table, s: StackSide, l_c: float) -> float:
         ps = at_gmid(t, s.l_source_um, s.vds_source_v, 0.0, s.gmid_source)
-        pc = at_gmid(t, l_c, 2 / s.gmid_cascode + MARGIN_V, s.on_level_v, s.gmid_cascode)
+        pc = at_gmid(t, l_c, 2 / s.gmid_cascode + MARGIN_V, 0.0, s.gmid_cascode)
         return cascode_rout_ohm(pc.gm_id_per_v * i_a, rout_ohm(i_a, pc.gds_id_per_v), rout_ohm(i_a, ps.gds_id_per_v))
 
     lmin = float(tn.l_um[0])
+    kicks = (sizes.kick_p, sizes.kick_pc, sizes.kick_n, sizes.kick_nc)
     area = {
         "matched_sources_up": 0.0, "matched_sources_down": 0.0,   # filled from the generator below
         "cascodes": device_area_um2(sizes.cascode_p, 2) + device_area_um2(sizes.cascode_n, 3),
         "switches": device_area_um2(sizes.switch_p, 2) + device_area_um2(sizes.switch_n, 3),
-        "pass_and_logic": device_area_um2(sizes.pass_n, 8) + device_area_um2(sizes.pass_p, 5)
+        "pass_and_logic": device_area_um2(sizes.pass_n, 2) + device_area_um2(sizes.pass_p, 4)
+        + device_area_um2(sizes.pass_gpc_n) + device_area_um2(sizes.pass_gnc_n)
         + device_area_um2(sizes.pass_pc_p) + device_area_um2(sizes.pass_pc_n)
-        + device_area_um2(sizes.logic_n, 8) + device_area_um2(sizes.logic_p, 8)
+        + device_area_um2(sizes.rail_p) + device_area_um2(sizes.rail_n)
+        + device_area_um2(sizes.logic_n, 3) + device_area_um2(sizes.logic_p, 3)
+        + device_area_um2(sizes.drive_n, 14) + device_area_um2(sizes.drive_p, 14)
         + device_area_um2(sizes.delay_n, 4) + device_area_um2(sizes.delay_p, 4),
         "buffer": 2 * sum(device_area_um2(z) for z in (sizes.buf_pair_n, sizes.buf_load_p, sizes.buf_pair_p,
                                                        sizes.buf_load_n)) + device_area_um2(sizes.buf_tail_n)
         + device_area_um2(sizes.buf_tail_p),
         "bias": sum(device_area_um2(z) for z in (sizes.bias_src_p, sizes.bias_diode_n, sizes.bias_src_n,
                                                 sizes.bias_diode_p)) + device_area_um2(sizes.source_n),
+        "keepers": sum(device_area_um2(z) for z in (sizes.keep_src_p, sizes.keep_cas_p, sizes.keep_src_n,
+                                                   sizes.keep_cas_n)),
+        "kick_capacitors": sum(device_area_um2(z) for z in kicks),
         "decoupling": device_area_um2(sizes.decap_bias_n, 3) + device_area_um2(sizes.decap_bias_p)
         + device_area_um2(sizes.decap_rep_n) + device_area_um2(sizes.decap_rep_p),
+        "reservoirs": device_area_um2(sizes.reservoir_n) + device_area_um2(sizes.reservoir_p),
     }
     from hoglet.design import Mos, Pair
     from hoglet.kits import KitError, layout_rules
@@ -317,23 +443,36 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
     area["total"] = round(sum(area.values()), 1)
     area["note"] = area_note
 
+    # supply: the static branches, and each cycle's switched charge from VDD at fref
+    kick_gate_f = sum(z.w_um * z.l_um for z in kicks) * cox_f_per_um2(tp, KICK_L_UM)
+    idd_static_a = i_a + 2 * i_b + 2 * BUF_TAIL_A + 2 * i_k
+    idd_switched_a = (kick_gate_f + c_gate_up + c_gate_dn) * vdd * spec.fref_hz
+
     pred = {
         "iup_mid_ua": spec.pump_current_ua, "idn_mid_ua": spec.pump_current_ua,
         "rout_up_mohm": round(up.rout_ohm / 1e6, 1), "rout_dn_mohm": round(down.rout_ohm / 1e6, 1),
         "ipump_dev_max_pct": round(max(dev_pct(up.rout_ohm), dev_pct(down.rout_ohm)), 4),
-        "mismatch_sigma_pct": round(sigma_pct, 3),
-        "c_a_ff": round(c_a * 1e15, 2), "c_b_ff": round(c_b * 1e15, 2),
+        "mismatch_sigma_pct": round(sigma_pct, 3), "mismatch_sigma_cold_pct": round(sigma_cold_pct, 3),
         "a_on_v": round(a_on, 4), "b_on_v": round(b_on, 4), "vbpc_v": round(vbpc, 4), "vbnc_v": round(vbnc, 4),
-        "qnet_lo_fc": round(qnet(lo, c_dec) * 1e15, 3), "qnet_mid_fc": round(qnet(mid, c_dec) * 1e15, 3),
-        "qnet_hi_fc": round(qnet(hi, c_dec) * 1e15, 3),
-        "qnet_no_precharge_lo_fc": round(qnet(lo, None) * 1e15, 2),
-        "qnet_no_precharge_mid_fc": round(qnet(mid, None) * 1e15, 2),
-        "qnet_no_precharge_hi_fc": round(qnet(hi, None) * 1e15, 2),
-        "qmismatch_3sigma_fc": round(3 * sigma_pct / 100 * i_a * tpulse * 1e15, 3),
-        "tpulse_rule": {"rule": "max abs(qnet) + 3 sigma iref tpulse <= 3 fC", "met": tpulse_rule_met,
-                        "value_fc": round((qmax + 3 * sigma_pct / 100 * i_a * tpulse) * 1e15, 3)},
+        "turn_on": {
+            "c_a_ff": round(c_a * 1e15, 2), "c_b_ff": round(c_b * 1e15, 2),
+            "tau_ps_ns": round(on_resistance_ohm_um(tp, lp, vdd) / sizes.switch_p.w_um * cgs_up * 1e9, 3),
+            "tau_ns_ns": round(on_resistance_ohm_um(tn, ln, vdd) / sizes.switch_n.w_um * cgs_dn * 1e9, 3),
+            "ps_swing_v": round(dps, 4), "ns_swing_v": round(dns, 4),
+            "kick_vbp_fc": round(q_kick_up * 1e15, 1), "kick_vbn_fc": round(q_kick_dn * 1e15, 1),
+            "gate_gpc_fc": round(q_gpc * 1e15, 1), "gate_gnc_fc": round(q_gnc * 1e15, 1),
+            "precharge_up_fc": {k: round(c_a * (a_on - v) * 1e15, 1) for k, v in (("lo", lo), ("mid", mid), ("hi", hi))},
+            "precharge_dn_fc": {k: round(c_b * (v - b_on) * 1e15, 1) for k, v in (("lo", lo), ("mid", mid), ("hi", hi))},
+            "droop_qnet_fc": {k: round(-droop_c(v) * 1e15, 3) for k, v in (("lo", lo), ("mid", mid), ("hi", hi))},
+            "qnet_slope_fc": round((qnet[hi] - qnet[lo]) * 1e15, 3),
+        },
+        "qmismatch_3sigma_fc": round(3 * sigma_cold_pct / 100 * i_a * tpulse * 1e15, 3),
+        "tpulse_rule": {"rule": "max abs(qnet) + 3 sigma iref tpulse <= 3 fC, qnet the reservoirs' droop about mid-window",
+                        "met": tpulse_rule_met,
+                        "value_fc": round((qmax + 3 * sigma_cold_pct / 100 * i_a * tpulse) * 1e15, 3)},
         "ileak_bound_na": round(leak_a * 1e9, 4),
-        "idd_static_ua": round((i_a + 2 * i_b + 2 * BUF_TAIL_A) * 1e6, 2),
+        "idd_static_ua": round(idd_static_a * 1e6, 2),
+        "idd_switched_ua": round(idd_switched_a * 1e6, 2),
         "area_um2": area["total"],
     }
     rout_min_l = rout_with(tn, down, lmin)
@@ -346,7 +485,7 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
                              "mismatch_max_pct": round(100 * (1 - 0.5) / 0.75, 1), "caught": True,
                              "how": "the patch halves MP's W; Iup falls to about half of Idn"},
         "buffer_node_a_open": {"row": "net_charge", "caught": False,
-                               "how": "with the pre-charge from AR at each turn-on, A starts from A_on whatever "
+                               "how": "with the pre-charge from ARS at each turn-on, A starts from A_on whatever "
                                       "SW1 held, so opening SW1's net is expected to move net charge little"},
         "lookup_swap": {"command": "make check-prediction", "caught": True,
                         "how": "NMOS tables give the PMOS side's widths and the reverse; predictions miss by far more than 15 %"},
@@ -359,8 +498,12 @@ def record(z: Sizing, spec: Spec, generator: str) -> str:
     """sizing.json, its generator on the first line."""
     body = {"kit": z.kit, "spec": spec.name, "tpulse_s": z.tpulse_s,
             "choices": {"sigma_aim_pct": SIGMA_AIM_PCT, "margin_v": MARGIN_V, "switch_drop_v": SWITCH_DROP_V,
-                        "tpulse_min_s": TPULSE_MIN_S, "decap_replica_f": DECAP_REPLICA_F, "decap_bias_f": DECAP_BIAS_F, "bias_ratio": BIAS_RATIO,
-                        "buffer_tail_a": BUF_TAIL_A, "precharge_delay_l_um": PRECHARGE_DELAY_L_UM},
+                        "tau_switch_s": TAU_SWITCH_S, "tau_pass_s": TAU_PASS_S, "tau_precharge_s": TAU_PRECHARGE_S,
+                        "tpulse_min_s": TPULSE_MIN_S, "decap_replica_f": DECAP_REPLICA_F, "decap_bias_f": DECAP_BIAS_F,
+                        "reservoir_f": RESERVOIR_F, "keeper_fingers": KEEPER_FINGERS, "bias_ratio": BIAS_RATIO,
+                        "buffer_tail_a": BUF_TAIL_A, "drive_factor": DRIVE_FACTOR,
+                        "precharge_delay_l_um": PRECHARGE_DELAY_L_UM, "kick_decades": KICK_DECADES,
+                        "gmid_cascode": GMID_CASCODE},
             "up": asdict(z.up), "down": asdict(z.down),
             "sizes": {k: asdict(v) for k, v in asdict_shallow(z.sizes).items()},
             "predictions": z.predictions, "area_um2": z.area_um2}
@@ -369,10 +512,9 @@ def record(z: Sizing, spec: Spec, generator: str) -> str:
 
 
 NOTE = """\
-Sized by the tool from the specification, the kit's gm/ID tables (tt, 27 C) and its Pelgrom fit;
-sizes a role, every device of the role alike. The turn-on pre-charge of A and B from AR and BR is
-the first candidate of the turn-on study (doc/turn-on-study.md); sizing.json gives its predicted
-residual net charge."""
+Sized by the tool from the specification, the kit's gm/ID tables and its Pelgrom fit; sizes a
+role, every device of the role alike. The turn-on follows doc/turn-on-plan.md; sizing.json gives
+each turn-on term's hand figure."""
 
 
 def write(z: Sizing, spec: Spec, out: Path, generator: str) -> list[Path]:

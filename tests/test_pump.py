@@ -62,3 +62,45 @@ def test_cascode_biases_are_fed_forward_from_ibias():
     assert by["MBPC"].g == by["MBPC"].d == "VBPC"
     assert by["MBPS"].g == "VBPC" and by["MBPS"].d == "VBNC"
     assert by["MBNC"].g == by["MBNC"].d == "VBNC"
+
+
+def stages(devs, start: str, target: str) -> int:
+    """Logic stages from an input to a net: gate to drain through the devices whose source is a rail."""
+    by_gate: dict[str, set[str]] = {}
+    for d in devs:
+        if d.s in ("VDD", "VSS") and d.d not in ("VDD", "VSS"):
+            by_gate.setdefault(d.g, set()).add(d.d)
+    seen, front, depth = {start}, {start}, 0
+    while front:
+        if target in front:
+            return depth
+        front = {y for x in front for y in by_gate.get(x, ()) if y not in seen}
+        seen |= front
+        depth += 1
+    raise AssertionError(f"{target} is not driven from {start}")
+
+
+def test_each_precharge_leads_its_source_switch_by_two_stages():
+    devs = devices(SIZES)
+    by = {d.name: d for d in devs}
+    up_pc, up_sw = stages(devs, "UP", by["SPCU"].g), stages(devs, "UP", by["SP"].g)
+    dn_pc, dn_sw = stages(devs, "DN", by["SPCD"].g), stages(devs, "DN", by["SN"].g)
+    assert (up_pc, up_sw) == (1, 3) and (dn_pc, dn_sw) == (2, 4)
+
+
+def test_kick_drivers_fire_with_their_source_switch():
+    devs = devices(SIZES)
+    by = {d.name: d for d in devs}
+    assert stages(devs, "UP", "UPK") == stages(devs, "UP", by["SP"].g)
+    assert stages(devs, "DN", "DNK") == stages(devs, "DN", by["SN"].g)
+    assert {by[c].g for c in ("CKP", "CKPC", "CKN", "CKNC")} == {"VBP", "VBPC", "IBIAS", "VBNC"}
+    assert by["CKP"].d == by["CKP"].s == by["CKP"].b == "UPK"
+    assert by["CKN"].d == by["CKN"].s == by["CKN"].b == "DNK"
+
+
+def test_reservoirs_are_kept_outside_the_replica():
+    by = {d.name: d for d in devices(SIZES)}
+    assert by["SPCU"].s == "ARS" and by["SPCD"].s == "BRS"
+    assert (by["MPKS"].d, by["MPCD"].s) == ("ARS", "ARS") and (by["MNKS"].d, by["MNCD"].s) == ("BRS", "BRS")
+    replica = {"MPR", "MPCR", "MNCR", "MNR", "SPR", "SNR"}
+    assert not any({by[n].d, by[n].s} & {"ARS", "BRS"} for n in replica)

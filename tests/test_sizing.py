@@ -68,15 +68,49 @@ def test_a_kit_not_on_the_machine_stops(tmp_path, capsys):
 
 
 def test_too_little_headroom_stops():
-    from hoglet.lookup import load, table_path
-    from hoglet.mismatch import load as load_pelgrom
-    t = load(table_path(TABLES, "sky130", "nmos", 27))
-    pel = load_pelgrom(TABLES / "sky130" / "pelgrom.json")["nmos"]
+    # the highest gm/ID on the grid needs SWITCH_DROP_V + 2/24 + 2/18 + 2 MARGIN_V of headroom
+    need = sizing.SWITCH_DROP_V + 2 / 24 + 2 / 18 + 2 * sizing.MARGIN_V
+    assert sizing.source_gmid(need + 1e-9, 18.0) == 24.0
     with pytest.raises(sizing.SizingError, match="headroom"):
-        sizing.side(t, 10e-6, 0.20, pel, 0.85)
+        sizing.source_gmid(need - 1e-6, 18.0)
+
+
+def test_source_gmid_takes_the_least_that_fits():
+    # gm/ID 12 needs 0.010 + 0.1667 + 0.1111 + 0.05 = 0.3378 V beside a cascode at 18
+    assert sizing.source_gmid(0.338, 18.0) == 12.0
+    assert sizing.source_gmid(0.337, 18.0) == 13.0
 
 
 def test_the_vbnc_feed_is_the_vbpc_diodes_twin(tmp_path):
     size_into(tmp_path)
     sizes = json.loads((tmp_path / "sizing.json").read_text())["sizes"]
     assert sizes["bias_src_p"] == sizes["bias_diode_p"]
+
+
+def test_each_keeper_is_one_finger_of_its_side(tmp_path):
+    size_into(tmp_path)
+    z = json.loads((tmp_path / "sizing.json").read_text())["sizes"]
+    for side in ("p", "n"):
+        src, cas = z[f"source_{side}"], z[f"cascode_{side}"]
+        assert src["nf"] == cas["nf"] >= 8
+        assert z[f"keep_src_{side}"]["w_um"] == pytest.approx(src["w_um"] / src["nf"], abs=0.01)
+        assert z[f"keep_cas_{side}"]["w_um"] == pytest.approx(cas["w_um"] / cas["nf"], abs=0.01)
+        assert z[f"keep_src_{side}"]["l_um"] == src["l_um"] and z[f"keep_cas_{side}"]["l_um"] == cas["l_um"]
+
+
+def test_source_switch_meets_its_time_constant(tmp_path):
+    size_into(tmp_path)
+    turn_on = json.loads((tmp_path / "sizing.json").read_text())["predictions"]["turn_on"]
+    assert turn_on["tau_ps_ns"] <= sizing.TAU_SWITCH_S * 1e9 * 1.001
+    assert turn_on["tau_ns_ns"] <= sizing.TAU_SWITCH_S * 1e9 * 1.001
+
+
+def test_pick_sources_takes_the_least_gate_that_meets_the_aim():
+    from hoglet.sizing import SourceChoice, pick_sources
+    up = [SourceChoice(2, 30, 1.2, 1.4, 1.0), SourceChoice(3, 47, 0.8, 0.95, 2.0), SourceChoice(4, 63, 0.6, 0.7, 3.0)]
+    dn = [SourceChoice(4, 14, 0.75, 0.9, 1.0), SourceChoice(6, 21, 0.5, 0.6, 1.5)]
+    u, d = pick_sources(up, dn, 1.2)
+    assert (u.l_um, d.l_um) == (3, 6)           # 0.95 and 0.6: 1.13 %, gate 3.5
+    assert pick_sources(list(reversed(up)), list(reversed(dn)), 1.2) == (u, d)
+    with pytest.raises(sizing.SizingError, match="-40 C"):
+        pick_sources(up[:1], dn[:1], 1.2)

@@ -34,9 +34,9 @@ signoff runs, and prints signoff/pending, its wall time and its CPU time.
 | cp_psrc: MP and its bias twin, common centroid, n-tap ring (SKY130) | drawn; drc, lvs, pex pass in signoff |
 | cp_nsrc: MN and its bias twin, common centroid, p-tap ring (SKY130) | drawn; drc, lvs, pex pass in signoff |
 | gm/ID tables and Pelgrom fits of both kits (`make tables`), lookups (`hoglet lookup`) | built; doc/kits.md |
-| the whole pump on SKY130: sized schematic from specs/cp_10u.toml (`hoglet size`) | sized; signoff holds the schematic to every row; most rows are not met yet (signoff/pending) |
+| the whole pump on SKY130: sized schematic from specs/cp_10u.toml (`hoglet size`) | sized; signoff holds the schematic to every row: all met but charge_settled at ss_cold; no layout yet (signoff/pending) |
 | benches: iout (one pump, UP on then DN on), charge, charge_small (both at reltol 1e-5), leak, powerup | built; doc/benches.md |
-| the turn-on study | attempts 1 and 2 recorded, doc/turn-on-study.md |
+| the turn-on plan and study | doc/turn-on-plan.md (reviewed, doc/design_review.rst); attempts 1 to 3 in doc/turn-on-study.md |
 | the pump's layout, LEF, Verilog-A, faults, SG13G2 pump | not built yet: see signoff/pending |
 
 The sizes of the two source-pair cells are first estimates (designs/sky130/sources.toml), not yet

@@ -12,7 +12,7 @@ known by hand.
 | charge_small | five pumps at mid: locked, UP and DN leading by 0.1 and 0.2 ns; reltol 1e-5 | qgain_small_err_max_pct (row phase_gain_small, the project's own) |
 | leak | UP = DN = 0, OUT ramped as in iout, at 85 C by the row's `at` | ileak_max_na, ileak_mid_na |
 | powerup | one pump, VDD ramped from 0 in 1 us and then in 1 ms (alterparam, reset), a reference that cannot pull IBIAS above VDD; UP and then DN on at mid-window after the ramp; gear integration | iup_fast_ua, idn_fast_ua, iup_slow_ua, idn_slow_ua, istart_min_ua (rows startup and startup_mismatch, the project's own) |
-| turn_on, turn_on_probe | the turn-on study's decks, outside sign-off (`make study`) | lost charge per side, node voltages |
+| turn_on | the turn-on study's deck, outside sign-off (`make study`): each side alone for tpulse at vlo, mid, vhi, and for 20 ns at mid | q_up_*_fc, q_dn_*_fc, t90_up_ns, t90_dn_ns, the bias nodes' kicks, A's and B's gap, the reservoirs' droop, the sources' swing, VBUF's offset |
 
 ## The iout bench
 
@@ -142,8 +142,11 @@ a folder each; the folders were not kept.
 | attempt 1: locked at mid-window, tpulse 1.5 ns, fifth cycle | -0.012 fC | 0.015 fC | 0.027 fC |
 | attempt 2: UP alone for 60 ns at mid-window | 436.76 fC | 436.64 fC | 0.12 fC |
 | attempt 2: locked at mid-window, tpulse 1.5 ns | -2.622 fC | -2.710 fC | 0.089 fC |
+| attempt 3, reltol 1e-5: UP alone for 60 ns at mid-window | 608.973 fC | 608.986 fC | 0.013 fC |
+| attempt 3, reltol 1e-5: locked at mid-window, tpulse 2 ns | 1.0936 fC | 1.0982 fC | 0.0046 fC |
 
 Runs: `make study` (benches/charge_step.sp at `.tran` maximum step 10 ps and 100 ps), tt, 27 C, on
-designs/sky130/chargepump.spice of each attempt (doc/turn-on-study.md), at the default tolerances.
+designs/sky130/chargepump.spice of each attempt (doc/turn-on-study.md); attempts 1 and 2 at the
+default tolerances, attempt 3 at the benches' reltol 1e-5.
 The plan's bar is 0.2 fC. Attempt 1's pump missed it by 1.1 fC where it conducted for 60 ns with
-its slow, large transients. The committed pump (attempt 2) is within it at both points.
+its slow, large transients. Attempts 2 and 3 are within it at both points.

@@ -3,7 +3,7 @@
 The central design study of the plan (design review O2, L2, B1): at each turn-on, node A (B) must
 reach its on-level before the side's current reaches OUT, and what that takes out of the pump moves
 net charge with V(OUT). A row that stays out of reach needs analysis and three recorded attempts.
-Attempts 1 and 2 are recorded.
+Attempts 1 to 3 are recorded.
 
 | attempt | what it is | up side lost, lo / mid / hi | down side lost, lo / mid / hi | verdict |
 |---|---|---|---|---|
@@ -89,9 +89,74 @@ mismatch_sigma 1.23-1.40 %, current_window 0.27-0.48 %, leakage 0.010-0.013 nA, 
 met; net_charge 0.14-4.12 fC, phase_gain 87-95 %, phase_gain_small 90-107 % and charge_settled
 (999 fC at three corners: not settled in five cycles) missed.
 
-## What attempt 3 will change
+## Attempt 3: the reviewed plan
 
-Match the two sides' dead times rather than lower the loss further (the up side lags the down side
-by about 0.5 ns): equal channel charge in the two sources, a faster GPC pass gate against MPC's
-21.8 um gate, then tpulse near 3 ns; and decoupling sized to the area that the matched arrays leave.
-Not run yet.
+Attempt 3 builds doc/turn-on-plan.md after its review: each side's node A (B) is pre-charged from a
+reservoir of its own (ARS, BRS, 3.2 pF each) that a keeper holds at the on-level outside the replica
+loop, the pre-charge switch closes two logic stages before the source switch, the source switches
+are sized for Ron x Cgs = 0.15 ns, and four PMOS capacitors driven in anti-phase cancel what PS, NS,
+GPC and GNC push into VBP, VBN, VBPC and VBNC. tpulse is 2 ns. Every size comes from hoglet/sizing.py
+(designs/sky130/sizing.json of this record).
+
+Three findings of the probes on the way, on copies of the tool's netlist at tt (runs not kept):
+
+- The reservoir cannot sit on AR or BR. With 5 pF on AR the replica loop had to refill it through
+  MPR, which pulled VBP down by 40 mV over 20 ns and ran the up current to 13.6 uA; on its own node
+  with a keeper, VBP held within 1 mV and the current within 1 % of 10 uA after 1.5 ns.
+- A single narrow keeper sat 21 mV below A_on at DC, through the width-dependent threshold of the
+  kit's cards (MPCD's vth 0.991 V against MPC's 1.033 V). Each keeper is now one finger of its side's
+  source and one of its cascode, and the sources and cascodes have at least 8 fingers: ARS then sat
+  1.3 mV from A_on at DC.
+- The table's VSB grid (0, 0.4, 0.8 V) put the source kick at 189 fC against about 110 fC in a test
+  circuit: the body effect of the source's own 0.22 V drop halves the swing's inverted part. The
+  tables now hold VSB 0.2 V (0.15 V on SG13G2) and the sizing reads the swing there.
+
+Measured budget per mechanism and side, tt, 27 C: `make study` (benches/turn_on.sp on the committed
+pump and on copies with one cure taken out; each side alone for tpulse at vlo / mid / hi, a 20 ns
+pulse at mid for the waveform figures). A side that turned on at once would give iref x (tpulse +
+tedge) = 21 fC. Each term is what the cure adds to the side's charge, full pump less the copy without
+it; the hand figure is the sizing's (sizing.json).
+
+| term | hand figure | measured | side's charge with and without the cure, lo / mid / hi |
+|---|---|---|---|
+| source kick into VBP | 142.9 fC through Cgs(MP) as PS swings 0.225 V | PS swings 0.221 V; VBP moves 61 mV uncancelled, 11.5 mV with CKP | up 13.40 / 13.96 / 14.34 fC with, 9.78 / 10.02 / 10.14 without |
+| source kick into VBN | 118.6 fC as NS swings 0.187 V | NS swings 0.210 V; VBN moves 48 mV uncancelled, 10.1 mV with CKN | down 12.65 / 12.09 / 11.80 with, 8.61 / 8.35 / 8.14 without |
+| cascode gate into VBPC | 36.7 fC from VBPC | VBPC moves 55 mV uncancelled, 21 mV with CKPC | up, as above with; 8.97 / 9.34 / 9.60 without |
+| cascode gate into VBNC | 12.2 fC from VBNC | VBNC moves 58 mV uncancelled, 46 mV with CKNC | down, as above with; 9.40 / 8.91 / 8.69 without |
+| A and B swing (pre-charge) | up 178 / 100 / 23 fC, down 22 / 101 / 181 fC from the reservoirs | ARS droops 24.6 mV and BRS 19.9 mV at mid (79 and 64 fC on 3.2 pF); A is 11.6 mV and B 7.4 mV from their on-levels at the window's end | without the pre-charge each side gives -1.2 to 0.005 fC: a dead zone |
+| on-levels against V(OUT) | droop slope 14.0 fC over the window (C^2 swing / C_res) | lock net charge 0.79 / 1.09 / 1.44 fC at lo / mid / hi: 0.65 fC over the window | |
+| MP and MN channel charge | 79 and 47 fC (plan) | not separated: it lands on A and B inside the pre-charge window | |
+| the buffer's return | 20 to 76 fC left on VBUF in lock (review P10) | VBUF 13.7 mV above OUT (up alone) and 11.5 mV below (down alone) 1 ns before the next edge | |
+
+The turn-on takes about 1 ns on each side (t90 of the up side 1.18 ns at mid), and both sides lose
+about the same (up 7.0 fC, down 8.9 fC at mid), so net charge in lock is the small difference. The
+hand figures for the swings hold (PS 2 %, NS 11 %); the reservoirs' draw is 27 % (up) and 58 %
+(down) below the hand figure C (V_on - V(OUT)), which takes C_A and C_B at the on-point rather than
+along the swing, and the droop model's slope (14.0 fC) is twenty times the measured one, since the
+keepers refill during the window. Both are listed misses of the sizing's predictions.
+
+Attempt 3 on the schematic at the six corners, `signoff run signoff/chargepump_sky130.toml` (spec
+items on the schematic) and the same benches run by hand before it:
+
+| corner | net charge lo / mid / hi, fC | phase gain, % | small steps, % | drift, fC | VDD current, uA |
+|---|---|---|---|---|---|
+| tt | 0.79 / 1.09 / 1.44 | 5.7 | 4.5 | 0.004 | 19.0 |
+| ss_hot | 1.46 / 0.98 / 1.03 | 9.3 | 8.0 | 0.030 | 19.3 |
+| ss_cold | 1.49 / 1.61 / 1.64 | 17.5 | 15.9 | 999 (mid: 0.005 then 0.012 fC) | 18.5 |
+| ff_cold | 0.53 / 1.08 / 1.55 | 5.8 | 2.5 | 0.007 | 18.8 |
+| sf_hot | 2.32 / 2.06 / 2.03 | 10.2 | 8.9 | 0.011 | 19.3 |
+| fs_hot | 1.38 / 1.26 / 1.24 | 9.6 | 9.3 | 0.012 | 19.8 |
+
+Runs: `signoff run signoff/chargepump_sky130.toml` on the working tree of this record (its
+spec/values.csv); the same decks run by hand before it gave the same figures. The row items
+net_charge, phase_gain and phase_gain_small are met on the schematic at every corner; the case-2
+goal reads 2.98 fC against 3 fC; charge_settled misses at ss_cold; the supply current (stretch)
+is 18.5 to 19.8 uA.
+
+## What attempt 4 would change
+
+The margins are thin at ss_cold (phase gain 17.5 %, small steps 15.9 %) and the down side's
+cascode-gate kick is only a fifth cancelled (CKNC sized from 12 fC; VBNC still moves 46 mV). The
+drift at ss_cold reads 999 because two changes of 0.005 and 0.012 fC do not show a decay; a sixth
+cycle would decide it. The area is over the row (9429 um2 predicted against 6000 um2): the
+reservoirs take 1784 um2 and the generator's source arrays 3519 um2.
