@@ -1,16 +1,5 @@
-"""The whole charge pump as a typed, kit-free description (architecture section 1), rendered to
-`.subckt chargepump VDD VSS IBIAS UP DN OUT` with each kit's device names. Sizes come per role
-from the sizing tool (hoglet.sizing); nothing here is ideal: switches, logic, buffer, kick and
-reservoir capacitors are all kit MOS devices.
-
-Net names follow the plan's figure: VDD, SP, PS, MP, A, MPC, OUT on the up side; VSS, SN, NS, MN,
-B, MNC on the down side; UPB, DNB; VBP, VBPC, VBN, VBNC; GPC, GNC; VBUF. The series replica stack
-(always-on switch copies SPR and SNR, twins MPR and MNR, cascodes MPCR and MNCR) carries MNR's copy
-of the input current through both twins; its middle node is VBP. The turn-on follows
-doc/turn-on-plan.md: at each edge the side's node A (B) is first joined to its reservoir ARS (BRS),
-held at the on-level by a keeper of its own, then the source switch closes, while capacitors driven
-in anti-phase cancel what the switching source and cascode gate push into VBP, VBPC, VBN and VBNC.
-"""
+"""The whole charge pump as a typed, kit-free description, rendered to `.subckt chargepump VDD VSS
+IBIAS UP DN OUT` with each kit's device names; its turn-on follows doc/turn-on-plan.md."""
 from __future__ import annotations
 
 from dataclasses import dataclass, fields
