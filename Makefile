@@ -8,7 +8,7 @@ SOURCES    := $(wildcard hoglet/*.py hoglet/*/*.py)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup cells tables size study test clean
+.PHONY: all setup cells tables size study test check-prediction proof clean
 
 all: cells tables size
 
@@ -39,13 +39,24 @@ build/tables/%/.done: hoglet/tables.py hoglet/mismatch.py hoglet/ngspice.py | $(
 	$(PY) -m hoglet.mismatch --kit $* --out build/tables/$*
 	touch $@
 
-# The sized pump of each kit that the tool sizes: chargepump.spice, sizing.json and pump.param in
+# The sized pump of each kit: chargepump.spice, sizing.json and pump.param in
 # build/KIT/, held equal to the committed copies in designs/KIT/ by signoff's [[rebuilt]].
-size: build/sky130/.sized
+size: build/sky130/.sized build/sg13g2/.sized
 
-build/sky130/.sized: build/tables/sky130/.done specs/cp_10u.toml $(SOURCES)
-	$(PY) -m hoglet size specs/cp_10u.toml --kit sky130 --out build/sky130
+build/%/.sized: build/tables/%/.done specs/cp_10u.toml $(SOURCES)
+	$(PY) -m hoglet size specs/cp_10u.toml --kit $* --out build/$*
 	touch $@
+
+# The sizing tool's predictions against the iout bench at tt and on fixed-seed mismatch samples:
+# the 10 uA points of the grid in tests/cases/ (CI), or the whole grid (proof).
+KITS ?= sky130 sg13g2
+POINTS ?= grid_10u_narrow grid_10u_wide
+check-prediction: tables
+	$(PY) -m hoglet.prediction --points $(POINTS) --kits $(KITS)
+
+proof: tables
+	$(PY) -m hoglet.prediction --points $(basename $(notdir $(wildcard tests/cases/grid_*.toml))) --kits $(KITS) \
+	  --work build/proof
 
 # The turn-on study's runs (doc/turn-on-study.md), not part of `make` or CI.
 study: build/sky130/.sized

@@ -6,18 +6,18 @@
 *   ua, da  each side alone at mid                  kmi has its own VDD source for idd_avg_ua
 * The small phase errors of the second review's case 1 are in benches/charge_small.sp.
 * Charge into OUT is positive: a pump's up current leaves its OUT through vm* toward the holding
-* source, so the charge into OUT is minus the integral of i(vm*). Five cycles from rest; figures
+* source, so the charge into OUT is minus the integral of i(vm*). Four cycles from rest; figures
 * from the last. Settling (second review, case 3): from the lock pumps' last three cycles,
-* d1 = q4 - q3, d2 = q5 - q4 and r = d2 / d1, the drift still to come is d2 r / (1 - r) for
+* d1 = q3 - q2, d2 = q4 - q3 and r = d2 / d1, the drift still to come is d2 r / (1 - r) for
 * abs(r) < 1; both changes under 0.005 fC count as settled (drift abs(d2)); otherwise 999 fC, a
 * run that has not settled in its fixed count of cycles.
 .param vmid = {(vlo + vhi) / 2}
 .param per = {1 / fref}
 .param t0 = 20n
-.param t6 = {2 * per}
-.param t7 = {3 * per}
-.param t8 = {4 * per}
-.param tend = {5 * per}
+.param t6 = {per}
+.param t7 = {2 * per}
+.param t8 = {3 * per}
+.param tend = {4 * per}
 .param qe1 = {iref * tphase}
 vdd vdd 0 {vdd}
 vddm vddm 0 {vdd}
@@ -68,8 +68,8 @@ irda vref ibda {iref}
 vmda omi oda 0
 xda vdd 0 ibda zero dnk oda chargepump
 * reltol 1e-5: at the default 1e-3 net charge moved by 0.5 fC with the deck's make-up and the
-* drift figures read the solver (doc/benches.md)
-.options reltol=1e-5
+* drift figures read the solver; KLU: 1.6 times faster on SKY130, the same figures (doc/benches.md)
+.options reltol=1e-5 klu
 .tran {tedge} {tend} 0 {tedge}
 .meas tran iklo integ i(vmklo) from={t7} to={t8}
 .meas tran ikmi integ i(vmkmi) from={t7} to={t8}

@@ -3,12 +3,12 @@
 * charge for small errors, a dead zone that the 1 ns step of the charge bench does not see). Five
 * pumps at mid-window: kmi locked, u1 and u2 with UP leading by 0.1 and 0.2 ns, d1 and d2 with DN
 * leading. Each step, less the locked pump's net charge, is held to iref x error; figures from the
-* fifth cycle from rest, time step at most tedge. Charge into OUT is minus the integral of i(vm*).
+* fourth cycle from rest, time step at most tedge. Charge into OUT is minus the integral of i(vm*).
 .param vmid = {(vlo + vhi) / 2}
 .param per = {1 / fref}
 .param t0 = 20n
-.param t8 = {4 * per}
-.param tend = {5 * per}
+.param t8 = {3 * per}
+.param tend = {4 * per}
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 vupk upk 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tpulse} {per})
@@ -33,8 +33,9 @@ xd1 vdd 0 ibd1 upk dn1 od1 chargepump
 ird2 vref ibd2 {iref}
 vmd2 omi od2 0
 xd2 vdd 0 ibd2 upk dn2 od2 chargepump
-* reltol 1e-5: at the default 1e-3 a step's error moved by up to 22 points (doc/benches.md)
-.options reltol=1e-5
+* reltol 1e-5: at the default 1e-3 a step's error moved by up to 22 points; KLU for speed
+* (doc/benches.md)
+.options reltol=1e-5 klu
 .tran {tedge} {tend} 0 {tedge}
 .meas tran ikmi integ i(vmkmi) from={t8} to={tend}
 .meas tran iu1 integ i(vmu1) from={t8} to={tend}

@@ -1,21 +1,24 @@
 * powerup: the pump's currents after VDD ramps up from 0, fast and slow
 * One pump, run twice (alterparam, reset): VDD rises in 1 us, then in 1 ms. The reference is a
 * current source that cannot pull IBIAS above VDD: it gives iref x (1 - exp(-V / 50 mV)) with
-* V = VDD - V(IBIAS), so it falls to nothing as IBIAS reaches VDD, as a PMOS mirror would.
+* V = VDD - V(IBIAS), so it falls to nothing as IBIAS reaches VDD, as a PMOS mirror would. V is
+* floored at 0 by (V + sqrt(V^2 + 1 mV^2)) / 2: a hard max() left SG13G2 runs with too small a step.
 * UP and DN stay low through the ramp. After it, OUT is held at mid-window, UP is on from 1.05 to
 * 1.08 ms and DN from 1.08 to 1.11 ms; each current is read 20 us after its side turns on. A pump
 * whose bias rests dead reads near 0 uA. Gear integration: with trap at this 10 us step a current
 * read 20 us after an edge rang by up to 20 %; gear gives the DC operating point's figures.
+* rshunt (1 Tohm from every node, 1 pA at 1 V): early in the ramp IBIAS floats, with every device
+* on it off and the reference at no compliance, and an SG13G2 sample stopped with too small a step.
 .param vmid = {(vlo + vhi) / 2}
 .param tramp = 1u
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
-bref vdd ib i = {iref} * (1 - exp(-max(v(vdd, ib), 0) / 0.05))
+bref vdd ib i = {iref} * (1 - exp(-(v(vdd, ib) + sqrt(v(vdd, ib) * v(vdd, ib) + 1e-6)) / 0.1))
 vup up 0 pwl(0 0 1.05m 0 {1.05m + tedge} {vdd} 1.08m {vdd} {1.08m + tedge} 0)
 vdn dn 0 pwl(0 0 1.08m 0 {1.08m + tedge} {vdd})
 vmi omi 0 {vmid}
 vm omi out 0
 xdut vdd 0 ib up dn out chargepump
-.options method=gear
+.options method=gear rshunt=1e12
 .control
 tran 1u 1.11m 0 10u
 meas tran iuf find i(vm) at=1.07m

@@ -244,13 +244,15 @@ each fix; "the turn-on issue" is the next issue, which builds it.
      - high (net_charge on SG13G2)
      - An SG13G2 section in the plan: MGPN about 5 um, a longer or higher-gm/ID down cascode, CQ
        sized for its slope.
-     - Not built yet: the SG13G2 schematic under signoff (sizing issue).
+     - The SG13G2 schematic under signoff at every corner: net_charge and phase_gain miss there
+       (signoff/pending); no SG13G2 turn-on attempt yet.
    * - P5
      - 10 mV + 0.168 + 0.134 V = 0.312 V is more than SG13G2's 0.3 V; open loop the systematic
        mismatch reached 2.9 % at ss_cold.
      - medium (mismatch_window passes only through the replica's tracking)
      - SG13G2 sources at gm/ID 16 to 18, cascodes near 20, sigma regained with length.
-     - Not built yet: iout on the SG13G2 schematic.
+     - iout on the SG13G2 schematic at every corner: mismatch_window 1.16 to 1.74 % (closed
+       loop; the open-loop run the finding asks for is not built).
    * - P6
      - gm/ID rises to 14.3 to 14.5 at the cold corners, so a tt-sized 1.13 % becomes 1.35 %, and a
        30-sample estimate reads over 1.5 % with about 34 % chance over the two cold corners.

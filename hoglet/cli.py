@@ -47,6 +47,41 @@ def cells(kit: str, sizes_path: Path, out: Path) -> list[Path]:
     return written
 
 
+SIZE_HELP = """\
+Sizes the charge pump for one kit from a specification and writes chargepump.spice (the
+schematic), sizing.json (every choice and prediction) and pump.param (tpulse) to --out.
+
+The specification (specs/cp_10u.toml is one):
+  name                  a name for the records
+  pump_current_ua       the pump current, uA, 1 to 50
+  crystal_mhz           the crystal, MHz; the comparison frequency is crystal / reference_divider
+  reference_divider     a whole number
+  lo_divider            a whole number (the synthesizer's N)
+  [kit.KIT]             one table for each kit to size for (sky130, sg13g2):
+    vdd_v               the supply, V
+    window_lo_v         the lowest V(OUT) the pump must hold its current at, V
+    window_hi_v         the highest, V; inside 0 to vdd_v
+    limits              the signoff limits file whose corners the kit uses
+
+A window that leaves a side too little headroom for its switch, source and cascode is refused
+with the headroom it leaves; so is a pump current outside 1 to 50 uA.
+"""
+
+
+def check_out(out: Path, names: tuple[str, ...]) -> None:
+    """--out must be a folder, and the tool overwrites only files it wrote there before (their
+    first line names `hoglet size`), never another file of the same name."""
+    if out.exists() and not out.is_dir():
+        raise DesignError(f"--out {out} is a file, not a folder")
+    for name in names:
+        path = out / name
+        if path.exists():
+            first = path.read_text(errors="replace").split("\n", 1)[0]
+            if "hoglet size" not in first:
+                raise DesignError(f"--out {out} holds a {name} that hoglet size did not write; "
+                                  "give another folder or move the file")
+
+
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -111,11 +146,13 @@ def main(argv: list[str] | None = None) -> int:
     k.add_argument("--vgs", type=spice_number, help="VGS (VSG for pmos), V")
     k.add_argument("--temp", default=27.0, type=spice_number, help="27, 85 or -40 (C)")
     k.add_argument("--tables", default=Path("build/tables"), type=Path)
-    z = sub.add_parser("size", help="size the pump from a specification")
-    z.add_argument("spec", type=Path)
-    z.add_argument("--kit", required=True)
-    z.add_argument("--tables", default=Path("build/tables"), type=Path)
-    z.add_argument("--out", type=Path, help="default designs/KIT")
+    z = sub.add_parser("size", help="size the pump from a specification", description=SIZE_HELP,
+                       formatter_class=argparse.RawDescriptionHelpFormatter)
+    z.add_argument("spec", type=Path, help="the specification, a TOML file (keys below)")
+    z.add_argument("--kit", required=True, help="sky130 or sg13g2; the specification must name it")
+    z.add_argument("--tables", default=Path("build/tables"), type=Path, help="gm/ID tables (make tables)")
+    z.add_argument("--out", type=Path, help="a folder for chargepump.spice, sizing.json and pump.param "
+                                             "(default build/KIT)")
     t = sub.add_parser("tables", help="sweep each kit's models into gm/ID tables and fit Pelgrom")
     t.add_argument("--kit", required=True)
     t.add_argument("--out", required=True, type=Path)
@@ -133,8 +170,9 @@ def main(argv: list[str] | None = None) -> int:
             from hoglet import sizing, spec
             sp = spec.load(args.spec)
             sp.kit(args.kit)
+            out = args.out or Path("build") / args.kit
+            check_out(out, sizing.WRITES)
             z = sizing.size(sp, args.kit, args.tables)
-            out = args.out or Path("designs") / args.kit
             for path in sizing.write(z, sp, out, f"hoglet size {args.spec} --kit {args.kit}"):
                 print(f"wrote {path}")
         elif args.command == "tables":

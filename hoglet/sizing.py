@@ -19,7 +19,7 @@ from hoglet.physics import (cascode_rout_ohm, cox_f_per_um2, gate_charge_over_sw
 from hoglet.pump import PumpSizes, Size
 from hoglet.spec import Spec
 
-GMID_GRID = tuple(float(g) for g in range(10, 25))
+GMID_GRID = tuple(float(g) for g in range(12, 25))
 GMID_CASCODE = {"pmos": 15.0, "nmos": 18.0}   # MNC higher: a lower VBNC gives GNC's pass gate drive
 SOURCE_L_MIN_UM = 1.0        # sources from 1 um up, at the tables' own lengths only
 CASCODE_L_UM = 0.5           # 0.25 um moves the on-levels three times as far over the window
@@ -29,22 +29,20 @@ SWITCH_DROP_V = 0.010        # source switch drop at the pump current, at most
 TAU_SWITCH_S = 0.15e-9       # Ron(SP) x Cgs(MP): PS (NS) settles within about 1 ns
 TAU_PASS_S = 0.1e-9          # Ron(MGPN) x the cascode's gate, at -40 C
 TAU_PRECHARGE_S = 0.1e-9     # Ron(SPCU) x C_A
-FINGER_MAX_UM = 8.0          # widest finger the generator draws
+FINGER_MAX_UM = 7.0          # widest finger: the tables sweep 5 um, inside SKY130's 5 to 7 um model bin
 TPULSE_GRID_S = (1.0e-9, 1.5e-9, 2.0e-9, 2.5e-9, 3.0e-9)
 TPULSE_MIN_S = 2.0e-9        # each side reaches its current within about 1 ns of its edge
 QNET_LIMIT_C = 3e-15
 DECAP_REPLICA_F = 1e-12      # AR and BR, inside the replica loop
-DECAP_BIAS_F = 0.2e-12       # VBN, VBNC, VBP, VBPC
+DECAP_BIAS_F = 0.2e-12       # VBN, VBNC, VBP, VBPC: 1 pF slowed their settling past the drift row
 RESERVOIR_F = 3.2e-12        # ARS and BRS
-KEEPER_FINGERS = 8           # sources and cascodes in at least 8 fingers; a keeper is one of each
+KEEPER_FINGERS = 4           # sources and cascodes in at least 4 fingers; a keeper is one of each
 BIAS_RATIO = 8               # the cascode-bias branches run at I / 8
+BIAS_MIN_A = 0.5e-6          # and no less: at 0.125 uA the VBNC diode was narrower than the kit allows at L 16 um
 BUF_TAIL_A = 1e-6
 DRIVE_FACTOR = 4             # the drive stages, times the logic's minimum width
-PRECHARGE_DELAY_L_UM = 1.0   # the window's delay inverters: about 0.7 ns at tt
+PRECHARGE_DELAY_L_UM = {"sky130": 1.0, "sg13g2": 1.2}   # the window's delay inverters: about 0.7 ns at tt
 KICK_L_UM = 2.0              # kick capacitors
-# PS (NS) rests about two decades of subthreshold current below the on-point when the side is off:
-# 0.264 V at tt in the turn-on plan's review against 0.284 V read from the tables at two decades.
-KICK_DECADES = 2.0
 BUF_PAIR_GMID = {"nmos": 18.0, "pmos": 14.0}   # short-L pairs near weak inversion: the input range
 BUF_LOAD_GMID = 10.0                           # of the two followers overlaps across the window
 
@@ -99,21 +97,32 @@ def fingers(w_um: float) -> tuple[float, int]:
 
 
 def pair_fingers(w_um: float) -> tuple[float, int]:
-    """fingers(), the count a multiple of four and at least KEEPER_FINGERS: the generator's
-    common-centroid source pair needs an even number of two-finger units a device
-    (hoglet.layout.array.interdigitate), and each keeper is one finger of its side."""
+    """Fingers of a matched source: the count the least multiple of four (at least KEEPER_FINGERS)
+    whose finger is no wider than FINGER_MAX_UM. The generator's common-centroid pair needs an
+    even number of two-finger units a device (hoglet.layout.array.interdigitate), and each keeper
+    is one finger of its side."""
     nf = max(KEEPER_FINGERS, 4 * math.ceil(w_um / (4 * FINGER_MAX_UM)))
     finger = _round_up(w_um / nf, 0.01)
     return round(finger * nf, 4), nf
 
 
-def source_gmid(headroom_v: float, gmid_cascode: float) -> float:
+def split(z: Size) -> Size:
+    """The same device in fingers no wider than FINGER_MAX_UM."""
+    if z.w_um / z.nf <= FINGER_MAX_UM + 1e-9:
+        return z
+    nf = math.ceil(z.w_um / FINGER_MAX_UM)
+    return Size(round(_round_up(z.w_um / nf, 0.01) * nf, 4), z.l_um, nf)
+
+
+def source_gmid(headroom_v: float, gmid_cascode: float, devices: str = "the switch, source and cascode") -> float:
     """The least gm/ID on the grid whose source fits the headroom beside the switch and cascode."""
     for g in GMID_GRID:
         if SWITCH_DROP_V + 2 / g + 2 / gmid_cascode + 2 * MARGIN_V <= headroom_v:
             return g
-    raise SizingError(f"no source gm/ID on the grid fits {headroom_v:.3f} V of headroom beside a cascode "
-                      f"at gm/ID {gmid_cascode:g}")
+    need = SWITCH_DROP_V + 2 / GMID_GRID[-1] + 2 / gmid_cascode + 2 * MARGIN_V
+    raise SizingError(f"the window leaves {headroom_v:.3f} V of headroom for {devices}, which need at least "
+                      f"{need:.3f} V ({SWITCH_DROP_V * 1e3:g} mV of switch drop, source and cascode at gm/ID "
+                      f"{GMID_GRID[-1]:g} and {gmid_cascode:g} with {MARGIN_V * 1e3:g} mV of margin each)")
 
 
 @dataclass(frozen=True)
@@ -186,18 +195,20 @@ def pass_width_um(t_cold: Table, l_um: float, vgs_v: float, vsb_v: float, c_load
     return max(w_min_um, _round_up(r * c_load_f / tau_s, 0.01))
 
 
-DIODE_L_GRID_UM = (0.5, 1.0, 2.0, 4.0, 8.0)
+DIODE_L_GRID_UM = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
 
 
-def diode_size(t: Table, vgs_v: float, current_a: float, w_min_um: float) -> Size:
+def diode_size(t: Table, vgs_v: float, current_a: float, w_min_um: float, longest: bool = False,
+               name: str = "a diode") -> Size:
     """A diode that carries current_a at vgs_v: the shortest L on the grid whose width is at least
-    w_min_um (a longer L asks a wider device for the same current and voltage)."""
-    for l_um in DIODE_L_GRID_UM:
+    w_min_um (a longer L asks a wider device for the same current and voltage), or with longest
+    the longest L, the widest such diode."""
+    for l_um in (reversed(DIODE_L_GRID_UM) if longest else DIODE_L_GRID_UM):
         p = at_vgs(t, l_um, vgs_v, 0.0, vgs_v)
         w = _round_up(current_a / p.id_a_per_um, 0.01)
         if w >= w_min_um:
             return Size(w, l_um)
-    raise SizingError(f"a diode at {vgs_v:.3f} V and {current_a * 1e6:.2f} uA is narrower than "
+    raise SizingError(f"{name} at {vgs_v:.3f} V and {current_a * 1e6:.3g} uA is narrower than "
                       f"{w_min_um} um even at L = {DIODE_L_GRID_UM[-1]} um")
 
 
@@ -231,19 +242,29 @@ def kick_size(t: Table, charge_c: float, v_gate_v: float, vdd_v: float, w_min_um
     return Size(max(w_min_um, _round_up(charge_c / q / KICK_L_UM, 0.01)), KICK_L_UM)
 
 
-def source_kick_c(t: Table, s: StackSide, current_a: float) -> tuple[float, float]:
-    """The charge a side's source pushes into its gate's bias node as its switch closes, and the
-    source node's swing: from KICK_DECADES of subthreshold current below the on-point, with the
-    body effect of the source's own drop, up to the on-point. The swing is found once at no body
-    bias and once at the body bias that swing gives; the charge is read at half of it."""
+def source_swing_v(t: Table, s: StackSide, current_a: float, c_extra_f: float, t_off_s: float) -> float:
+    """How far the source node (PS, NS) falls from its on-level while its side is off: the source
+    discharges it through its own subthreshold current, with the body effect of the drop, for
+    the off time, C dV = I dt stepped in 2 mV."""
     dens = current_a / s.w_source_um
     vds = 2 * s.vds_source_v
     on = at_density(t, s.l_source_um, vds, 0.0, dens)
-    swing = on.vgs_v - at_density(t, s.l_source_um, vds, 0.0, dens * 10 ** -KICK_DECADES).vgs_v
-    off = at_density(t, s.l_source_um, vds, swing, dens * 10 ** -KICK_DECADES)
-    swing = on.vgs_v - off.vgs_v
-    q = gate_charge_over_swing_c(t, s.l_source_um, s.w_source_um, vds, off.vgs_v, on.vgs_v, swing / 2)
-    return q, swing
+    elapsed, swing, dv = 0.0, 0.0, 0.002
+    while elapsed < t_off_s and swing < on.vgs_v:
+        p = at_vgs(t, s.l_source_um, vds, swing + dv / 2, on.vgs_v - swing - dv / 2)
+        c = (p.cgg_f_per_um - p.cgd_f_per_um) * s.w_source_um + c_extra_f
+        elapsed += c * dv / (p.id_a_per_um * s.w_source_um)
+        swing += dv
+    return swing
+
+
+def source_kick_c(t: Table, s: StackSide, current_a: float, swing_v: float) -> float:
+    """The charge a side's source pushes into its gate's bias node as its switch closes and the
+    source node rises by swing_v to its on-level, read at half the swing's body bias."""
+    dens = current_a / s.w_source_um
+    vds = 2 * s.vds_source_v
+    on = at_density(t, s.l_source_um, vds, 0.0, dens)
+    return gate_charge_over_swing_c(t, s.l_source_um, s.w_source_um, vds, on.vgs_v - swing_v, on.vgs_v, swing_v / 2)
 
 
 def cascode_gate_charge_c(t: Table, s: StackSide, gate_swing_v: float) -> float:
@@ -291,8 +312,8 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
     wp, lp = MIN_SIZE_UM[kit]["pmos"]
 
     # stacks: gm/ID from the headroom, lengths from the mismatch aim at -40 C
-    gs_up = source_gmid(vdd - hi, GMID_CASCODE["pmos"])
-    gs_dn = source_gmid(lo, GMID_CASCODE["nmos"])
+    gs_up = source_gmid(vdd - hi, GMID_CASCODE["pmos"], "SP, MP and MPC between window_hi_v and VDD")
+    gs_dn = source_gmid(lo, GMID_CASCODE["nmos"], "SN, MN and MNC between VSS and window_lo_v")
     vds_up, vds_dn = 2 / gs_up + MARGIN_V, 2 / gs_dn + MARGIN_V
     cu, cd = pick_sources(source_choices(tp, tp_cold, i_a, gs_up, vds_up, pel["pmos"]),
                           source_choices(tn, tn_cold, i_a, gs_dn, vds_dn, pel["nmos"]), SIGMA_AIM_PCT)
@@ -304,8 +325,11 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
     vbpc = a_on - up.vgs_cascode_v
     vbp = vdd - SWITCH_DROP_V - up.vgs_source_v
     vbn = SWITCH_DROP_V + down.vgs_source_v
-    i_b = i_a / BIAS_RATIO
+    i_b = max(i_a / BIAS_RATIO, BIAS_MIN_A)
     nf_up, nf_dn = pair_fingers(up.w_source_um)[1], pair_fingers(down.w_source_um)[1]
+    # a cascode finger no narrower than the kit allows: at 1 uA MNC's fingers were 0.21 um
+    finger_p = max(wp, _round_up(up.w_cascode_um / nf_up, 0.01))
+    finger_n = max(wn, _round_up(down.w_cascode_um / nf_dn, 0.01))
     i_k = (i_a / nf_up + i_a / nf_dn) / 2
     half = BUF_TAIL_A / 2
 
@@ -328,30 +352,35 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
     w_pcd = pass_width_um(tn, ln, vdd - b_on, vsb_grid(tn, b_on), c_b, TAU_PRECHARGE_S, wn)
 
     # kicks: what each switched node pushes into its bias node, and the capacitor that returns it
-    q_kick_up, dps = source_kick_c(tp, up, i_a)
-    q_kick_dn, dns = source_kick_c(tn, down, i_a)
+    t_off = spec.period_s - TPULSE_MIN_S
+    dps = source_swing_v(tp, up, i_a, at_vgs(tp, lp, 0.05, 0.0, 0.0).cdb_f_per_um * w_sp, t_off)
+    dns = source_swing_v(tn, down, i_a, at_vgs(tn, ln, 0.05, 0.0, 0.0).cdb_f_per_um * w_sn, t_off)
+    q_kick_up = source_kick_c(tp, up, i_a, dps)
+    q_kick_dn = source_kick_c(tn, down, i_a, dns)
     q_gpc = cascode_gate_charge_c(tp, up, vdd - vbpc)
     q_gnc = cascode_gate_charge_c(tn, down, vbnc)
 
     # the bias diodes: VBPC leaves MP its VDSAT and margin; no narrower than the tables' width
-    bias_diode_p = diode_size(tp, vdd - vbpc, i_b, tp.w_ref_um)
+    try:
+        bias_diode_p = diode_size(tp, vdd - vbpc, i_b, tp.w_ref_um)
+    except SizingError:  # SG13G2 at 10 uA: narrower than the tables' width even at L 8 um
+        bias_diode_p = diode_size(tp, vdd - vbpc, i_b, wp, longest=True, name="MBPC, the VBPC diode,")
     sizes = PumpSizes(
         source_p=Size(up.w_source_um, up.l_source_um, nf_up),
         source_n=Size(down.w_source_um, down.l_source_um, nf_dn),
         # cascodes in as many fingers as their sources, so each keeper is one finger of its side's
         # source and one of its cascode: a single narrow keeper sat 21 mV off A_on, through the
         # width-dependent VT
-        cascode_p=Size(_round_up(up.w_cascode_um / nf_up, 0.01) * nf_up, up.l_cascode_um, nf_up),
-        cascode_n=Size(_round_up(down.w_cascode_um / nf_dn, 0.01) * nf_dn, down.l_cascode_um, nf_dn),
-        switch_p=Size(*fingers(w_sp)[:1], lp, fingers(w_sp)[1]) if w_sp > FINGER_MAX_UM else Size(w_sp, lp),
-        switch_n=Size(*fingers(w_sn)[:1], ln, fingers(w_sn)[1]) if w_sn > FINGER_MAX_UM else Size(w_sn, ln),
+        cascode_p=Size(finger_p * nf_up, up.l_cascode_um, nf_up),
+        cascode_n=Size(finger_n * nf_dn, down.l_cascode_um, nf_dn),
+        switch_p=Size(w_sp, lp), switch_n=Size(w_sn, ln),
         pass_n=Size(wn, ln), pass_p=Size(wp, lp),
         pass_gpc_n=Size(w_gpc, ln), pass_gnc_n=Size(w_gnc, ln),
         pass_pc_p=Size(w_pcu, lp), pass_pc_n=Size(w_pcd, ln),
         rail_p=Size(wp, lp), rail_n=Size(wn, ln),
         logic_n=Size(wn, ln), logic_p=Size(2 * wp, lp),
         drive_n=Size(DRIVE_FACTOR * wn, ln), drive_p=Size(2 * DRIVE_FACTOR * wp, lp),
-        delay_n=Size(wn, PRECHARGE_DELAY_L_UM), delay_p=Size(2 * wp, PRECHARGE_DELAY_L_UM),
+        delay_n=Size(wn, PRECHARGE_DELAY_L_UM[kit]), delay_p=Size(2 * wp, PRECHARGE_DELAY_L_UM[kit]),
         buf_pair_n=at_gmid_size(tn, half, BUF_PAIR_GMID["nmos"], 0.3, wn),
         buf_load_p=at_gmid_size(tp, half, BUF_LOAD_GMID, 0.5, wp),
         buf_tail_n=Size(_round_up(down.w_source_um * BUF_TAIL_A / i_a, 0.01), down.l_source_um),
@@ -359,18 +388,19 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
         buf_load_n=at_gmid_size(tn, half, BUF_LOAD_GMID, 0.5, wn),
         buf_tail_p=Size(_round_up(up.w_source_um * BUF_TAIL_A / i_a, 0.01), up.l_source_um),
         bias_src_p=bias_diode_p,
-        bias_diode_n=diode_size(tn, vbnc, i_b, wn),
-        bias_src_n=Size(_round_up(down.w_source_um / BIAS_RATIO, 0.01), down.l_source_um),
+        bias_diode_n=diode_size(tn, vbnc, i_b, wn, longest=True, name="MBNC, the VBNC diode,"),
+        bias_src_n=Size(_round_up(down.w_source_um * i_b / i_a, 0.01), down.l_source_um),
         bias_diode_p=bias_diode_p,
         keep_src_p=Size(round(up.w_source_um / nf_up, 4), up.l_source_um),
-        keep_cas_p=Size(_round_up(up.w_cascode_um / nf_up, 0.01), up.l_cascode_um),
+        keep_cas_p=Size(finger_p, up.l_cascode_um),
         keep_src_n=Size(round(down.w_source_um / nf_dn, 4), down.l_source_um),
-        keep_cas_n=Size(_round_up(down.w_cascode_um / nf_dn, 0.01), down.l_cascode_um),
+        keep_cas_n=Size(finger_n, down.l_cascode_um),
         kick_p=kick_size(tp, q_kick_up, vbp, vdd, wp), kick_pc=kick_size(tp, q_gpc, vbpc, vdd, wp),
         kick_n=kick_size(tp, q_kick_dn, vbn, vdd, wp), kick_nc=kick_size(tp, q_gnc, vbnc, vdd, wp),
         decap_bias_n=decap_size(tn, DECAP_BIAS_F), decap_bias_p=decap_size(tp, DECAP_BIAS_F),
         decap_rep_n=decap_size(tn, DECAP_REPLICA_F), decap_rep_p=decap_size(tp, DECAP_REPLICA_F),
         reservoir_n=decap_size(tn, RESERVOIR_F), reservoir_p=decap_size(tp, RESERVOIR_F))
+    sizes = PumpSizes(**{role: split(z) for role, z in asdict_shallow(sizes).items()})
 
     # net charge against V(OUT): each reservoir droops by the charge it gives A (B), which the
     # source then makes up: C^2 (V_on - V_before) / C_res, plus the on-levels' travel
@@ -398,6 +428,23 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
         pc = at_gmid(t, l_c, 2 / s.gmid_cascode + MARGIN_V, 0.0, s.gmid_cascode)
         return cascode_rout_ohm(pc.gm_id_per_v * i_a, rout_ohm(i_a, pc.gds_id_per_v), rout_ohm(i_a, ps.gds_id_per_v))
 
+    def rout_mid(t: Table, s: StackSide, bias_rail_v: float, out_rail_v: float, drop_v: float) -> float:
+        """At mid-window, where the iout bench reads it, in volts from the side's own rail. The
+        on-level there is the cascode's bias less its gate-source drop at its own VDS there (three
+        passes); the source sits between the switch's drop and that on-level; the cascode's gm
+        takes its body transconductance, read across the tables' VSB grid."""
+        dens_c = i_a / s.w_cascode_um
+        on = s.on_level_v
+        for _ in range(3):
+            pc = at_density(t, s.l_cascode_um, out_rail_v - on, on, dens_c)
+            on = bias_rail_v - pc.vgs_v
+        ps = at_density(t, s.l_source_um, on - drop_v, 0.0, i_a / s.w_source_um)
+        pb = at_vgs(t, s.l_cascode_um, out_rail_v - on, on + 0.2, pc.vgs_v)
+        gmb = abs(pc.id_a_per_um - pb.id_a_per_um) / 0.2 * s.w_cascode_um
+        return cascode_rout_ohm(pc.gm_id_per_v * i_a + gmb, rout_ohm(i_a, pc.gds_id_per_v), rout_ohm(i_a, ps.gds_id_per_v))
+
+    drop_p = i_a * on_resistance_ohm_um(tp, lp, vdd) / sizes.switch_p.w_um
+    drop_n = i_a * on_resistance_ohm_um(tn, ln, vdd) / sizes.switch_n.w_um
     lmin = float(tn.l_um[0])
     kicks = (sizes.kick_p, sizes.kick_pc, sizes.kick_n, sizes.kick_nc)
     area = {
@@ -451,6 +498,8 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
     pred = {
         "iup_mid_ua": spec.pump_current_ua, "idn_mid_ua": spec.pump_current_ua,
         "rout_up_mohm": round(up.rout_ohm / 1e6, 1), "rout_dn_mohm": round(down.rout_ohm / 1e6, 1),
+        "rout_up_mid_mohm": round(rout_mid(tp, up, vdd - vbpc, vdd - mid, drop_p) / 1e6, 2),
+        "rout_dn_mid_mohm": round(rout_mid(tn, down, vbnc, mid, drop_n) / 1e6, 2),
         "ipump_dev_max_pct": round(max(dev_pct(up.rout_ohm), dev_pct(down.rout_ohm)), 4),
         "mismatch_sigma_pct": round(sigma_pct, 3), "mismatch_sigma_cold_pct": round(sigma_cold_pct, 3),
         "a_on_v": round(a_on, 4), "b_on_v": round(b_on, 4), "vbpc_v": round(vbpc, 4), "vbnc_v": round(vbnc, 4),
@@ -500,9 +549,9 @@ def record(z: Sizing, spec: Spec, generator: str) -> str:
             "choices": {"sigma_aim_pct": SIGMA_AIM_PCT, "margin_v": MARGIN_V, "switch_drop_v": SWITCH_DROP_V,
                         "tau_switch_s": TAU_SWITCH_S, "tau_pass_s": TAU_PASS_S, "tau_precharge_s": TAU_PRECHARGE_S,
                         "tpulse_min_s": TPULSE_MIN_S, "decap_replica_f": DECAP_REPLICA_F, "decap_bias_f": DECAP_BIAS_F,
-                        "reservoir_f": RESERVOIR_F, "keeper_fingers": KEEPER_FINGERS, "bias_ratio": BIAS_RATIO,
+                        "reservoir_f": RESERVOIR_F, "keeper_fingers": KEEPER_FINGERS, "bias_ratio": BIAS_RATIO, "bias_min_a": BIAS_MIN_A,
                         "buffer_tail_a": BUF_TAIL_A, "drive_factor": DRIVE_FACTOR,
-                        "precharge_delay_l_um": PRECHARGE_DELAY_L_UM, "kick_decades": KICK_DECADES,
+                        "precharge_delay_l_um": PRECHARGE_DELAY_L_UM,
                         "gmid_cascode": GMID_CASCODE},
             "up": asdict(z.up), "down": asdict(z.down),
             "sizes": {k: asdict(v) for k, v in asdict_shallow(z.sizes).items()},
@@ -515,6 +564,9 @@ NOTE = """\
 Sized by the tool from the specification, the kit's gm/ID tables and its Pelgrom fit; sizes a
 role, every device of the role alike. The turn-on follows doc/turn-on-plan.md; sizing.json gives
 each turn-on term's hand figure."""
+
+
+WRITES = ("chargepump.spice", "sizing.json", "pump.param")
 
 
 def write(z: Sizing, spec: Spec, out: Path, generator: str) -> list[Path]:

@@ -108,7 +108,7 @@ def test_settling_reads_the_drift_still_to_come(tmp_path):
     f = run_bench("charge", tmp_path, drift=drift, tau=tau)
     per = 1 / CORNER["fref"]
     width = PUMP["tpulse"] + CORNER["tedge"]
-    q = [10e-6 * drift * width * math.exp(-(k * per + 20e-9) / tau) * 1e15 for k in (2, 3, 4)]
+    q = [10e-6 * drift * width * math.exp(-(k * per + 20e-9) / tau) * 1e15 for k in (1, 2, 3)]
     d2 = q[2] - q[1]
     r = math.exp(-per / tau)
     assert f["qdrift_lo_fc"] == pytest.approx(abs(d2 * r / (1 - r)), rel=0.05)

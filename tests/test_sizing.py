@@ -75,6 +75,18 @@ def test_too_little_headroom_stops():
         sizing.source_gmid(need - 1e-6, 18.0)
 
 
+def test_a_window_past_the_headroom_is_refused_naming_the_devices(tmp_path, capsys):
+    # gm/ID 24 and 15 need 0.010 + 0.0833 + 0.1333 + 0.05 = 0.277 V between window_hi_v and VDD
+    text = (ROOT / "specs" / "cp_10u.toml").read_text().replace("window_hi_v = 1.45", "window_hi_v = 1.53")
+    spec = tmp_path / "spec.toml"
+    spec.write_text(text)
+    out = tmp_path / "out"
+    assert main(["size", str(spec), "--kit", "sky130", "--tables", str(TABLES), "--out", str(out)]) == 2
+    err = capsys.readouterr().err
+    assert "SP, MP and MPC" in err and "0.270 V" in err
+    assert not out.exists()
+
+
 def test_source_gmid_takes_the_least_that_fits():
     # gm/ID 12 needs 0.010 + 0.1667 + 0.1111 + 0.05 = 0.3378 V beside a cascode at 18
     assert sizing.source_gmid(0.338, 18.0) == 12.0
@@ -92,7 +104,7 @@ def test_each_keeper_is_one_finger_of_its_side(tmp_path):
     z = json.loads((tmp_path / "sizing.json").read_text())["sizes"]
     for side in ("p", "n"):
         src, cas = z[f"source_{side}"], z[f"cascode_{side}"]
-        assert src["nf"] == cas["nf"] >= 8
+        assert src["nf"] == cas["nf"] >= sizing.KEEPER_FINGERS
         assert z[f"keep_src_{side}"]["w_um"] == pytest.approx(src["w_um"] / src["nf"], abs=0.01)
         assert z[f"keep_cas_{side}"]["w_um"] == pytest.approx(cas["w_um"] / cas["nf"], abs=0.01)
         assert z[f"keep_src_{side}"]["l_um"] == src["l_um"] and z[f"keep_cas_{side}"]["l_um"] == cas["l_um"]
@@ -114,3 +126,39 @@ def test_pick_sources_takes_the_least_gate_that_meets_the_aim():
     assert pick_sources(list(reversed(up)), list(reversed(dn)), 1.2) == (u, d)
     with pytest.raises(sizing.SizingError, match="-40 C"):
         pick_sources(up[:1], dn[:1], 1.2)
+
+
+def test_out_naming_a_file_is_refused(tmp_path, capsys):
+    target = tmp_path / "a_file"
+    target.write_text("x\n")
+    assert main(["size", str(SPEC), "--kit", "sky130", "--tables", str(TABLES), "--out", str(target)]) == 2
+    assert "is a file" in capsys.readouterr().err
+    assert target.read_text() == "x\n"
+
+
+def test_a_foreign_file_of_the_same_name_is_not_overwritten(tmp_path, capsys):
+    (tmp_path / "sizing.json").write_text("{}\n")
+    assert main(["size", str(SPEC), "--kit", "sky130", "--tables", str(TABLES), "--out", str(tmp_path)]) == 2
+    assert "did not write" in capsys.readouterr().err
+    assert (tmp_path / "sizing.json").read_text() == "{}\n"
+    assert size_into(tmp_path / "own") == 0 and size_into(tmp_path / "own") == 0
+
+
+def test_help_describes_the_specification(capsys):
+    with pytest.raises(SystemExit):
+        main(["size", "--help"])
+    text = capsys.readouterr().out
+    for key in ("pump_current_ua", "window_lo_v", "window_hi_v", "vdd_v", "limits", "uA"):
+        assert key in text, key
+
+
+@pytest.mark.parametrize("point", sorted(p.stem for p in (ROOT / "tests" / "cases").glob("grid_*.toml")))
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_every_grid_point_sizes_in_fingers_the_kit_draws(tmp_path, point, kit):
+    from hoglet.pump import devices
+    from hoglet.spec import load
+    sp = load(ROOT / "tests" / "cases" / f"{point}.toml", ROOT)
+    z = sizing.size(sp, kit, TABLES)
+    w_min = sizing.MIN_SIZE_UM[kit]["nmos"][0]
+    for d in devices(z.sizes):
+        assert w_min - 1e-9 <= d.w_um / d.nf <= sizing.FINGER_MAX_UM + 1e-9, (d.name, d.w_um, d.nf)

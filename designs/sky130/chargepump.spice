@@ -37,11 +37,11 @@ XMNODP1 NODX DNB VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1
 XMNODP2 PCD DND NODX VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1
 XMNODN1 PCD DNB VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1
 XMNODN2 PCD DND VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1
-XSP PS SPG VDD VDD sky130_fd_pr__pfet_01v8 W=19.16 L=0.15 nf=4
-XMP A VBP PS VDD sky130_fd_pr__pfet_01v8 W=62.8 L=3 nf=8
-XMPC OUT GPC A VDD sky130_fd_pr__pfet_01v8 W=20.48 L=0.5 nf=8
-XMNC OUT GNC B VSS sky130_fd_pr__nfet_01v8 W=8.24 L=0.5 nf=8
-XMN B IBIAS NS VSS sky130_fd_pr__nfet_01v8 W=21.2 L=6 nf=8
+XSP PS SPG VDD VDD sky130_fd_pr__pfet_01v8 W=19.14 L=0.15 nf=3
+XMP A VBP PS VDD sky130_fd_pr__pfet_01v8 W=62.76 L=3 nf=12
+XMPC OUT GPC A VDD sky130_fd_pr__pfet_01v8 W=20.52 L=0.5 nf=12
+XMNC OUT GNC B VSS sky130_fd_pr__nfet_01v8 W=8.24 L=0.5 nf=4
+XMN B IBIAS NS VSS sky130_fd_pr__nfet_01v8 W=21.2 L=6 nf=4
 XSN NS SNG VSS VSS sky130_fd_pr__nfet_01v8 W=3.34 L=0.15 nf=1
 XMGPU GPC UP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 XMGPP GPC UPB VBPC VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
@@ -55,23 +55,23 @@ XSW2N B DNB VBUF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XSW2P B DN VBUF VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 XSPCU A PCUB ARS VDD sky130_fd_pr__pfet_01v8 W=5.68 L=0.15 nf=1
 XSPCD B PCD BRS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1
-XSPR PSR VSS VDD VDD sky130_fd_pr__pfet_01v8 W=19.16 L=0.15 nf=4
-XMPR AR VBP PSR VDD sky130_fd_pr__pfet_01v8 W=62.8 L=3 nf=8
-XMPCR VBP VBPC AR VDD sky130_fd_pr__pfet_01v8 W=20.48 L=0.5 nf=8
-XMNCR VBP VBNC BR VSS sky130_fd_pr__nfet_01v8 W=8.24 L=0.5 nf=8
-XMNR BR IBIAS NSR VSS sky130_fd_pr__nfet_01v8 W=21.2 L=6 nf=8
+XSPR PSR VSS VDD VDD sky130_fd_pr__pfet_01v8 W=19.14 L=0.15 nf=3
+XMPR AR VBP PSR VDD sky130_fd_pr__pfet_01v8 W=62.76 L=3 nf=12
+XMPCR VBP VBPC AR VDD sky130_fd_pr__pfet_01v8 W=20.52 L=0.5 nf=12
+XMNCR VBP VBNC BR VSS sky130_fd_pr__nfet_01v8 W=8.24 L=0.5 nf=4
+XMNR BR IBIAS NSR VSS sky130_fd_pr__nfet_01v8 W=21.2 L=6 nf=4
 XSNR NSR VDD VSS VSS sky130_fd_pr__nfet_01v8 W=3.34 L=0.15 nf=1
-XMNCI IBIAS VBNC BI VSS sky130_fd_pr__nfet_01v8 W=8.24 L=0.5 nf=8
-XMNI BI IBIAS NSI VSS sky130_fd_pr__nfet_01v8 W=21.2 L=6 nf=8
+XMNCI IBIAS VBNC BI VSS sky130_fd_pr__nfet_01v8 W=8.24 L=0.5 nf=4
+XMNI BI IBIAS NSI VSS sky130_fd_pr__nfet_01v8 W=21.2 L=6 nf=4
 XSNI NSI VDD VSS VSS sky130_fd_pr__nfet_01v8 W=3.34 L=0.15 nf=1
 XMBPS VBNC VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=5.49 L=8 nf=1
-XMBNC VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=8 nf=1
+XMBNC VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=1.18 L=16 nf=1
 XMBNS VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2.65 L=6 nf=1
 XMBPC VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=5.49 L=8 nf=1
-XMPKS ARS VBP VDD VDD sky130_fd_pr__pfet_01v8 W=7.85 L=3 nf=1
-XMPCD VSS VBPC ARS VDD sky130_fd_pr__pfet_01v8 W=2.56 L=0.5 nf=1
-XMNKS BRS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2.65 L=6 nf=1
-XMNCD VDD VBNC BRS VSS sky130_fd_pr__nfet_01v8 W=1.03 L=0.5 nf=1
+XMPKS ARS VBP VDD VDD sky130_fd_pr__pfet_01v8 W=5.23 L=3 nf=1
+XMPCD VSS VBPC ARS VDD sky130_fd_pr__pfet_01v8 W=1.71 L=0.5 nf=1
+XMNKS BRS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5.3 L=6 nf=1
+XMNCD VDD VBNC BRS VSS sky130_fd_pr__nfet_01v8 W=2.06 L=0.5 nf=1
 XMBT1 BTN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2.12 L=6 nf=1
 XMBN1 BXN OUT BTN VSS sky130_fd_pr__nfet_01v8 W=0.68 L=1 nf=1
 XMBN2 VBUF VBUF BTN VSS sky130_fd_pr__nfet_01v8 W=0.68 L=1 nf=1
@@ -82,16 +82,16 @@ XMBP1 BXP OUT BTP VDD sky130_fd_pr__pfet_01v8 W=0.71 L=0.5 nf=1
 XMBP2 VBUF VBUF BTP VDD sky130_fd_pr__pfet_01v8 W=0.71 L=0.5 nf=1
 XMBL3 BXP BXP VSS VSS sky130_fd_pr__nfet_01v8 W=0.44 L=4 nf=1
 XMBL4 VBUF BXP VSS VSS sky130_fd_pr__nfet_01v8 W=0.44 L=4 nf=1
-XCKP UPK VBP UPK UPK sky130_fd_pr__pfet_01v8 W=8.49 L=2 nf=1
+XCKP UPK VBP UPK UPK sky130_fd_pr__pfet_01v8 W=8.08 L=2 nf=2
 XCKPC UPK VBPC UPK UPK sky130_fd_pr__pfet_01v8 W=2.22 L=2 nf=1
-XCKN DNK IBIAS DNK DNK sky130_fd_pr__pfet_01v8 W=7.02 L=2 nf=1
+XCKN DNK IBIAS DNK DNK sky130_fd_pr__pfet_01v8 W=7.14 L=2 nf=2
 XCKNC DNK VBNC DNK DNK sky130_fd_pr__pfet_01v8 W=0.69 L=2 nf=1
 XCDVBN VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=13.16 L=2 nf=2
 XCDVBNC VSS VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=12.5 L=2 nf=2
 XCDVBP VSS VBP VSS VSS sky130_fd_pr__nfet_01v8 W=12.5 L=2 nf=2
 XCDVBPC VSS VBPC VSS VSS sky130_fd_pr__nfet_01v8 W=12.5 L=2 nf=2
 XCDBR VDD BR VDD VDD sky130_fd_pr__pfet_01v8 W=65.8 L=2 nf=10
-XCDAR VSS AR VSS VSS sky130_fd_pr__nfet_01v8 W=62.48 L=2 nf=8
-XCDBRS VDD BRS VDD VDD sky130_fd_pr__pfet_01v8 W=210.56 L=2 nf=28
-XCDARS VSS ARS VSS VSS sky130_fd_pr__nfet_01v8 W=199.94 L=2 nf=26
+XCDAR VSS AR VSS VSS sky130_fd_pr__nfet_01v8 W=62.5 L=2 nf=10
+XCDBRS VDD BRS VDD VDD sky130_fd_pr__pfet_01v8 W=210.56 L=2 nf=32
+XCDARS VSS ARS VSS VSS sky130_fd_pr__nfet_01v8 W=199.8 L=2 nf=30
 .ends chargepump

@@ -1,0 +1,18 @@
+# Grid point of the sizing proof: 1 uA, the wide window on both kits (make proof).
+name = "grid_1u_wide"
+pump_current_ua = 1.0
+crystal_mhz = 18.414
+reference_divider = 4
+lo_divider = 342
+
+[kit.sky130]
+vdd_v = 1.8
+window_lo_v = 0.35
+window_hi_v = 1.45
+limits = "signoff/chargepump_sky130.limits.toml"
+
+[kit.sg13g2]
+vdd_v = 1.2
+window_lo_v = 0.3
+window_hi_v = 0.9
+limits = "signoff/chargepump_sg13g2.limits.toml"

@@ -24,8 +24,27 @@ On a fresh Debian machine, from the project's root:
 - ngspice, Magic, Netgen and KLayout (used by signoff), and the kits under `$PDK_ROOT` (sky130A,
   ihp-sg13g2).
 
-`.ci/run` does all of it from a clean clone: installs what it uses, `make`, `make test`, both
-signoff runs, and prints signoff/pending, its wall time and its CPU time.
+`.ci/run` does all of it from a clean clone: installs what it uses, `make`, `make test`,
+`make check-prediction`, both signoff runs, and prints signoff/pending, its wall time and its CPU
+time.
+
+## Size your own pump
+
+Write a specification like specs/cp_10u.toml (`hoglet size --help` lists its keys and units), size
+it for a kit, and run a bench on the result. For a 25 uA pump on SKY130 with a 0.4 to 1.4 V window:
+
+    cp specs/cp_10u.toml my.toml        # then set pump_current_ua = 25.0, window_lo_v = 0.4,
+                                        # window_hi_v = 1.4 under [kit.sky130]
+    make tables                         # once: the gm/ID tables the tool sizes from
+    .venv/bin/hoglet size my.toml --kit sky130 --out build/my
+    signoff sim signoff/chargepump_sky130.toml iout --corner tt --schematic
+
+The last line simulates the committed pump; to simulate yours, point the `schematic` of the
+configuration's chargepump cell and its `[spice] include` at build/my/chargepump.spice and
+build/my/pump.param in a copy of the configuration. build/my/sizing.json holds every size, the
+headroom and mismatch budgets, and the predicted figures that `make check-prediction` holds
+against the benches. A window that leaves too little headroom, or a current outside 1 to 50 uA,
+is refused with the limit and the devices it concerns.
 
 ## What is built
 
@@ -37,7 +56,9 @@ signoff runs, and prints signoff/pending, its wall time and its CPU time.
 | the whole pump on SKY130: sized schematic from specs/cp_10u.toml (`hoglet size`) | sized; signoff holds the schematic to every row: all met but charge_settled at ss_cold; no layout yet (signoff/pending) |
 | benches: iout (one pump, UP on then DN on), charge, charge_small (both at reltol 1e-5), leak, powerup | built; doc/benches.md |
 | the turn-on plan and study | doc/turn-on-plan.md (reviewed, doc/design_review.rst); attempts 1 to 3 in doc/turn-on-study.md |
-| the pump's layout, LEF, Verilog-A, faults, SG13G2 pump | not built yet: see signoff/pending |
+| the SG13G2 pump: the same description sized from specs/cp_10u.toml | sized; signoff holds its schematic to every row (signoff/pending lists what misses) |
+| the sizing's proof: tests/cases/grid_*.toml, `make check-prediction`, `make proof` | built; doc/proof.md |
+| the pump's layout, LEF, Verilog-A, the three circuit faults | not built yet: see signoff/pending |
 
 The sizes of the two source-pair cells are first estimates (designs/sky130/sources.toml), not yet
 taken from the sizing tool. doc/design_review.rst lists each design-review finding, its severity

@@ -8,8 +8,8 @@ known by hand.
 | bench | method | figures |
 |---|---|---|
 | iout | one pump, OUT held by a source ramped from vlo to vhi in 1.1 ms and read on a 10 us grid (111 points); run once with UP on and once with DN on (alterparam, reset) | iup_mid_ua, idn_mid_ua, mismatch_mid_pct, mismatch_max_pct, ipump_dev_max_pct, rout_up_mohm, rout_dn_mohm |
-| charge | eleven pumps, OUT held at vlo, mid, vhi: locked, UP leading by tphase, DN leading, each side alone at mid; five cycles from rest, step at most tedge, reltol 1e-5 | qnet_lo_fc, qnet_mid_fc, qnet_hi_fc, qnet_max_fc, qup_mid_fc, qdn_mid_fc, qgain_err_max_pct, idd_avg_ua, qdrift_lo/mid/hi/max_fc |
-| charge_small | five pumps at mid: locked, UP and DN leading by 0.1 and 0.2 ns; reltol 1e-5 | qgain_small_err_max_pct (row phase_gain_small, the project's own) |
+| charge | eleven pumps, OUT held at vlo, mid, vhi: locked, UP leading by tphase, DN leading, each side alone at mid; four cycles from rest, step at most tedge, reltol 1e-5, KLU | qnet_lo_fc, qnet_mid_fc, qnet_hi_fc, qnet_max_fc, qup_mid_fc, qdn_mid_fc, qgain_err_max_pct, idd_avg_ua, qdrift_lo/mid/hi/max_fc |
+| charge_small | five pumps at mid: locked, UP and DN leading by 0.1 and 0.2 ns; four cycles, reltol 1e-5, KLU | qgain_small_err_max_pct (row phase_gain_small, the project's own) |
 | leak | UP = DN = 0, OUT ramped as in iout, at 85 C by the row's `at` | ileak_max_na, ileak_mid_na |
 | powerup | one pump, VDD ramped from 0 in 1 us and then in 1 ms (alterparam, reset), a reference that cannot pull IBIAS above VDD; UP and then DN on at mid-window after the ramp; gear integration | iup_fast_ua, idn_fast_ua, iup_slow_ua, idn_slow_ua, istart_min_ua (rows startup and startup_mismatch, the project's own) |
 | turn_on | the turn-on study's deck, outside sign-off (`make study`): each side alone for tpulse at vlo, mid, vhi, and for 20 ns at mid | q_up_*_fc, q_dn_*_fc, t90_up_ns, t90_dn_ns, the bias nodes' kicks, A's and B's gap, the reservoirs' droop, the sources' swing, VBUF's offset |
@@ -55,6 +55,12 @@ the same pump, in 1 ms. Both sides stay off through the ramp, then UP is on from
 DN from 1.08 to 1.11 ms with OUT held at mid-window, and each current is read 20 us after its edge.
 The least of the four currents is held to 9 uA at every corner (row startup) and on 30 mismatch
 samples at tt, ss_cold and ff_cold (row startup_mismatch).
+
+The reference's V is floored at zero smoothly, (V + sqrt(V^2 + (1 mV)^2)) / 2: with a hard max()
+two of 90 SG13G2 samples at ss_cold stopped with too small a time step at IBIAS during the slow
+ramp, and with the smooth floor both ran (10.18 and 9.98 uA). A third stopped early in the fast
+ramp with IBIAS floating (every device on it off, the reference at no compliance); rshunt, 1 Tohm
+from every node, lets it run (10.04 uA) and adds 1 pA a volt.
 
 The deck integrates with gear: with trap at its 10 us step the currents read after an edge rang by
 up to 20 % (7.60 uA against 9.90 uA for one ff_cold sample), while gear gives the DC operating
@@ -113,6 +119,25 @@ needed to meet the bar.
 Runs: the decks of `signoff run signoff/chargepump_sky130.toml` on ba7f1b5 (build/signoff/.../spec/
 charge/tt and ss_cold), with the `.options` line added before `.tran`, run by hand with ngspice in
 a folder each; the folders were not kept.
+
+## Solver and cycle count of the charge benches
+
+With SG13G2's schematic under sign-off the charge benches cost about 8 CPU-minutes a corner a kit,
+which does not fit CI's 90 CPU-minutes on two cores. Two changes, each shown on the SKY130
+schematic of attempt 3 at tt (decks as signoff writes them, run by hand):
+
+| run | qnet lo / mid / hi, fC | phase gain, % | drift, fC | CPU s |
+|---|---|---|---|---|
+| five cycles, sparse solver | 0.7928 / 1.0884 / 1.4375 | 5.654 | 0.0038 | 435 |
+| five cycles, KLU | 0.7955 / 1.0910 / 1.4244 | 5.639 | 0.0037 | 271 |
+| SG13G2 schematic at tt, sparse against KLU | -0.1719 / 0.9855 / 2.4839 against -0.1731 / 0.9862 / 2.4837 | 22.486 / 22.488 | 0.0665 / 0.0707 | 484 / 374 |
+
+KLU moves no figure by more than 0.015 fC or 0.015 points on SKY130, and by 0.004 fC on SG13G2.
+The lock pump at mid gave 2.98, 1.49, 1.14, 1.10 and 1.09 fC in its five cycles from rest, so the
+benches now run four cycles: the fourth is within 0.01 fC of the fifth, and the drift reads cycles
+two to four. A step of 1 ns outside the edges was tried and dropped: with tmax 1 ns net charge at
+vhi moved by 1.9 fC, and with extra breakpoints every 100 ps around each edge it cost as much as
+the 100 ps step.
 
 ## Method notes
 

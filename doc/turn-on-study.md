@@ -153,6 +153,30 @@ net_charge, phase_gain and phase_gain_small are met on the schematic at every co
 goal reads 2.98 fC against 3 fC; charge_settled misses at ss_cold; the supply current (stretch)
 is 18.5 to 19.8 uA.
 
+## Attempt 3 after the sizing issue
+
+The sizing issue changed the finger rule (sources in fingers of 5 to 7 um, the tables' model bin;
+at least four fingers, so the keepers run at I / 12 and I / 4), the source swing's model (the
+source's own subthreshold discharge over the off time, 0.21 and 0.19 V against 0.221 and 0.210 V
+measured) and the charge benches (four cycles, KLU). `signoff run signoff/chargepump_sky130.toml`
+on the committed netlist of the sizing issue:
+
+| row | over the six corners |
+|---|---|
+| net_charge | 0.18 to 0.90 fC |
+| phase_gain | 2.6 to 9.8 % |
+| phase_gain_small | 3.2 to 10.6 % |
+| charge_settled | 0.03 to 0.08 fC; 999 at ss_cold and ff_cold |
+| case-2 goal | 1.56 fC against 3 fC |
+| supply_current (stretch) | 19.0 to 20.3 uA |
+
+A try with 1 pF on each bias node (against 0.2 pF) helped SG13G2's VBPC but slowed every bias
+node's settling past the drift row on SKY130 (0.12 to 0.58 fC at four corners) and was dropped.
+The same description on SG13G2, with no turn-on attempt of its own yet, meets the DC rows and
+misses net charge at ss_hot (4.18 fC) and phase gain at five corners (up to 27.6 %): its up side
+reaches 9 uA about 1.5 ns after the edge, with VBP under-cancelled by 9 mV and ARS 30 mV below
+A_on (signoff/pending).
+
 ## What attempt 4 would change
 
 The margins are thin at ss_cold (phase gain 17.5 %, small steps 15.9 %) and the down side's
