@@ -8,7 +8,7 @@ SOURCES    := $(wildcard hoglet/*.py hoglet/*/*.py)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup cells tables size study test check-prediction proof clean
+.PHONY: all setup cells tables size study test check-prediction check-rings proof clean
 
 all: cells tables size
 
@@ -28,6 +28,10 @@ cells: build/sky130/.cells
 build/sky130/.cells: $(VENV)/.done designs/sky130/sources.toml $(SOURCES)
 	$(PY) -m hoglet cells --kit sky130 --sizes designs/sky130/sources.toml --out build/sky130
 	touch $@
+
+# The guard rings of the drawn cells: each closed, of the right tap, on its rail.
+check-rings: build/sky130/.cells
+	$(PY) -m hoglet.layout.guard_ring --kit sky130 build/sky130/cp_psrc.gds build/sky130/cp_nsrc.gds
 
 # The gm/ID tables of each kit's devices (ngspice sweeps into build/tables/KIT/DEVICE_TEMP.npz) and
 # its Pelgrom fit (build/tables/KIT/pelgrom.json). They follow the sweeps and the runner only, so a
