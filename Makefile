@@ -8,9 +8,9 @@ SOURCES    := $(wildcard hoglet/*.py hoglet/*/*.py)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup cells tables size study test check-prediction check-rings proof clean
+.PHONY: all setup layout plot tables size study test check-prediction check-rings proof clean
 
-all: cells tables size
+all: tables size layout
 
 # The environment: Debian's python3-venv where it is missing, then a venv with the project.
 $(VENV)/.done: pyproject.toml
@@ -22,16 +22,23 @@ $(VENV)/.done: pyproject.toml
 
 setup: $(VENV)/.done
 
-# The SKY130 source-pair cells: GDS and schematic of cp_psrc and cp_nsrc.
-cells: build/sky130/.cells
+# The SKY130 block and its two source arrays, drawn from the sizing record: chargepump.gds,
+# cp_psrc and cp_nsrc (GDS and schematic) and layout.txt, the floorplan's cells and areas.
+layout: build/sky130/.layout
 
-build/sky130/.cells: $(VENV)/.done designs/sky130/sources.toml $(SOURCES)
-	$(PY) -m hoglet cells --kit sky130 --sizes designs/sky130/sources.toml --out build/sky130
+build/sky130/.layout: build/sky130/.sized $(SOURCES)
+	$(PY) -m hoglet layout --kit sky130 --sizing build/sky130/sizing.json --out build/sky130
 	touch $@
 
-# The guard rings of the drawn cells: each closed, of the right tap, on its rail.
-check-rings: build/sky130/.cells
-	$(PY) -m hoglet.layout.guard_ring --kit sky130 build/sky130/cp_psrc.gds build/sky130/cp_nsrc.gds
+# The block's picture in doc/ (KLayout's view of the GDS, committed; not part of `make`).
+plot: build/sky130/.layout
+	$(PY) -m hoglet.layout.plot build/sky130/chargepump.gds doc/chargepump_sky130.png --width 1200
+
+# The guard rings of the drawn cells: each closed, of the right tap, on its rail (the kick
+# capacitors' wells on their drivers).
+check-rings: build/sky130/.layout
+	$(PY) -m hoglet.layout.guard_ring --kit sky130 --well-net UPK --well-net DNK \
+	  build/sky130/chargepump.gds build/sky130/cp_psrc.gds build/sky130/cp_nsrc.gds
 
 # The gm/ID tables of each kit's devices (ngspice sweeps into build/tables/KIT/DEVICE_TEMP.npz) and
 # its Pelgrom fit (build/tables/KIT/pelgrom.json). They follow the sweeps and the runner only, so a

@@ -1,114 +1,151 @@
 * charge: net charge into OUT a locked cycle, the charge step for a phase error, and VDD current
-* Eleven pumps in one transient at fref, each with OUT held by a source (vlo, mid-window, vhi) and
-* each side on for tpulse a cycle (the PFD's overlap, designs/KIT/pump.param), edges tedge, time
-* step at most tedge:
-*   k*  locked, no phase error, at lo, mid, hi      u*, d*  UP (DN) leading by tphase at lo, mid, hi
-*   ua, da  each side alone at mid                  kmi has its own VDD source for idd_avg_ua
-* The small phase errors of the second review's case 1 are in benches/charge_small.sp.
-* Charge into OUT is positive: a pump's up current leaves its OUT through vm* toward the holding
-* source, so the charge into OUT is minus the integral of i(vm*). Four cycles from rest; figures
-* from the last. Settling (second review, case 3): from the lock pumps' last three cycles,
-* d1 = q3 - q2, d2 = q4 - q3 and r = d2 / d1, the drift still to come is d2 r / (1 - r) for
-* abs(r) < 1; both changes under 0.005 fC count as settled (drift abs(d2)); otherwise 999 fC, a
-* run that has not settled in its fixed count of cycles.
+* Three pumps with OUT held by a source at vlo, mid-window and vhi run one sequence of eight cycles
+* at fref, each side on for tpulse a cycle (the PFD's overlap, designs/KIT/pump.param), edges tedge:
+*   cycles 1-4  locked from rest: net charge from cycle 4, settling from cycles 2 to 4
+*   cycle 5     UP leading by tphase        cycle 7  DN leading by tphase
+*   cycles 6, 8 locked: each step is held against the mean of the locked cycles either side of it
+* so one pump reads both steps at its level (doc/benches.md: eleven pumps, one per case, gave the
+* same figures at tt within 0.2 points). UP and DN are written out cycle by cycle: with KLU an input
+* made of a pulse source and a second source in series took eight times the Newton iterations on
+* SG13G2.
+* The pump at mid-window has its own VDD source for idd_avg_ua.
+* Charge into OUT: each pump's vm* current, reversed, charges 1 fF (q*, 1 V per fC), so the
+* simulator integrates it with its own method; with the step at most 5 ns between the edges this
+* gives the figures that a .meas integ of the saved points gave at 100 ps (doc/benches.md). Cycle
+* n's charge is q(n per) - q((n-1) per).
+* Settling (second review, case 3): from the locked cycles 2 to 4, d1 = q3 - q2, d2 = q4 - q3 and
+* r = d2 / d1, the drift still to come is d2 r / (1 - r) for abs(r) < 1; both changes under
+* 0.005 fC count as settled (drift abs(d2)); otherwise 999 fC, a run that has not settled in its
+* fixed count of cycles.
 .param vmid = {(vlo + vhi) / 2}
 .param per = {1 / fref}
 .param t0 = 20n
-.param t6 = {per}
-.param t7 = {2 * per}
-.param t8 = {3 * per}
-.param tend = {4 * per}
-.param qe1 = {iref * tphase}
+.param qe1 = {iref * tphase * 1e15}
 vdd vdd 0 {vdd}
 vddm vddm 0 {vdd}
 vref vref 0 {vdd}
-vzero zero 0 0
-vupk upk 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tpulse} {per})
-vdnk dnk 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tpulse} {per})
-vupl upl 0 pulse(0 {vdd} {t0 - tphase} {tedge} {tedge} {tpulse + tphase} {per})
-vdnl dnl 0 pulse(0 {vdd} {t0 - tphase} {tedge} {tedge} {tpulse + tphase} {per})
+vup up 0 pwl(0 0 {t0} 0 {t0 + tedge} {vdd} {t0 + tedge + tpulse} {vdd} {t0 + 2 * tedge + tpulse} 0
++ {t0 + 1 * per} 0 {t0 + 1 * per + tedge} {vdd} {t0 + 1 * per + tedge + tpulse} {vdd}
++ {t0 + 1 * per + 2 * tedge + tpulse} 0 {t0 + 2 * per} 0 {t0 + 2 * per + tedge} {vdd}
++ {t0 + 2 * per + tedge + tpulse} {vdd} {t0 + 2 * per + 2 * tedge + tpulse} 0 {t0 + 3 * per} 0
++ {t0 + 3 * per + tedge} {vdd} {t0 + 3 * per + tedge + tpulse} {vdd}
++ {t0 + 3 * per + 2 * tedge + tpulse} 0 {t0 + 4 * per - tphase} 0
++ {t0 + 4 * per - tphase + tedge} {vdd} {t0 + 4 * per + tedge + tpulse} {vdd}
++ {t0 + 4 * per + 2 * tedge + tpulse} 0 {t0 + 5 * per} 0 {t0 + 5 * per + tedge} {vdd}
++ {t0 + 5 * per + tedge + tpulse} {vdd} {t0 + 5 * per + 2 * tedge + tpulse} 0 {t0 + 6 * per} 0
++ {t0 + 6 * per + tedge} {vdd} {t0 + 6 * per + tedge + tpulse} {vdd}
++ {t0 + 6 * per + 2 * tedge + tpulse} 0 {t0 + 7 * per} 0 {t0 + 7 * per + tedge} {vdd}
++ {t0 + 7 * per + tedge + tpulse} {vdd} {t0 + 7 * per + 2 * tedge + tpulse} 0)
+vdn dn 0 pwl(0 0 {t0} 0 {t0 + tedge} {vdd} {t0 + tedge + tpulse} {vdd} {t0 + 2 * tedge + tpulse} 0
++ {t0 + 1 * per} 0 {t0 + 1 * per + tedge} {vdd} {t0 + 1 * per + tedge + tpulse} {vdd}
++ {t0 + 1 * per + 2 * tedge + tpulse} 0 {t0 + 2 * per} 0 {t0 + 2 * per + tedge} {vdd}
++ {t0 + 2 * per + tedge + tpulse} {vdd} {t0 + 2 * per + 2 * tedge + tpulse} 0 {t0 + 3 * per} 0
++ {t0 + 3 * per + tedge} {vdd} {t0 + 3 * per + tedge + tpulse} {vdd}
++ {t0 + 3 * per + 2 * tedge + tpulse} 0 {t0 + 4 * per} 0 {t0 + 4 * per + tedge} {vdd}
++ {t0 + 4 * per + tedge + tpulse} {vdd} {t0 + 4 * per + 2 * tedge + tpulse} 0 {t0 + 5 * per} 0
++ {t0 + 5 * per + tedge} {vdd} {t0 + 5 * per + tedge + tpulse} {vdd}
++ {t0 + 5 * per + 2 * tedge + tpulse} 0 {t0 + 6 * per - tphase} 0
++ {t0 + 6 * per - tphase + tedge} {vdd} {t0 + 6 * per + tedge + tpulse} {vdd}
++ {t0 + 6 * per + 2 * tedge + tpulse} 0 {t0 + 7 * per} 0 {t0 + 7 * per + tedge} {vdd}
++ {t0 + 7 * per + tedge + tpulse} {vdd} {t0 + 7 * per + 2 * tedge + tpulse} 0)
 vlo olo 0 {vlo}
 vmi omi 0 {vmid}
 vhi ohi 0 {vhi}
-* locked
-irklo vref ibklo {iref}
-vmklo olo oklo 0
-xklo vdd 0 ibklo upk dnk oklo chargepump
-irkmi vref ibkmi {iref}
-vmkmi omi okmi 0
-xkmi vddm 0 ibkmi upk dnk okmi chargepump
-irkhi vref ibkhi {iref}
-vmkhi ohi okhi 0
-xkhi vdd 0 ibkhi upk dnk okhi chargepump
-* UP leading by tphase
-irulo vref ibulo {iref}
-vmulo olo oulo 0
-xulo vdd 0 ibulo upl dnk oulo chargepump
-irumi vref ibumi {iref}
-vmumi omi oumi 0
-xumi vdd 0 ibumi upl dnk oumi chargepump
-iruhi vref ibuhi {iref}
-vmuhi ohi ouhi 0
-xuhi vdd 0 ibuhi upl dnk ouhi chargepump
-* DN leading by tphase
-irdlo vref ibdlo {iref}
-vmdlo olo odlo 0
-xdlo vdd 0 ibdlo upk dnl odlo chargepump
-irdmi vref ibdmi {iref}
-vmdmi omi odmi 0
-xdmi vdd 0 ibdmi upk dnl odmi chargepump
-irdhi vref ibdhi {iref}
-vmdhi ohi odhi 0
-xdhi vdd 0 ibdhi upk dnl odhi chargepump
-* each side alone
-irua vref ibua {iref}
-vmua omi oua 0
-xua vdd 0 ibua upk zero oua chargepump
-irda vref ibda {iref}
-vmda omi oda 0
-xda vdd 0 ibda zero dnk oda chargepump
-* reltol 1e-5: at the default 1e-3 net charge moved by 0.5 fC with the deck's make-up and the
-* drift figures read the solver; KLU: 1.6 times faster on SKY130, the same figures (doc/benches.md)
+* lo
+irlo vref iblo {iref}
+vmlo olo outlo 0
+xlo vdd 0 iblo up dn outlo chargepump
+* mid
+irmi vref ibmi {iref}
+vmmi omi outmi 0
+xmi vddm 0 ibmi up dn outmi chargepump
+* hi
+irhi vref ibhi {iref}
+vmhi ohi outhi 0
+xhi vdd 0 ibhi up dn outhi chargepump
+* charge integrators (1 fF, 1 V per fC); the VDD charge of the pump at mid-window (1 pF, 1 V per pC)
+fqlo 0 qlo vmlo -1
+cqlo qlo 0 1f
+rqlo qlo 0 1e18
+fqmi 0 qmi vmmi -1
+cqmi qmi 0 1f
+rqmi qmi 0 1e18
+fqhi 0 qhi vmhi -1
+cqhi qhi 0 1f
+rqhi qhi 0 1e18
+fqdd 0 qdd vddm -1
+cqdd qdd 0 1p
+rqdd qdd 0 1e15
+.ic v(qlo)=0 v(qmi)=0 v(qhi)=0 v(qdd)=0
+* reltol 1e-5: at the default 1e-3 net charge moved by 0.5 fC and the drift figures read the
+* solver; KLU for speed; step at most 5 ns between the edges (doc/benches.md)
 .options reltol=1e-5 klu
-.tran {tedge} {tend} 0 {tedge}
-.meas tran iklo integ i(vmklo) from={t7} to={t8}
-.meas tran ikmi integ i(vmkmi) from={t7} to={t8}
-.meas tran ikhi integ i(vmkhi) from={t7} to={t8}
-.meas tran iklo6 integ i(vmklo) from={t6} to={t7}
-.meas tran ikmi6 integ i(vmkmi) from={t6} to={t7}
-.meas tran ikhi6 integ i(vmkhi) from={t6} to={t7}
-.meas tran iklo8 integ i(vmklo) from={t8} to={tend}
-.meas tran ikmi8 integ i(vmkmi) from={t8} to={tend}
-.meas tran ikhi8 integ i(vmkhi) from={t8} to={tend}
-.meas tran iulo integ i(vmulo) from={t8} to={tend}
-.meas tran iumi integ i(vmumi) from={t8} to={tend}
-.meas tran iuhi integ i(vmuhi) from={t8} to={tend}
-.meas tran idlo integ i(vmdlo) from={t8} to={tend}
-.meas tran idmi integ i(vmdmi) from={t8} to={tend}
-.meas tran idhi integ i(vmdhi) from={t8} to={tend}
-.meas tran iua integ i(vmua) from={t8} to={tend}
-.meas tran ida integ i(vmda) from={t8} to={tend}
-.meas tran iddm avg i(vddm) from={t8} to={tend}
-.meas tran qnet_lo_fc param='-iklo8 * 1e15'
-.meas tran qnet_mid_fc param='-ikmi8 * 1e15'
-.meas tran qnet_hi_fc param='-ikhi8 * 1e15'
+.tran {tedge} {8 * per + 1n} 0 5n
+.meas tran lo1 find v(qlo) at={per}
+.meas tran lo2 find v(qlo) at={2 * per}
+.meas tran lo3 find v(qlo) at={3 * per}
+.meas tran lo4 find v(qlo) at={4 * per}
+.meas tran lo5 find v(qlo) at={5 * per}
+.meas tran lo6 find v(qlo) at={6 * per}
+.meas tran lo7 find v(qlo) at={7 * per}
+.meas tran lo8 find v(qlo) at={8 * per}
+.meas tran mi1 find v(qmi) at={per}
+.meas tran mi2 find v(qmi) at={2 * per}
+.meas tran mi3 find v(qmi) at={3 * per}
+.meas tran mi4 find v(qmi) at={4 * per}
+.meas tran mi5 find v(qmi) at={5 * per}
+.meas tran mi6 find v(qmi) at={6 * per}
+.meas tran mi7 find v(qmi) at={7 * per}
+.meas tran mi8 find v(qmi) at={8 * per}
+.meas tran hi1 find v(qhi) at={per}
+.meas tran hi2 find v(qhi) at={2 * per}
+.meas tran hi3 find v(qhi) at={3 * per}
+.meas tran hi4 find v(qhi) at={4 * per}
+.meas tran hi5 find v(qhi) at={5 * per}
+.meas tran hi6 find v(qhi) at={6 * per}
+.meas tran hi7 find v(qhi) at={7 * per}
+.meas tran hi8 find v(qhi) at={8 * per}
+.meas tran clo2 param='lo2 - lo1'
+.meas tran clo3 param='lo3 - lo2'
+.meas tran clo4 param='lo4 - lo3'
+.meas tran clo5 param='lo5 - lo4'
+.meas tran clo6 param='lo6 - lo5'
+.meas tran clo7 param='lo7 - lo6'
+.meas tran clo8 param='lo8 - lo7'
+.meas tran cmi2 param='mi2 - mi1'
+.meas tran cmi3 param='mi3 - mi2'
+.meas tran cmi4 param='mi4 - mi3'
+.meas tran cmi5 param='mi5 - mi4'
+.meas tran cmi6 param='mi6 - mi5'
+.meas tran cmi7 param='mi7 - mi6'
+.meas tran cmi8 param='mi8 - mi7'
+.meas tran chi2 param='hi2 - hi1'
+.meas tran chi3 param='hi3 - hi2'
+.meas tran chi4 param='hi4 - hi3'
+.meas tran chi5 param='hi5 - hi4'
+.meas tran chi6 param='hi6 - hi5'
+.meas tran chi7 param='hi7 - hi6'
+.meas tran chi8 param='hi8 - hi7'
+.meas tran qnet_lo_fc param='clo4'
+.meas tran qnet_mid_fc param='cmi4'
+.meas tran qnet_hi_fc param='chi4'
 .meas tran qnet_max_fc param='max(abs(qnet_lo_fc), max(abs(qnet_mid_fc), abs(qnet_hi_fc)))'
-.meas tran qup_mid_fc param='-iua * 1e15'
-.meas tran qdn_mid_fc param='-ida * 1e15'
-.meas tran gup_lo_pct param='100 * abs((iklo8 - iulo) - qe1) / qe1'
-.meas tran gup_mid_pct param='100 * abs((ikmi8 - iumi) - qe1) / qe1'
-.meas tran gup_hi_pct param='100 * abs((ikhi8 - iuhi) - qe1) / qe1'
-.meas tran gdn_lo_pct param='100 * abs((idlo - iklo8) - qe1) / qe1'
-.meas tran gdn_mid_pct param='100 * abs((idmi - ikmi8) - qe1) / qe1'
-.meas tran gdn_hi_pct param='100 * abs((idhi - ikhi8) - qe1) / qe1'
+.meas tran gup_lo_pct param='100 * abs(clo5 - (clo4 + clo6) / 2 - qe1) / qe1'
+.meas tran gup_mid_pct param='100 * abs(cmi5 - (cmi4 + cmi6) / 2 - qe1) / qe1'
+.meas tran gup_hi_pct param='100 * abs(chi5 - (chi4 + chi6) / 2 - qe1) / qe1'
+.meas tran gdn_lo_pct param='100 * abs((clo6 + clo8) / 2 - clo7 - qe1) / qe1'
+.meas tran gdn_mid_pct param='100 * abs((cmi6 + cmi8) / 2 - cmi7 - qe1) / qe1'
+.meas tran gdn_hi_pct param='100 * abs((chi6 + chi8) / 2 - chi7 - qe1) / qe1'
 .meas tran qgain_err_max_pct param='max(max(max(gup_lo_pct, gup_mid_pct), max(gup_hi_pct, gdn_lo_pct)), max(gdn_mid_pct, gdn_hi_pct))'
-.meas tran idd_avg_ua param='-iddm * 1e6'
-.meas tran dlo1 param='(iklo - iklo6) * 1e15'
-.meas tran dlo2 param='(iklo8 - iklo) * 1e15'
-.meas tran dmi1 param='(ikmi - ikmi6) * 1e15'
-.meas tran dmi2 param='(ikmi8 - ikmi) * 1e15'
-.meas tran dhi1 param='(ikhi - ikhi6) * 1e15'
-.meas tran dhi2 param='(ikhi8 - ikhi) * 1e15'
+.meas tran dd3 find v(qdd) at={3 * per}
+.meas tran dd4 find v(qdd) at={4 * per}
+.meas tran idd_avg_ua param='(dd4 - dd3) * 1e-6 / per'
+.meas tran dlo1 param='clo3 - clo2'
+.meas tran dlo2 param='clo4 - clo3'
+.meas tran dmi1 param='cmi3 - cmi2'
+.meas tran dmi2 param='cmi4 - cmi3'
+.meas tran dhi1 param='chi3 - chi2'
+.meas tran dhi2 param='chi4 - chi3'
 .meas tran qdrift_lo_fc param='(abs(dlo1) < 0.005 && abs(dlo2) < 0.005) ? abs(dlo2) : (abs(dlo2) < abs(dlo1) ? abs(dlo2 * (dlo2 / dlo1) / (1 - dlo2 / dlo1)) : 999)'
 .meas tran qdrift_mid_fc param='(abs(dmi1) < 0.005 && abs(dmi2) < 0.005) ? abs(dmi2) : (abs(dmi2) < abs(dmi1) ? abs(dmi2 * (dmi2 / dmi1) / (1 - dmi2 / dmi1)) : 999)'
 .meas tran qdrift_hi_fc param='(abs(dhi1) < 0.005 && abs(dhi2) < 0.005) ? abs(dhi2) : (abs(dhi2) < abs(dhi1) ? abs(dhi2 * (dhi2 / dhi1) / (1 - dhi2 / dhi1)) : 999)'

@@ -111,8 +111,8 @@ Review of the plan
        dummies, rings and decoupling, and the area line had no parts.
      - medium (the area row)
      - Area per line in sizing.json; sizing aims at 1.2 %.
-     - designs/sky130/sizing.json (7166 um2 predicted, over the 6000 um2 row); signoff prints
-       cp_psrc.area_um2 and cp_nsrc.area_um2.
+     - designs/sky130/sizing.json (9821 um2 predicted, over the 6000 um2 row); signoff prints
+       chargepump.area_um2 of the drawn block (14910 um2, doc/layout.md).
 
 Second review of the plan
 -------------------------
@@ -302,7 +302,7 @@ each fix; "the turn-on issue" is the next issue, which builds it.
    * - P13
      - The plan named MNR as cancelling; with IBIAS into MNI, MNI cancels and MN pairs with MNR.
      - low (the sigma figure is unchanged; the array pairing is)
-     - The plan names the current path; cp_nsrc already pairs MN with MNR.
+     - The plan names the current path; cp_nsrc holds MN, MNR and MNI in one array.
      - tests/test_pump.py (the bias is fed forward from IBIAS).
    * - P14
      - With a 1 um MGPN GPC settles within 10 mV of VBPC in 0.5 ns at tt, not under 0.1 ns.

@@ -1,49 +1,63 @@
-"""hoglet on the command line: `hoglet cells --kit sky130 --sizes FILE --out DIR`."""
+"""hoglet on the command line: size, layout, lookup and tables."""
 from __future__ import annotations
 
 import argparse
 import sys
 from pathlib import Path
 
-from hoglet.design import DesignError, read_sizes, source_pairs
+from hoglet.design import DesignError
 from hoglet.grid import GridError
 from hoglet.kits import KitError, layout_rules
 from hoglet.layout.array import PatternError
 from hoglet.layout.draw import DrawError
 from hoglet.layout.rules import implant_faults
-from hoglet.layout.source_pair import draw_pair
 
-CELLS = ("cp_psrc", "cp_nsrc")
+ARRAYS = ("cp_psrc", "cp_nsrc")
 
 
-def cells(kit: str, sizes_path: Path, out: Path) -> list[Path]:
-    """Draw and render the source-pair cells; everything is made in memory and written only when
-    every cell has passed the generator's own checks."""
+def layout(kit: str, sizing_path: Path, out: Path) -> list[Path]:
+    """Draw the whole pump and its two source arrays from a sizing record; everything is made in
+    memory and written only when every cell has passed the generator's own checks."""
+    from hoglet.layout.matched import draw_matched
+    from hoglet.layout.pump import arrays, draw_block
+    from hoglet.pump import devices, read_sizes
     rules = layout_rules(kit)
-    pairs = source_pairs(read_sizes(sizes_path, CELLS))
+    devs = devices(read_sizes(sizing_path))
     made = []
-    for name in CELLS:
-        pair = pairs[name]
-        drawing, report = draw_pair(rules, pair)
+    for name, m in arrays(rules, devs).items():
+        drawing, report = draw_matched(rules, m)
+        made.append((name, drawing, m, report))
+    block, block_report = draw_block(rules, devs)
+    for name, drawing, *_ in [*made, ("chargepump", block)]:
         faults = implant_faults(drawing.layout, drawing.cell, rules)
         if faults:
             raise PatternError(f"{name}: " + "; ".join(faults))
-        made.append((pair, drawing, report))
+
     out.mkdir(parents=True, exist_ok=True)
+    generator = f"hoglet layout --kit {kit} --sizing {sizing_path}"
     written = []
-    for pair, drawing, report in made:
-        gds = out / f"{pair.cell}.gds"
-        drawing.write(str(gds))
-        spice = out / f"{pair.cell}.spice"
-        drain = (f"drain diffusion of {pair.a.name} (node {pair.a.d}) as drawn: "
-                 f"{pair.units_per_device} drains each shared by two fingers, "
+    for name, drawing, m, report in made:
+        drawing.write(str(out / f"{name}.gds"))
+        drain = (f"drain diffusion of {m.a.name} (node {m.a.d}) as drawn: "
+                 f"{m.units_per_device} drains each shared by two fingers, "
                  f"AD = {report.drain_area_um2:.2f} um2, PD = {report.drain_perimeter_um:.2f} um "
-                 f"(gate edges left out), {pair.a.w_um:g} um of drain-side gate edge")
-        spice.write_text(pair.spice(kit, "hoglet cells (hoglet/design.py)", (drain,)))
-        written += [gds, spice]
-        print(f"{pair.cell}: {report.width_um:.2f} x {report.height_um:.2f} um = {report.area_um2:.0f} um2, "
-              f"centroid offset {report.centroid_offset_nm:.1f} nm, drain diffusion "
-              f"{report.drain_area_um2:.2f} um2 / {report.drain_perimeter_um:.2f} um")
+                 f"(gate edges left out), {m.a.w_um:g} um of drain-side gate edge")
+        (out / f"{name}.spice").write_text(m.spice(kit, generator, (f"pattern {' '.join(report.pattern)}", drain)))
+        written += [out / f"{name}.gds", out / f"{name}.spice"]
+        print(f"{name}: {report.width_um:.2f} x {report.height_um:.2f} um = {report.area_um2:.0f} um2, "
+              f"rows {m.rows}, drain diffusion {report.drain_area_um2:.2f} um2 / {report.drain_perimeter_um:.2f} um")
+    block.write(str(out / "chargepump.gds"))
+    lines = [f"# {generator}", "cell row x0_um y0_um x1_um y1_um area_um2"]
+    for p in block_report.cells:
+        x0, y0, x1, y1 = (v / 1000 for v in p.box)
+        lines.append(f"{p.name} {p.row} {x0:.2f} {y0:.2f} {x1:.2f} {y1:.2f} {p.area_um2:.0f}")
+    lines.append(f"channel tracks={block_report.tracks} area_um2={block_report.channel_um2:.0f}")
+    lines.append(f"chargepump width_um={block_report.width_um:.2f} height_um={block_report.height_um:.2f} "
+                 f"area_um2={block_report.area_um2:.0f}")
+    (out / "layout.txt").write_text("\n".join(lines) + "\n")
+    written += [out / "chargepump.gds", out / "layout.txt"]
+    print(f"chargepump: {block_report.width_um:.2f} x {block_report.height_um:.2f} um = "
+          f"{block_report.area_um2:.0f} um2, {block_report.tracks} channel tracks")
     return written
 
 
@@ -131,9 +145,9 @@ def lookup(args) -> list[str]:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="hoglet")
     sub = parser.add_subparsers(dest="command", required=True)
-    c = sub.add_parser("cells", help="draw the source-pair cells and write their schematics")
+    c = sub.add_parser("layout", help="draw the pump and its source arrays from a sizing record")
     c.add_argument("--kit", required=True)
-    c.add_argument("--sizes", required=True, type=Path)
+    c.add_argument("--sizing", required=True, type=Path, help="sizing.json written by hoglet size")
     c.add_argument("--out", required=True, type=Path)
     k = sub.add_parser("lookup", help="read a gm/ID table at one operating point")
     k.add_argument("kit")
@@ -162,8 +176,8 @@ def main(argv: list[str] | None = None) -> int:
     from hoglet.sizing import SizingError
     from hoglet.spec import SpecError
     try:
-        if args.command == "cells":
-            cells(args.kit, args.sizes, args.out)
+        if args.command == "layout":
+            layout(args.kit, args.sizing, args.out)
         elif args.command == "lookup":
             print("\n".join(lookup(args)))
         elif args.command == "size":

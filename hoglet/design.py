@@ -1,13 +1,9 @@
-"""The typed design description: devices and matched pairs that render SPICE with each kit's
-device names. The topology is kit-free; sizes come from a sizes file (first estimates until the
-sizing tool writes them).
-"""
+"""The typed design description: devices and matched arrays that render SPICE with each kit's
+device names. The topology is kit-free; sizes come from the sizing tool."""
 from __future__ import annotations
 
 import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
 
 class DesignError(ValueError):
@@ -58,27 +54,36 @@ class Mos:
 
 
 @dataclass(frozen=True)
-class Pair:
-    """Two matched devices drawn as one common-centroid array: `a` the output device, `b` its
-    bias twin. They share gate and body, and nothing else."""
+class Matched:
+    """Matched devices drawn as one common-centroid array: the first is the output device, the
+    others its twins. They share size, gate and body, and nothing else."""
     cell: str
-    a: Mos
-    b: Mos
+    devices: tuple[Mos, ...]
     ports: tuple[str, ...]
     rows: int
     note: str
 
     def __post_init__(self) -> None:
-        a, b = self.a, self.b
-        if (a.kind, a.w_um, a.l_um, a.nf) != (b.kind, b.w_um, b.l_um, b.nf):
-            raise DesignError(f"{self.cell}: {a.name} and {b.name} are not the same device")
-        if a.g != b.g or a.b != b.b:
-            raise DesignError(f"{self.cell}: {a.name} and {b.name} do not share gate and body")
-        if a.nf % 2:
-            raise DesignError(f"{self.cell}: nf = {a.nf} is odd; units are two fingers about a shared drain")
-        nets = {a.d, a.g, a.s, a.b, b.d, b.s}
+        first = self.devices[0] if self.devices else None
+        if not 2 <= len(self.devices) <= 3:
+            raise DesignError(f"{self.cell}: {len(self.devices)} devices; an array holds two or three")
+        for m in self.devices[1:]:
+            if (m.kind, m.w_um, m.l_um, m.nf) != (first.kind, first.w_um, first.l_um, first.nf):
+                raise DesignError(f"{self.cell}: {first.name} and {m.name} are not the same device")
+            if m.g != first.g or m.b != first.b:
+                raise DesignError(f"{self.cell}: {first.name} and {m.name} do not share gate and body")
+        if first.nf % 2:
+            raise DesignError(f"{self.cell}: nf = {first.nf} is odd; units are two fingers about a shared drain")
+        own = [net for m in self.devices for net in (m.d, m.s)]
+        if len(set(own)) != len(own) or {first.g, first.b} & set(own):
+            raise DesignError(f"{self.cell}: devices share a source or drain net")
+        nets = {first.g, first.b, *own}
         if set(self.ports) != nets:
             raise DesignError(f"{self.cell}: ports {self.ports} are not the nets {sorted(nets)}")
+
+    @property
+    def a(self) -> Mos:
+        return self.devices[0]
 
     @property
     def units_per_device(self) -> int:
@@ -89,88 +94,26 @@ class Pair:
                  *(f"* {line}" for line in self.note.strip().splitlines()),
                  *(f"* {line}" for line in notes),
                  f".subckt {self.cell} {' '.join(self.ports)}",
-                 self.a.spice(kit), self.b.spice(kit), f".ends {self.cell}", ""]
+                 *(m.spice(kit) for m in self.devices), f".ends {self.cell}", ""]
         return "\n".join(lines)
 
 
-@dataclass(frozen=True)
-class PairSize:
-    w_um: float
-    l_um: float
-    nf: int
-    rows: int
+ARRAYS = {
+    "cp_psrc": (("MP", "MPR"), "MP, the up current source, with MPR, its twin in the replica stack."),
+    "cp_nsrc": (("MN", "MNR", "MNI"), "MN, the down current source, with MNR, its twin in the replica "
+                                      "stack, and MNI, the input diode's."),
+}
 
 
-SIZE_KEYS = {"w_um": float, "l_um": float, "nf": int, "rows": int}
-
-
-def read_sizes(path: Path, cells: tuple[str, ...]) -> dict[str, PairSize]:
-    """Sizes of each pair cell from a TOML file; a missing, unknown or garbled key stops with its name."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise DesignError(f"sizes file {path} is missing") from None
-    except tomllib.TOMLDecodeError as e:
-        raise DesignError(f"sizes file {path} is garbled: {e}") from None
-    for key in data:
-        if key not in cells:
-            raise DesignError(f"{path}: unknown cell [{key}]")
-    sizes = {}
-    for cell in cells:
-        if cell not in data:
-            raise DesignError(f"{path}: cell [{cell}] is missing")
-        entry = data[cell]
-        if not isinstance(entry, dict):
-            raise DesignError(f"{path}: {cell} = {entry!r} is not a table of sizes")
-        for key in entry:
-            if key not in SIZE_KEYS:
-                raise DesignError(f"{path}: unknown key {cell}.{key}")
-        values = {}
-        for key, kind in SIZE_KEYS.items():
-            if key not in entry:
-                raise DesignError(f"{path}: key {cell}.{key} is missing")
-            v = entry[key]
-            ok = (isinstance(v, int) and not isinstance(v, bool)) if kind is int else (
-                isinstance(v, (int, float)) and not isinstance(v, bool))
-            if not ok or v <= 0 or (kind is float and not math.isfinite(v)):
-                raise DesignError(f"{path}: key {cell}.{key} = {v!r} is not a positive {kind.__name__}")
-            values[key] = kind(v)
-        sizes[cell] = PairSize(**values)
-    return sizes
-
-
-PSRC_NOTE = """\
-MP, the up current source, and MPR, its bias twin (the source device of the PMOS replica stack).
-Gates VBP; sources PS (drain of the source switch SP) and PSR (drain of the replica's always-on
-switch copy); drains A and AR (the replica node held at A_on). Body VDD (n-well, n-tap ring).
-Sizes are first estimates for 10 uA at L = 2 um, replaced by the sizing tool later.
-Node A capacitance is the pump's central budget (design review O2, B1). At these sizes the drain
-junction of MP is 22.2 fF at 0 V, tt, 27 C (ngspice .op of the kit model with the drawn AD and PD,
-tests/cases/drain_junction.sp) against 22.5 fF by hand (cj AD + cjsw PD + cjswg W from the kit's
-tt parameters); 15 fF of it is the gate-edge sidewall of 64 um of gate. That alone is four times
-the 5.5 fF that C_A + C_B may total uncancelled: the turn-on charge must be cancelled."""
-
-NSRC_NOTE = """\
-MN, the down current source, and MNR, its bias twin (the source device of the NMOS replica stack).
-Gates VBN; sources NS (drain of the source switch SN) and NSR (drain of the replica's switch copy);
-drains B and BR (the replica node held at B_on). Body VSS (p-tap ring).
-Sizes are first estimates for 10 uA at L = 2 um, replaced by the sizing tool later.
-At these sizes the drain junction of MN (node B) is 13.9 fF at 0 V, tt, 27 C (ngspice .op,
-tests/cases/drain_junction.sp) against 14.0 fF by hand; 7.6 fF of it is the gate-edge sidewall."""
-
-
-def source_pairs(sizes: dict[str, PairSize]) -> dict[str, Pair]:
-    """cp_psrc and cp_nsrc from their sizes."""
-    p, n = sizes["cp_psrc"], sizes["cp_nsrc"]
-    return {
-        "cp_psrc": Pair(
-            "cp_psrc",
-            Mos("MP", "pmos", "A", "VBP", "PS", "VDD", p.w_um, p.l_um, p.nf),
-            Mos("MPR", "pmos", "AR", "VBP", "PSR", "VDD", p.w_um, p.l_um, p.nf),
-            ("VDD", "VBP", "PS", "A", "PSR", "AR"), p.rows, PSRC_NOTE),
-        "cp_nsrc": Pair(
-            "cp_nsrc",
-            Mos("MN", "nmos", "B", "VBN", "NS", "VSS", n.w_um, n.l_um, n.nf),
-            Mos("MNR", "nmos", "BR", "VBN", "NSR", "VSS", n.w_um, n.l_um, n.nf),
-            ("VSS", "VBN", "NS", "B", "NSR", "BR"), n.rows, NSRC_NOTE),
-    }
+def source_arrays(devices: tuple[Mos, ...], rows: dict[str, int]) -> dict[str, Matched]:
+    """The pump's matched source arrays, cp_psrc and cp_nsrc, from its devices."""
+    by_name = {m.name: m for m in devices}
+    out = {}
+    for cell, (names, note) in ARRAYS.items():
+        try:
+            devs = tuple(by_name[n] for n in names)
+        except KeyError as e:
+            raise DesignError(f"{cell}: the pump has no device {e.args[0]}") from None
+        ports = tuple(dict.fromkeys([devs[0].b, devs[0].g, *(n for m in devs for n in (m.s, m.d))]))
+        out[cell] = Matched(cell, devs, ports, rows[cell], note)
+    return out

@@ -81,8 +81,8 @@ class Size:
         return self.w_um * self.l_um
 
 
-# Default sizes: W x L = 4 x 1, 10 x 2 and 25 x 4 um, area 4 to 100 um2, around the pump's matched
-# devices (designs/sky130/sources.toml: 32 and 64 um at L = 2 um in 8 fingers) and inside the model
+# Default sizes: W x L = 4 x 1, 10 x 2 and 25 x 4 um, area 4 to 100 um2, below the pump's sized
+# sources (designs/sky130/sizing.json: MP 62.76 x 3 um, MN 21.2 x 6 um) and inside the model
 # bins (SKY130 nfet_01v8 and pfet_01v8: W 0.42 to 1010 um, L 0.15 to 20.2 um; the SG13G2 PSP models
 # are not binned). Smaller devices are left out: the SKY130 nfet's mismatch term grows above the law
 # as W and L shrink; the factors in the docstring above are 1.50 at 1 x 0.5 um against 1.10, 1.02

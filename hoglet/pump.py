@@ -2,7 +2,10 @@
 IBIAS UP DN OUT` with each kit's device names; its turn-on follows doc/turn-on-plan.md."""
 from __future__ import annotations
 
+import json
+import math
 from dataclasses import dataclass, fields
+from pathlib import Path
 
 from hoglet.design import DesignError, Mos
 
@@ -217,3 +220,35 @@ def check_nets(devs: tuple[Mos, ...]) -> list[str]:
 
 def role_names() -> tuple[str, ...]:
     return tuple(f.name for f in fields(PumpSizes))
+
+
+def read_sizes(path: Path) -> PumpSizes:
+    """The sizes table of a sizing record (sizing.json); a missing, unknown or garbled role stops
+    with its name."""
+    try:
+        body = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise DesignError(f"sizing record {path} is missing") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise DesignError(f"sizing record {path} is garbled: {e}") from None
+    table = body.get("sizes") if isinstance(body, dict) else None
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: no sizes table")
+    roles = role_names()
+    for role in table:
+        if role not in roles:
+            raise DesignError(f"{path}: unknown role sizes.{role}")
+    out = {}
+    for role in roles:
+        entry = table.get(role)
+        if not isinstance(entry, dict) or set(entry) != {"w_um", "l_um", "nf"}:
+            raise DesignError(f"{path}: sizes.{role} is not a table of w_um, l_um and nf")
+        for key in ("w_um", "l_um"):
+            v = entry[key]
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+                raise DesignError(f"{path}: sizes.{role}.{key} = {v!r} is not a positive size")
+        nf = entry["nf"]
+        if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
+            raise DesignError(f"{path}: sizes.{role}.nf = {nf!r} is not a whole number of fingers")
+        out[role] = Size(float(entry["w_um"]), float(entry["l_um"]), nf)
+    return PumpSizes(**out)

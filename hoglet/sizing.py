@@ -99,7 +99,7 @@ def fingers(w_um: float) -> tuple[float, int]:
 def pair_fingers(w_um: float) -> tuple[float, int]:
     """Fingers of a matched source: the count the least multiple of four (at least KEEPER_FINGERS)
     whose finger is no wider than FINGER_MAX_UM. The generator's common-centroid pair needs an
-    even number of two-finger units a device (hoglet.layout.array.interdigitate), and each keeper
+    even number of two-finger units a device (hoglet.layout.array.common_centroid), and each keeper
     is one finger of its side."""
     nf = max(KEEPER_FINGERS, 4 * math.ceil(w_um / (4 * FINGER_MAX_UM)))
     finger = _round_up(w_um / nf, 0.01)
@@ -462,7 +462,7 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
                                                        sizes.buf_load_n)) + device_area_um2(sizes.buf_tail_n)
         + device_area_um2(sizes.buf_tail_p),
         "bias": sum(device_area_um2(z) for z in (sizes.bias_src_p, sizes.bias_diode_n, sizes.bias_src_n,
-                                                sizes.bias_diode_p)) + device_area_um2(sizes.source_n),
+                                                sizes.bias_diode_p)),
         "keepers": sum(device_area_um2(z) for z in (sizes.keep_src_p, sizes.keep_cas_p, sizes.keep_src_n,
                                                    sizes.keep_cas_n)),
         "kick_capacitors": sum(device_area_um2(z) for z in kicks),
@@ -470,20 +470,20 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
         + device_area_um2(sizes.decap_rep_n) + device_area_um2(sizes.decap_rep_p),
         "reservoirs": device_area_um2(sizes.reservoir_n) + device_area_um2(sizes.reservoir_p),
     }
-    from hoglet.design import Mos, Pair
     from hoglet.kits import KitError, layout_rules
-    from hoglet.layout.source_pair import draw_pair
+    from hoglet.layout.matched import draw_matched
+    from hoglet.layout.pump import arrays
+    from hoglet.pump import devices
     try:
         rules = layout_rules(kit)
-        for key, s, kind in (("matched_sources_up", sizes.source_p, "pmos"), ("matched_sources_down", sizes.source_n, "nmos")):
-            a = Mos("A1", kind, "D1", "G", "S1", "B", s.w_um, s.l_um, s.nf)
-            b = Mos("B1", kind, "D2", "G", "S2", "B", s.w_um, s.l_um, s.nf)
-            _, rep = draw_pair(rules, Pair("pair", a, b, ("D1", "G", "S1", "B", "D2", "S2"), 2 if s.nf >= 8 else 1, ""))
+        for key, (name, m) in zip(("matched_sources_up", "matched_sources_down"),
+                                  arrays(rules, devices(sizes)).items()):
+            _, rep = draw_matched(rules, m)
             area[key] = round(rep.area_um2, 1)
         area_note = "matched sources drawn by the generator; other lines estimated from W and L"
     except KitError as e:  # a kit without layout rules yet: estimate the pairs too
         area["matched_sources_up"] = device_area_um2(sizes.source_p, 2) * 1.6
-        area["matched_sources_down"] = device_area_um2(sizes.source_n, 2) * 1.6
+        area["matched_sources_down"] = device_area_um2(sizes.source_n, 3) * 1.6
         area_note = f"every line estimated from W and L ({type(e).__name__}: {e})"
     area["rings_and_routing"] = 0.3 * sum(area.values())
     area = {k: round(v, 1) for k, v in area.items()}

@@ -1,24 +1,24 @@
-"""Common-centroid arrays: the dummy frame, the centroids of A and B, and the counts refused."""
+"""Common-centroid arrays: the dummy frame, the centroids of A, B (and C), and the counts refused."""
 from pathlib import Path
 
 import pytest
 
-from hoglet.cli import CELLS
-from hoglet.design import read_sizes, source_pairs
 from hoglet.kits import sky130
-from hoglet.layout.array import (PatternError, centroid_offset_nm, frame_faults, interdigitate,
-                                 placement)
+from hoglet.layout.array import (PatternError, centroid_nm, centroid_offset_nm, common_centroid,
+                                 frame_faults, interdigitate, placement)
 from hoglet.layout.draw import Drawing
+from hoglet.layout.matched import draw_matched, row_heights
 from hoglet.layout.mos import Unit, draw_unit, unit_size_nm
-from hoglet.layout.source_pair import draw_pair, row_heights
+from hoglet.layout.pump import arrays
+from hoglet.pump import devices, read_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
-SIZES = ROOT / "designs/sky130/sources.toml"
+SIZING = ROOT / "designs/sky130/sizing.json"
 SMALL = Unit("nmos", 4.0, 2.0, 2)
 
 
 def place(pattern, unit=SMALL, row_y=None):
-    """Draw the pattern's units on a fresh cell as draw_pair places them; the PlacedUnit list."""
+    """Draw the pattern's units on a fresh cell as draw_matched places them; the PlacedUnit list."""
     d = Drawing.new("t", sky130)
     uw, uh = unit_size_nm(sky130, unit)
     pl = placement(uw, uh)
@@ -41,18 +41,46 @@ def test_interdigitate_4_2_centroids_coincide():
     assert centroid_offset_nm(place(interdigitate(4, 2))) <= 5
 
 
-@pytest.mark.parametrize("name", CELLS)
-def test_drawn_cells_centroids_coincide(name):
-    pair = source_pairs(read_sizes(SIZES, CELLS))[name]
-    _, report = draw_pair(sky130, pair)
-    unit = Unit(pair.a.kind, pair.a.w_um / pair.a.nf, pair.a.l_um, 2)
-    pattern = interdigitate(pair.units_per_device, pair.rows)
+@pytest.mark.parametrize("name", ["cp_psrc", "cp_nsrc"])
+def test_drawn_arrays_centroids_coincide(name):
+    m = arrays(sky130, devices(read_sizes(SIZING)))[name]
+    _, report = draw_matched(sky130, m)
+    unit = Unit(m.a.kind, m.a.w_um / m.a.nf, m.a.l_um, 2)
+    pattern = common_centroid("ABC"[:len(m.devices)], m.units_per_device, m.rows)
     uw, uh = unit_size_nm(sky130, unit)
     row_y, _ = row_heights(sky130, len(pattern), uh, placement(uw, uh).row_pitch_nm)
     units = place(pattern, unit, row_y)
     assert report.pattern == pattern
-    assert centroid_offset_nm(units) <= 5
+    for other in "BC"[:len(m.devices) - 1]:
+        (ax, ay), (ox, oy) = centroid_nm(units, "A"), centroid_nm(units, other)
+        assert abs(ax - ox) <= 5 and abs(ay - oy) <= 5
     assert report.centroid_offset_nm <= 5
+
+
+def test_three_devices_two_rows_mirror():
+    assert common_centroid("ABC", 2, 2) == ("DDDDD", "DABCD", "DCBAD", "DDDDD")
+
+
+def test_three_devices_even_count_rows_are_palindromes():
+    pattern = common_centroid("ABC", 4, 2)
+    for row in pattern[1:-1]:
+        assert row == row[::-1]
+    units = place(pattern)
+    for other in "BC":
+        (ax, ay), (ox, oy) = centroid_nm(units, "A"), centroid_nm(units, other)
+        assert abs(ax - ox) <= 5 and abs(ay - oy) <= 5
+
+
+def test_three_devices_off_centre_is_seen():
+    units = place(("DDDDD", "DABCD", "DABCD", "DDDDD"))
+    (ax, _), (cx, _) = centroid_nm(units, "A"), centroid_nm(units, "C")
+    assert abs(ax - cx) > 5
+
+
+@pytest.mark.parametrize("letters", ["A", "AA", "ABD"])
+def test_letters_that_are_not_devices_are_refused(letters):
+    with pytest.raises(PatternError):
+        common_centroid(letters, 2, 2)
 
 
 def test_unbalanced_arrangement_is_off_centre():

@@ -69,8 +69,6 @@ def test_charge_net_charge_both_orders(tmp_path, iup, idn):
     for key in ("qnet_lo_fc", "qnet_mid_fc", "qnet_hi_fc"):
         assert f[key] == pytest.approx(q, abs=0.01)
     assert f["qnet_max_fc"] == pytest.approx(abs(q), abs=0.01)
-    assert f["qup_mid_fc"] == pytest.approx(iup * width * 1e15, abs=0.01)
-    assert f["qdn_mid_fc"] == pytest.approx(-idn * width * 1e15, abs=0.01)
     # the phase step is the leading side's current for tphase, against iref x tphase
     assert f["qgain_err_max_pct"] == pytest.approx(100 * (max(iup, idn) - 10e-6) / 10e-6, abs=0.2)
     assert f["idd_avg_ua"] == pytest.approx(5.0, rel=1e-3)
@@ -95,6 +93,7 @@ def test_dead_zone_passes_the_1ns_step_and_fails_the_small_ones(tmp_path):
     assert small["qgain_small_err_max_pct"] > 20
 
 
+@pytest.mark.miss("hoglet:miss:benches/ideal_small_steps")
 def test_no_dead_zone_passes_the_small_steps(tmp_path):
     f = run_bench("charge_small", tmp_path)
     assert f["qgain_small_err_max_pct"] < 0.01
@@ -113,6 +112,23 @@ def test_settling_reads_the_drift_still_to_come(tmp_path):
     r = math.exp(-per / tau)
     assert f["qdrift_lo_fc"] == pytest.approx(abs(d2 * r / (1 - r)), rel=0.05)
     assert f["qdrift_max_fc"] > 0.1
+
+
+def test_settling_reads_a_faster_drift(tmp_path):
+    # as above with a node of 0.5 us (r = 0.65), where each change is about 0.2 fC
+    tau, drift = 0.5e-6, 0.3
+    f = run_bench("charge", tmp_path, drift=drift, tau=tau)
+    per = 1 / CORNER["fref"]
+    width = PUMP["tpulse"] + CORNER["tedge"]
+    q = [10e-6 * drift * width * math.exp(-(k * per + 20e-9) / tau) * 1e15 for k in (1, 2, 3)]
+    d2 = q[2] - q[1]
+    r = math.exp(-per / tau)
+    assert f["qdrift_lo_fc"] == pytest.approx(abs(d2 * r / (1 - r)), rel=0.05)
+
+
+def test_a_larger_growing_drift_reads_as_unsettled(tmp_path):
+    f = run_bench("charge", tmp_path, drift=0.01, tau=-1e-6)
+    assert f["qdrift_max_fc"] == 999
 
 
 def test_a_growing_drift_reads_as_unsettled(tmp_path):

@@ -1,11 +1,12 @@
-"""The guard-ring check on drawn GDS: the source pairs pass; a gap on each side, a missing ring, a
-ring of the wrong tap, a ring on the wrong rail and a missing or garbled file fail."""
+"""The guard-ring check on drawn GDS: the block and its source arrays pass; a gap on each side, a
+missing ring, a ring of the wrong tap, a ring on the wrong rail, a kick well not named and a
+missing or garbled file fail."""
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from hoglet.cli import cells
+from hoglet.cli import layout as draw_all
 from hoglet.kits import sky130
 from hoglet.layout.guard_ring import RingCheckError, check, main
 
@@ -15,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory) -> Path:
     out = tmp_path_factory.mktemp("cells")
-    cells("sky130", ROOT / "designs" / "sky130" / "sources.toml", out)
+    draw_all("sky130", ROOT / "designs" / "sky130" / "sizing.json", out)
     return out
 
 
@@ -34,9 +35,32 @@ def edit(src: Path, dst: Path, layer: str, change) -> Path:
     return dst
 
 
-@pytest.mark.parametrize("cell", ["cp_psrc", "cp_nsrc"])
-def test_drawn_pairs_pass(drawn, cell):
-    assert check(drawn / f"{cell}.gds", sky130) == []
+WELLS = ("UPK", "DNK")
+
+
+@pytest.mark.parametrize("cell", ["cp_psrc", "cp_nsrc", "chargepump"])
+def test_drawn_cells_pass(drawn, cell):
+    assert check(drawn / f"{cell}.gds", sky130, WELLS) == []
+
+
+def test_a_kick_well_not_named_fails(drawn):
+    found = check(drawn / "chargepump.gds", sky130, ("UPK",))
+    assert len(found) == 1 and "on DNK, not" in found[0]
+
+
+def test_a_gap_in_one_ring_of_the_block_fails(drawn, tmp_path):
+    src = drawn / "chargepump.gds"
+    layout = db.Layout()
+    layout.read(str(src))
+    top = layout.top_cells()[0]
+    tap = sky130.LAYERS["tap"]
+    rings = [p for p in db.Region(top.begin_shapes_rec(layout.layer(tap.layer, tap.datatype))).merged().each()
+             if p.holes()]
+    b = rings[len(rings) // 2].bbox()
+    cut = db.Box(b.left - 10, b.center().y - 100, b.left + 600, b.center().y + 100)
+    bad = edit(src, tmp_path / "gap.gds", "tap", lambda r: r - db.Region(cut))
+    found = check(bad, sky130, WELLS)
+    assert len(found) == 1 and "gap" in found[0]
 
 
 @pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
@@ -102,6 +126,7 @@ def test_a_missing_or_garbled_file_fails(tmp_path, capsys):
     with pytest.raises(RingCheckError):
         check(tmp_path / "bad.gds", sky130)
     assert main(["--kit", "sky130", str(tmp_path / "none.gds")]) == 1
+    assert main(["--kit", "sky130", str(tmp_path / "bad.gds")]) == 1
     assert "FAIL" in capsys.readouterr().out
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from hoglet.cli import cells
+from hoglet.cli import layout as draw_all
 from hoglet.kits import sky130
 from hoglet.layout.rules import LayoutReadError, implant_faults, read_cell
 
@@ -72,8 +72,8 @@ def test_gds_without_the_cell_is_refused(tmp_path):
 
 
 def test_drawn_cells_have_no_implant_faults(tmp_path):
-    written = cells("sky130", ROOT / "designs/sky130/sources.toml", tmp_path)
-    for name in ("cp_psrc", "cp_nsrc"):
+    written = draw_all("sky130", ROOT / "designs/sky130/sizing.json", tmp_path)
+    for name in ("cp_psrc", "cp_nsrc", "chargepump"):
         gds = tmp_path / f"{name}.gds"
         assert gds in written
         layout, cell = read_cell(gds, name)

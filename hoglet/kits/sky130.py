@@ -50,6 +50,12 @@ LAYERS: dict[str, Layer] = {l.name: l for l in (
     Layer("met2", 69, 20),
     Layer("met2_pin", 69, 16),
     Layer("met2_label", 69, 5),
+    Layer("via2", 69, 44),
+    Layer("met3", 70, 20),
+    Layer("met3_pin", 70, 16),
+    Layer("met3_label", 70, 5),
+    Layer("via3", 70, 44),
+    Layer("met4", 71, 20),
 )}
 
 RULES: dict[str, Rule] = {r.name: r for r in (
@@ -91,7 +97,20 @@ RULES: dict[str, Rule] = {r.name: r for r in (
     Rule("m2.2", 0.14, "met2 spacing", "m2"),
     Rule("m2.4", 0.055, "met2 enclosure of via", "m2"),
     Rule("m2.5", 0.085, "met2 enclosure of via on two adjacent edges", "m2"),
+    Rule("via2.1a", 0.20, "via2 width and length", "via2"),
+    Rule("via2.2", 0.20, "via2 spacing", "via2"),
+    Rule("via2.4a", 0.085, "met2 enclosure of via2 on two adjacent edges", "via2"),
+    Rule("m3.1", 0.30, "met3 width", "m3"),
+    Rule("m3.2", 0.30, "met3 spacing", "m3"),
+    Rule("m3.4", 0.065, "met3 enclosure of via2", "m3"),
+    Rule("via3.1", 0.20, "via3 width and length", "via3"),
+    Rule("via3.2", 0.20, "via3 spacing", "via3"),
+    Rule("via3.5", 0.09, "met3 enclosure of via3 on two adjacent edges", "via3"),
+    Rule("m4.1", 0.30, "met4 width", "m4"),
+    Rule("m4.2", 0.30, "met4 spacing", "m4"),
+    Rule("m4.3", 0.065, "met4 enclosure of via3", "m4"),
     Rule("nwell.1", 0.84, "n-well width", "nwell"),
+    Rule("nwell.2a", 1.27, "n-well spacing", "nwell"),
     Rule("nsd.5a", 0.125, "nsdm (psdm: psd.5a) enclosure of diff or tap", "nsd/psd"),
 )}
 

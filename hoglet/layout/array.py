@@ -16,21 +16,33 @@ class PatternError(ValueError):
     """An arrangement the generator refuses."""
 
 
-def interdigitate(units_per_device: int, rows: int) -> tuple[str, ...]:
-    """ABBA rows, alternate rows swapped, framed by dummies."""
-    if rows < 1 or units_per_device < 1 or (2 * units_per_device) % rows:
+def common_centroid(letters: str, units_per_device: int, rows: int) -> tuple[str, ...]:
+    """Rows holding every device alike, framed by dummies. With an even count of a device per row
+    each row is a palindrome (ABBA, ABCCBA) and alternate rows rotate the letters; with an odd
+    count the rows come in pairs, the second the first reversed."""
+    if rows < 1 or units_per_device < 1 or units_per_device % rows:
         raise PatternError(f"{units_per_device} units a device do not split into {rows} rows")
-    per_row = 2 * units_per_device // rows
-    if per_row % 4 and not (per_row % 2 == 0 and rows % 2 == 0):
-        raise PatternError(f"{per_row} units a row cannot be common-centroid in {rows} rows")
+    if len(letters) < 2 or len(set(letters)) != len(letters) or "D" in letters:
+        raise PatternError(f"devices {letters!r} are not two or more distinct letters")
+    per = units_per_device // rows
+    if per % 2 and rows % 2:
+        raise PatternError(f"{per} units a device a row cannot be common-centroid in {rows} rows")
     active = []
     for r in range(rows):
-        base = ("ABBA" * per_row)[:per_row] if per_row % 4 == 0 else ("AB" * per_row)[:per_row]
-        if r % 2:
-            base = base.translate(str.maketrans("AB", "BA"))
+        if per % 2 == 0:
+            turn = r % len(letters)
+            seq = letters[turn:] + letters[:turn]
+            base = (seq + seq[::-1]) * (per // 2)
+        else:
+            base = letters * per if r % 2 == 0 else (letters * per)[::-1]
         active.append("D" + base + "D")
-    frame = "D" * (per_row + 2)
+    frame = "D" * len(active[0])
     return (frame, *active, frame)
+
+
+def interdigitate(units_per_device: int, rows: int) -> tuple[str, ...]:
+    """A and B, ABBA rows, alternate rows swapped, framed by dummies."""
+    return common_centroid("AB", units_per_device, rows)
 
 
 def frame_faults(pattern: tuple[str, ...]) -> list[str]:

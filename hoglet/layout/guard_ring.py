@@ -1,5 +1,7 @@
-"""The guard-ring check on a drawn GDS: every PMOS gate inside one closed n-tap ring tied to VDD,
-every NMOS gate inside one closed p-tap ring tied to VSS, read from the layers alone."""
+"""The guard-ring check on a drawn GDS: every PMOS gate inside a closed n-tap ring tied to VDD,
+every NMOS gate inside a closed p-tap ring tied to VSS, read from the layers alone. An n-well
+deliberately on another net (a kick capacitor's) is named with --well-net; its ring must still be
+closed, of n-tap, and on that net."""
 from __future__ import annotations
 
 import argparse
@@ -9,9 +11,10 @@ from pathlib import Path
 import klayout.db as db
 
 from hoglet.kits import KitError, layout_rules
-from hoglet.layout.ring import ring_breaks
 
 RAILS = {"n": "VDD", "p": "VSS"}
+STACK = ("tap", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
+LABELS = {"met1_label": "met1", "met2_label": "met2", "met3_label": "met3"}
 
 
 class RingCheckError(RuntimeError):
@@ -32,7 +35,20 @@ def _read(path: Path) -> tuple[db.Layout, db.Cell]:
     return layout, tops[0]
 
 
-def check(path: Path, kit) -> list[str]:
+def _holes(rings: list[db.Polygon]) -> db.Region:
+    out = db.Region()
+    for ring in rings:
+        for i in range(ring.holes()):
+            out.insert(db.Polygon(list(ring.each_point_hole(i))))
+    return out
+
+
+def _where(region: db.Region) -> str:
+    b = region.bbox()
+    return f"({b.left / 1000:.2f}, {b.bottom / 1000:.2f}) um"
+
+
+def check(path: Path, kit, well_nets: tuple[str, ...] = ()) -> list[str]:
     """What is wrong with the guard rings of the GDS at path; empty when every gate is ringed."""
     layout, top = _read(path)
 
@@ -41,59 +57,81 @@ def check(path: Path, kit) -> list[str]:
         return db.Region(top.begin_shapes_rec(layout.layer(lay.layer, lay.datatype))).merged()
 
     gates = region("diff") & region("poly")
+    if gates.is_empty():
+        return ["no transistor in the layout"]
     nwell = region("nwell")
+    rings = {}
+    for tap, implant in (("n", "nsdm"), ("p", "psdm")):
+        rings[tap] = [p for p in (region("tap") & region(implant)).merged().each() if p.holes() > 0]
+    if region("tap").is_empty():
+        return ["no tap shape"]
     found = []
+    l2n = None
     for tap, devs, word in (("n", gates & nwell, "PMOS"), ("p", gates - nwell, "NMOS")):
         if devs.is_empty():
             continue
-        implant, other = ("nsdm", "psdm") if tap == "n" else ("psdm", "nsdm")
-        taps = region("tap") & region(implant)
-        breaks = ring_breaks(taps, devs)
-        if breaks:
-            wrong = ring_breaks(region("tap") & region(other), devs)
-            if not wrong:
-                found.append(f"{word} gates: the closed ring round them is a {'p' if tap == 'n' else 'n'}-tap, not an {tap}-tap")
+        other = "p" if tap == "n" else "n"
+        outside = devs - _holes(rings[tap])
+        if not outside.is_empty():
+            wrong = outside & _holes(rings[other])
+            if not wrong.is_empty():
+                found.append(f"{word} gates near {_where(wrong)}: the closed ring round them is a "
+                             f"{other}-tap, not an {tap}-tap")
             else:
-                found.append(f"{word} gates: {breaks[0]}")
+                found.append(f"{word} gates near {_where(outside)}: in no closed {tap}-tap ring "
+                             f"(a gap in the ring, or no ring)")
             continue
-        net = _ring_net(layout, top, kit, taps)
-        if net != RAILS[tap]:
-            found.append(f"{word} gates: the {tap}-tap ring is on {net or 'no labelled net'}, not {RAILS[tap]}")
-    if gates.is_empty():
-        found.append("no transistor in the layout")
+        allowed = {RAILS[tap], *(well_nets if tap == "n" else ())}
+        for ring in rings[tap]:
+            if (devs & _holes([ring])).is_empty():
+                continue
+            l2n = l2n or _extract(layout, top, kit)
+            net = _net_at(l2n, layout, ring)
+            if net not in allowed:
+                found.append(f"{word} gates near {_where(db.Region(ring))}: the {tap}-tap ring is on "
+                             f"{net or 'no labelled net'}, not {' or '.join(sorted(allowed))}")
     return found
 
 
-def _ring_net(layout: db.Layout, top: db.Cell, kit, taps: db.Region) -> str:
-    """The labelled net of the closed tap ring: tap, licon, li, mcon and met1 joined, met1 labels
-    naming the nets."""
+def _extract(layout: db.Layout, top: db.Cell, kit) -> tuple[db.LayoutToNetlist, dict]:
+    """Tap up to met4, joined through their cuts, named by the labels on met1 to met3."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {}
-    for name in ("tap", "licon", "li", "mcon", "met1"):
+    for name in STACK:
         lay = kit.LAYERS[name]
         layers[name] = l2n.make_layer(layout.layer(lay.layer, lay.datatype), name)
-    lab = kit.LAYERS["met1_label"]
-    labels = l2n.make_text_layer(layout.layer(lab.layer, lab.datatype), "met1_label")
-    for a, b in (("tap", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1")):
+    for a, b in zip(STACK, STACK[1:]):
         l2n.connect(layers[a], layers[b])
-    for name in layers:
+    for name in STACK:
         l2n.connect(layers[name])
-    l2n.connect(layers["met1"], labels)
+    for label, metal in LABELS.items():
+        lay = kit.LAYERS[label]
+        text = l2n.make_text_layer(layout.layer(lay.layer, lay.datatype), label)
+        l2n.connect(layers[metal], text)
     l2n.extract_netlist()
-    ring = [p for p in taps.each() if p.holes() > 0][0]
-    pt = ring.bbox().p1 + db.Vector(1, 1)
-    for x in range(ring.bbox().left, ring.bbox().right, 10):
-        probe = db.Point(x, ring.bbox().bottom + 1)
-        if ring.inside(probe):
-            pt = probe
+    return l2n, layers
+
+
+def _net_at(extracted, layout: db.Layout, ring: db.Polygon) -> str:
+    """The labelled net of a closed tap ring, probed at a point on its tap."""
+    l2n, layers = extracted
+    box = ring.bbox()
+    probe = None
+    for x in range(box.left, box.right, 10):
+        pt = db.Point(x, box.bottom + 1)
+        if ring.inside(pt):
+            probe = pt
             break
-    net = l2n.probe_net(layers["tap"], db.DPoint(pt.x * layout.dbu, pt.y * layout.dbu))
+    if probe is None:
+        return ""
+    net = l2n.probe_net(layers["tap"], db.DPoint(probe.x * layout.dbu, probe.y * layout.dbu))
     return net.name if net is not None and net.name else ""
 
 
 def main(argv: list[str] | None = None) -> int:
     a = argparse.ArgumentParser(prog="python -m hoglet.layout.guard_ring")
     a.add_argument("--kit", required=True)
+    a.add_argument("--well-net", action="append", default=[], help="an n-well's net other than VDD")
     a.add_argument("gds", nargs="+", type=Path)
     args = a.parse_args(argv)
     try:
@@ -104,7 +142,7 @@ def main(argv: list[str] | None = None) -> int:
     bad = 0
     for path in args.gds:
         try:
-            found = check(path, kit)
+            found = check(path, kit, tuple(args.well_net))
         except RingCheckError as err:
             found = [str(err)]
         for f in found:

@@ -54,7 +54,10 @@ def contact_row(length: int, cut: int, space: int, margin: int) -> list[int]:
     return [start + i * (cut + space) for i in range(n)]
 
 
-def draw_unit(d: Drawing, kit, unit: Unit, x0: int, y0: int, device: str) -> PlacedUnit:
+def draw_unit(d: Drawing, kit, unit: Unit, x0: int, y0: int, device: str,
+              li_down: int = 0) -> PlacedUnit:
+    """li_down: an active unit's contact columns run on below the diffusion by this much, for buses
+    that do not fit over a narrow finger."""
     if unit.kind not in ("nmos", "pmos"):
         raise DrawError(f"unit kind {unit.kind!r} is neither nmos nor pmos")
     width, w = unit_size_nm(kit, unit)
@@ -79,6 +82,12 @@ def draw_unit(d: Drawing, kit, unit: Unit, x0: int, y0: int, device: str) -> Pla
         d.rect("poly", gx, y0 - endcap, gx + l, bar_y1)
         gates.append((gx, y0, gx + l, y0 + w))
     bar_x0, bar_x1 = x0 + sd, x0 + width - sd
+    least = lic + 2 * poly_enc
+    if bar_x1 - bar_x0 < least:
+        # one short finger: the bar is widened about the gate to hold a contact
+        mid = (bar_x0 + bar_x1) // 2 // 5 * 5
+        bar_x0 = mid - least // 2 // 5 * 5
+        bar_x1 = bar_x0 + least
     d.rect("poly", bar_x0, bar_y0, bar_x1, bar_y1)
 
     # source/drain columns
@@ -93,7 +102,8 @@ def draw_unit(d: Drawing, kit, unit: Unit, x0: int, y0: int, device: str) -> Pla
             top = bar_y1 if j == 0 else y0 + ys[-1] + lic + li_enc
             d.rect("li", cx0, y0 - 600, cx0 + lic, top)
         else:
-            d.rect("li", cx0, y0 + ys[0] - li_enc, cx0 + lic, y0 + ys[-1] + lic + li_enc)
+            bottom = y0 - li_down if li_down else y0 + ys[0] - li_enc
+            d.rect("li", cx0, bottom, cx0 + lic, y0 + ys[-1] + lic + li_enc)
 
     # gate contacts on the bar, npc around them, li pad over them
     xs = contact_row(bar_x1 - bar_x0, lic, lic_sp, poly_enc)

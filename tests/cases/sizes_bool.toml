@@ -1,12 +1,0 @@
-# Garbled sizes file: cp_nsrc.rows is a boolean, not a count.
-[cp_psrc]
-w_um = 64
-l_um = 2
-nf = 8
-rows = 2
-
-[cp_nsrc]
-w_um = 32
-l_um = 2
-nf = 8
-rows = true

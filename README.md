@@ -25,8 +25,8 @@ On a fresh Debian machine, from the project's root:
   ihp-sg13g2).
 
 `.ci/run` does all of it from a clean clone: installs what it uses, `make`, `make test`,
-`make check-prediction`, both signoff runs, and prints signoff/pending, its wall time and its CPU
-time.
+`make check-rings`, `make check-prediction`, both signoff runs (each with its time), and prints
+signoff/pending, its wall time and its CPU time.
 
 ## Size your own pump
 
@@ -50,16 +50,15 @@ is refused with the limit and the devices it concerns.
 
 | part | state |
 |---|---|
-| cp_psrc: MP and its bias twin, common centroid, n-tap ring (SKY130) | drawn; drc, lvs, pex pass in signoff |
-| cp_nsrc: MN and its bias twin, common centroid, p-tap ring (SKY130) | drawn; drc, lvs, pex pass in signoff |
+| the whole SKY130 pump drawn from its sizing record (`make layout`, `hoglet layout`): two rows of guarded cells over a routing channel, build/sky130/chargepump.gds | drawn; drc, lvs and pex pass in signoff; rows read on the extracted netlist (signoff/pending lists what misses); doc/layout.md |
+| cp_psrc (MP with MPR) and cp_nsrc (MN with MNR and MNI): the block's common-centroid source arrays with their dummy frame and guard ring | drawn; drc, lvs, pex pass in signoff; `make check-rings` |
 | gm/ID tables and Pelgrom fits of both kits (`make tables`), lookups (`hoglet lookup`) | built; doc/kits.md |
-| the whole pump on SKY130: sized schematic from specs/cp_10u.toml (`hoglet size`) | sized; signoff holds the schematic to every row: all met but charge_settled at ss_cold; no layout yet (signoff/pending) |
-| benches: iout (one pump, UP on then DN on), charge, charge_small (both at reltol 1e-5), leak, powerup | built; doc/benches.md |
+| the whole pump on SKY130: sized schematic from specs/cp_10u.toml (`hoglet size`) | sized; designs/sky130/ |
+| benches: iout (one pump, UP on then DN on), charge and charge_small (one pump a level through a sequence of cycles, reltol 1e-5), leak, powerup | built; doc/benches.md |
 | the turn-on plan and study | doc/turn-on-plan.md (reviewed, doc/design_review.rst); attempts 1 to 3 in doc/turn-on-study.md |
 | the SG13G2 pump: the same description sized from specs/cp_10u.toml | sized; signoff holds its schematic to every row (signoff/pending lists what misses) |
 | the sizing's proof: tests/cases/grid_*.toml, `make check-prediction`, `make proof` | built; doc/proof.md |
-| the pump's layout, LEF, Verilog-A, the three circuit faults | not built yet: see signoff/pending |
+| the SG13G2 layout, the LEFs, Verilog-A, the three circuit faults | not built yet: see signoff/pending |
 
-The sizes of the two source-pair cells are first estimates (designs/sky130/sources.toml), not yet
-taken from the sizing tool. doc/design_review.rst lists each design-review finding, its severity
+doc/design_review.rst lists each design-review finding, its severity
 and what covers it.

@@ -8,8 +8,8 @@ known by hand.
 | bench | method | figures |
 |---|---|---|
 | iout | one pump, OUT held by a source ramped from vlo to vhi in 1.1 ms and read on a 10 us grid (111 points); run once with UP on and once with DN on (alterparam, reset) | iup_mid_ua, idn_mid_ua, mismatch_mid_pct, mismatch_max_pct, ipump_dev_max_pct, rout_up_mohm, rout_dn_mohm |
-| charge | eleven pumps, OUT held at vlo, mid, vhi: locked, UP leading by tphase, DN leading, each side alone at mid; four cycles from rest, step at most tedge, reltol 1e-5, KLU | qnet_lo_fc, qnet_mid_fc, qnet_hi_fc, qnet_max_fc, qup_mid_fc, qdn_mid_fc, qgain_err_max_pct, idd_avg_ua, qdrift_lo/mid/hi/max_fc |
-| charge_small | five pumps at mid: locked, UP and DN leading by 0.1 and 0.2 ns; four cycles, reltol 1e-5, KLU | qgain_small_err_max_pct (row phase_gain_small, the project's own) |
+| charge | three pumps, OUT held at vlo, mid, vhi, through eight cycles: four locked from rest, UP leading by tphase, locked, DN leading, locked; charge by an integrator, step at most 1 ns between the edges, reltol 1e-5, KLU | qnet_lo_fc, qnet_mid_fc, qnet_hi_fc, qnet_max_fc, qgain_err_max_pct, idd_avg_ua, qdrift_lo/mid/hi/max_fc |
+| charge_small | one pump at mid through twelve cycles: four locked, then UP and DN leading by 0.1 and by 0.2 ns, each followed by a locked cycle; as charge | qgain_small_err_max_pct (row phase_gain_small, the project's own) |
 | leak | UP = DN = 0, OUT ramped as in iout, at 85 C by the row's `at` | ileak_max_na, ileak_mid_na |
 | powerup | one pump, VDD ramped from 0 in 1 us and then in 1 ms (alterparam, reset), a reference that cannot pull IBIAS above VDD; UP and then DN on at mid-window after the ramp; gear integration | iup_fast_ua, idn_fast_ua, iup_slow_ua, idn_slow_ua, istart_min_ua (rows startup and startup_mismatch, the project's own) |
 | turn_on | the turn-on study's deck, outside sign-off (`make study`): each side alone for tpulse at vlo, mid, vhi, and for 20 ns at mid | q_up_*_fc, q_dn_*_fc, t90_up_ns, t90_dn_ns, the bias nodes' kicks, A's and B's gap, the reservoirs' droop, the sources' swing, VBUF's offset |
@@ -155,7 +155,7 @@ the 100 ps step.
 | part | rule | case | state |
 |---|---|---|---|
 | charge_small | phase errors of +-0.1 and +-0.2 ns at mid; each step, less the locked net charge, within 20 % of iref x error | 1 | built, row phase_gain_small |
-| charge | settling: from the last three cycles' net charges, d1 = q4 - q3, d2 = q5 - q4, r = d2 / d1; the drift to come, d2 r / (1 - r) for abs(r) < 1, under 0.1 fC; both changes under 0.005 fC count as settled; otherwise 999 fC (not settled in the fixed count) | 3 | built, row charge_settled |
+| charge | settling: from the locked cycles 2 to 4, d1 = q3 - q2, d2 = q4 - q3, r = d2 / d1; the drift to come, d2 r / (1 - r) for abs(r) < 1, under 0.1 fC; both changes under 0.005 fC count as settled; otherwise 999 fC (not settled in the fixed count) | 3 | built, row charge_settled |
 | sizing | tpulse so that abs(qnet) + 3 sigma iref tpulse <= 3 fC at the predicted qnet and sigma | 2 | built (sizing.json tpulse_rule), unmet |
 | charge, Monte Carlo | a fixed-seed Monte Carlo of the charge bench confirms the sizing rule | 2 | not built |
 
@@ -175,3 +175,56 @@ designs/sky130/chargepump.spice of each attempt (doc/turn-on-study.md); attempts
 default tolerances, attempt 3 at the benches' reltol 1e-5.
 The plan's bar is 0.2 fC. Attempt 1's pump missed it by 1.1 fC where it conducted for 60 ns with
 its slow, large transients. Attempts 2 and 3 are within it at both points.
+
+## Short forms for the extracted block (issue 12)
+
+Magic's extraction of the SKY130 block has 305 transistors where the schematic has 91 instances
+(each finger and each dummy is its own device). With the earlier decks one extracted charge run
+took about 1,360 CPU-s a corner and charge_small 329 CPU-s (tt, Magic's C extraction), which left
+no room in CI's 90 CPU-minutes. The benches were shortened so that each reads the netlist once and
+simulates fewer pump-cycles:
+
+- iout runs its two sweeps in one transient, and powerup its two ramps in two transients with
+  VDD's PWL altered between them, both without `reset`.
+- charge runs one pump a level through a sequence (four locked cycles, UP leading, locked, DN
+  leading, locked) in place of eleven pumps, and charge_small one pump through twelve cycles in
+  place of five pumps. Each step is taken against the mean of the locked cycles either side of it.
+  UP and DN are written out cycle by cycle as PWL sources: a leading pulse made by a second source
+  in series with the pulse train (or summed by a B source) took eight times the Newton iterations
+  with KLU on SG13G2 (40,125 against 4,907 for three cycles of one pump; 6.3 CPU-s without KLU).
+- The charge into OUT is integrated by the simulator (the vm current, reversed, into 1 fF), which
+  allows a 5 ns step between the edges; the step at the edges stays under the solver's control.
+
+The same figures at tt on the schematic, from `signoff sim CONFIG BENCH --corner tt --schematic`
+with a scratch copy of signoff/chargepump_sky130.toml, the earlier decks from the commit before
+this change and the short forms from this change, each in its own copy of the project:
+
+| figure | earlier deck | short form | short form, step 100 ps |
+|---|---|---|---|
+| qnet_lo_fc / qnet_mid_fc / qnet_hi_fc | -0.2331 / 0.2186 / 0.6800 | -0.2303 / 0.2205 / 0.6883 | -0.2306 / 0.2206 / 0.6888 |
+| gup_lo / mid / hi, % | 5.570 / 4.103 / 2.196 | 5.739 / 4.204 / 2.240 | 5.737 / 4.201 / 2.239 |
+| gdn_lo / mid / hi, % | 3.323 / 4.437 / 5.668 | 3.278 / 4.409 / 5.761 | 3.235 / 4.367 / 5.721 |
+| qdrift_lo / mid / hi, fC | 0.0430 / 0.0153 / 0.0056 | 0.0397 / 0.0145 / 0.0063 | 0.0426 / 0.0161 / 0.0072 |
+| idd_avg_ua | 19.516 | 19.515 | 19.515 |
+| gs_u1 / d1 / u2 / d2, % (charge_small) | 4.926 / 5.450 / 5.129 / 4.566 | see below | 5.883 / 5.428 / 4.969 / 4.722 |
+| iup_mid_ua / idn_mid_ua | 9.9978 / 10.004 | 9.9978 / 10.004 | |
+| mismatch_mid_pct / mismatch_max_pct | -0.059259 / 0.22107 | -0.059248 / 0.22105 | |
+| ipump_dev_max_pct | 0.1608 | 0.1589 | |
+| rout_up_mohm / rout_dn_mohm | 112.13 / 63.518 | 112.13 / 63.518 | |
+| mismatch_sigma, 30 samples at tt, % | 0.932 | 0.932 | |
+| iup / idn fast and slow, uA (powerup) | 9.9978 / 10.004 | 9.9978 / 10.004 | |
+| CPU s at tt, charge / charge_small | 310 / about 75 | 29.6 / 10.5 | |
+
+Net charge agrees within 0.009 fC, the 1 ns steps within 0.17 points, the drift within 0.0033 fC
+and the current figures within 0.002 points; the short form's own step error (5 ns against
+100 ps) is under 0.001 fC, 0.05 points and 0.003 fC of drift. The small steps differed by up to
+1.06 points (0.011 fC of a 1 fC step, gs_u1) in the sequence's first form; the sequence reads a
+step one cycle after a locked cycle, where the five-pump deck read a pump that led in every cycle;
+the row's limit is 20 %. On the tests' ideal pump, whose current follows UP's corners at once, the
+small steps carry about 0.003 fC from the simulator's first-order step after each corner (listed
+in signoff/pending as hoglet:miss:benches/ideal_small_steps); a transistor pump's current lags its
+edges, and the settling cases read their hand figures within 0.1 %.
+
+On the extracted block at tt (Magic's C extraction; one ngspice run by hand in signoff's run
+folder for iout and powerup) the short forms take about 140 CPU-s (charge, 1 ns step), 40
+(charge_small, 5 ns), 2.6 a run (iout) and 8.6 a run (powerup).
