@@ -7,8 +7,9 @@
 * 1.08 ms and DN from 1.08 to 1.11 ms; each current is read 20 us after its side turns on. A pump
 * whose bias rests dead reads near 0 uA. Gear integration: with trap at this 10 us step a current
 * read 20 us after an edge rang by up to 20 %; gear gives the DC operating point's figures.
-* rshunt (1 Tohm from every node, 1 pA at 1 V): early in the ramp IBIAS floats, with every device
-* on it off and the reference at no compliance, and an SG13G2 sample stopped with too small a step.
+* rshunt (100 Gohm from every node, 10 pA at 1 V): early in the ramp IBIAS floats, with every device
+* on it off and the reference at no compliance, and an SG13G2 sample stopped with too small a step;
+* at 1 Tohm another (ss_cold, seed 24) still stopped 0.33 ms into the slow ramp.
 .param vmid = {(vlo + vhi) / 2}
 .param tramp = 1u
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -18,7 +19,7 @@ vdn dn 0 pwl(0 0 1.08m 0 {1.08m + tedge} {vdd})
 vmi omi 0 {vmid}
 vm omi out 0
 xdut vdd 0 ib up dn out chargepump
-.options method=gear rshunt=1e12
+.options method=gear rshunt=1e11
 .control
 tran 1u 1.11m 0 10u
 meas tran iuf find i(vm) at=1.07m

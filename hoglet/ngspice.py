@@ -34,12 +34,14 @@ class Models:
             raise KitError(f"process corner {self.process!r} is none of {', '.join(PROCESSES)}")
 
     def header(self) -> str:
+        """The corner's section of the kit's library, written out: ngspice took about 6 s to read a
+        SKY130 `.lib` line and 0.7 s to read the same section's files by `.include`."""
         root = pdk_root()
         if self.kit == "sky130":
             section = self.process + ("_mm" if self.mismatch else "")
-            return f".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice {section}\n"
+            return lib_section(root / "sky130A/libs.tech/combined/sky130.lib.spice", section)
         section = f"mos_{self.process}" + ("_mismatch" if self.mismatch else "")
-        return f".lib {root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib {section}\n"
+        return lib_section(root / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib", section)
 
     def spiceinit(self) -> str:
         """The .spiceinit a deck of this kit needs beside it; always one thread."""
@@ -50,6 +52,32 @@ class Models:
             osdi = root / "ihp-sg13g2/libs.tech/ngspice/osdi"
             lines = [f"osdi '{osdi}/{name}.osdi'" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
         return "\n".join(lines + ["set num_threads=1", ""])
+
+
+_LIB = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.I)
+_ENDL = re.compile(r"^\s*\.endl\b", re.I)
+_INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)(['\"]?)([^'\"\s]+)\2(.*)$", re.I)
+
+
+def lib_section(path: Path, name: str) -> str:
+    """The lines between `.lib NAME` and `.endl` in a model library, with relative .include and
+    .lib paths made absolute, as ngspice would read `.lib PATH NAME`. A missing file or section
+    raises."""
+    if not path.is_file():
+        raise KitError(f"no model library {path}")
+    lines, inside = [], False
+    for line in path.read_text(errors="replace").splitlines():
+        m = _LIB.match(line)
+        if not inside:
+            inside = bool(m and m.group(1).lower() == name.lower())
+            continue
+        if _ENDL.match(line):
+            return "\n".join(lines) + "\n"
+        inc = _INCLUDE.match(line)
+        if inc and not Path(inc.group(3)).is_absolute():
+            line = f"{inc.group(1)}{path.parent / inc.group(3)}{inc.group(4)}"
+        lines.append(line)
+    raise KitError(f"{path} has no complete section {name}")
 
 
 ERROR = re.compile(r"^(error|fatal)|could not find|no such|undefined (parameter|subcircuit)|"

@@ -93,7 +93,8 @@ def _one(job: tuple) -> dict[str, float]:
     kit, deck, folder, mismatch = job
     models = Models(kit, "tt", mismatch)
     try:
-        return figures(run(models, models.header() + deck, Path(folder)))
+        title, body = deck.split("\n", 1)
+        return figures(run(models, f"{title}\n{models.header()}{body}", Path(folder)))
     except SimError as err:
         print(f"check-prediction: {folder}: {err}", file=sys.stderr)
         return {}

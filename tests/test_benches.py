@@ -99,11 +99,12 @@ def test_no_dead_zone_passes_the_small_steps(tmp_path):
     assert f["qgain_small_err_max_pct"] < 0.01
 
 
-def test_settling_reads_the_drift_still_to_come(tmp_path):
+@pytest.mark.parametrize("tau, drift", [(3.2e-6, 0.05), (0.5e-6, 0.3)])
+def test_settling_reads_the_drift_still_to_come(tmp_path, tau, drift):
     # second review, case 3: a node of 3.2 us (about 15 cycles) moves the up current. Cycle k
     # gives iup x drift x integral of exp(-t / tau) over its pulse; successive changes fall by
-    # r = exp(-T / tau), and the drift to come after the last is d2 r / (1 - r).
-    tau, drift = 3.2e-6, 0.05
+    # r = exp(-T / tau), and the drift to come after the last is d2 r / (1 - r). A node of 0.5 us
+    # (r = 0.65) as well, where each change is about 0.2 fC.
     f = run_bench("charge", tmp_path, drift=drift, tau=tau)
     per = 1 / CORNER["fref"]
     width = PUMP["tpulse"] + CORNER["tedge"]
@@ -114,25 +115,9 @@ def test_settling_reads_the_drift_still_to_come(tmp_path):
     assert f["qdrift_max_fc"] > 0.1
 
 
-def test_settling_reads_a_faster_drift(tmp_path):
-    # as above with a node of 0.5 us (r = 0.65), where each change is about 0.2 fC
-    tau, drift = 0.5e-6, 0.3
-    f = run_bench("charge", tmp_path, drift=drift, tau=tau)
-    per = 1 / CORNER["fref"]
-    width = PUMP["tpulse"] + CORNER["tedge"]
-    q = [10e-6 * drift * width * math.exp(-(k * per + 20e-9) / tau) * 1e15 for k in (1, 2, 3)]
-    d2 = q[2] - q[1]
-    r = math.exp(-per / tau)
-    assert f["qdrift_lo_fc"] == pytest.approx(abs(d2 * r / (1 - r)), rel=0.05)
-
-
-def test_a_larger_growing_drift_reads_as_unsettled(tmp_path):
-    f = run_bench("charge", tmp_path, drift=0.01, tau=-1e-6)
-    assert f["qdrift_max_fc"] == 999
-
-
-def test_a_growing_drift_reads_as_unsettled(tmp_path):
-    f = run_bench("charge", tmp_path, drift=0.001, tau=-1e-6)
+@pytest.mark.parametrize("drift", [0.001, 0.01])
+def test_a_growing_drift_reads_as_unsettled(tmp_path, drift):
+    f = run_bench("charge", tmp_path, drift=drift, tau=-1e-6)
     assert f["qdrift_max_fc"] == 999
 
 

@@ -20,11 +20,15 @@ def drawn(tmp_path_factory) -> Path:
     return out
 
 
-def edit(src: Path, dst: Path, layer: str, change) -> Path:
-    """A copy of the GDS with one layer's shapes replaced by change(region)."""
+def read(src: Path) -> tuple[db.Layout, db.Cell]:
     layout = db.Layout()
     layout.read(str(src))
-    top = layout.top_cells()[0]
+    return layout, layout.top_cells()[0]
+
+
+def edit(src: Path, dst: Path, layer: str, change) -> Path:
+    """A copy of the GDS with one layer's shapes replaced by change(region)."""
+    layout, top = read(src)
     lay = sky130.LAYERS[layer]
     li = layout.layer(lay.layer, lay.datatype)
     new = db.Region()
@@ -50,9 +54,7 @@ def test_a_kick_well_not_named_fails(drawn):
 
 def test_a_gap_in_one_ring_of_the_block_fails(drawn, tmp_path):
     src = drawn / "chargepump.gds"
-    layout = db.Layout()
-    layout.read(str(src))
-    top = layout.top_cells()[0]
+    layout, top = read(src)
     tap = sky130.LAYERS["tap"]
     rings = [p for p in db.Region(top.begin_shapes_rec(layout.layer(tap.layer, tap.datatype))).merged().each()
              if p.holes()]
@@ -66,9 +68,7 @@ def test_a_gap_in_one_ring_of_the_block_fails(drawn, tmp_path):
 @pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
 def test_a_gap_on_each_side_fails(drawn, tmp_path, side):
     src = drawn / "cp_psrc.gds"
-    layout = db.Layout()
-    layout.read(str(src))
-    top = layout.top_cells()[0]
+    layout, top = read(src)
     tap = sky130.LAYERS["tap"]
     b = db.Region(top.begin_shapes_rec(layout.layer(tap.layer, tap.datatype))).bbox()
     cx, cy = b.center().x, b.center().y
@@ -89,9 +89,7 @@ def test_a_missing_ring_fails(drawn, tmp_path):
 
 def test_a_ring_of_the_wrong_tap_fails(drawn, tmp_path):
     src = drawn / "cp_psrc.gds"
-    layout = db.Layout()
-    layout.read(str(src))
-    top = layout.top_cells()[0]
+    layout, top = read(src)
     n, p = (layout.layer(sky130.LAYERS[k].layer, sky130.LAYERS[k].datatype) for k in ("nsdm", "psdm"))
     implant = db.Region()
     implant.insert(db.Region(top.begin_shapes_rec(n)))
@@ -104,9 +102,7 @@ def test_a_ring_of_the_wrong_tap_fails(drawn, tmp_path):
 
 def test_a_ring_on_the_wrong_rail_fails(drawn, tmp_path):
     src = drawn / "cp_nsrc.gds"
-    layout = db.Layout()
-    layout.read(str(src))
-    top = layout.top_cells()[0]
+    layout, top = read(src)
     lab = sky130.LAYERS["met1_label"]
     li = layout.layer(lab.layer, lab.datatype)
     texts = [(s.text.string, s.text.trans) for s in top.shapes(li).each() if s.is_text()]

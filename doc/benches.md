@@ -60,7 +60,10 @@ The reference's V is floored at zero smoothly, (V + sqrt(V^2 + (1 mV)^2)) / 2: w
 two of 90 SG13G2 samples at ss_cold stopped with too small a time step at IBIAS during the slow
 ramp, and with the smooth floor both ran (10.18 and 9.98 uA). A third stopped early in the fast
 ramp with IBIAS floating (every device on it off, the reference at no compliance); rshunt, 1 Tohm
-from every node, lets it run (10.04 uA) and adds 1 pA a volt.
+from every node, let it run (10.04 uA) and adds 1 pA a volt. In issue 12's CI run a fourth (ss_cold,
+seed 24) stopped 0.33 ms into the slow ramp at IBIAS; with rshunt at 100 Gohm (10 pA a volt), with
+gmin at 1e-13 or with a 1 us step it ran (10.049 uA each, by hand in a copy of its run folder), and
+the deck now uses 100 Gohm.
 
 The deck integrates with gear: with trap at its 10 us step the currents read after an edge rang by
 up to 20 % (7.60 uA against 9.90 uA for one ff_cold sample), while gear gives the DC operating
@@ -176,24 +179,30 @@ default tolerances, attempt 3 at the benches' reltol 1e-5.
 The plan's bar is 0.2 fC. Attempt 1's pump missed it by 1.1 fC where it conducted for 60 ns with
 its slow, large transients. Attempts 2 and 3 are within it at both points.
 
-## Short forms for the extracted block (issue 12)
+## Short forms of the charge benches for the extracted block (issue 12)
 
 Magic's extraction of the SKY130 block has 305 transistors where the schematic has 91 instances
 (each finger and each dummy is its own device). With the earlier decks one extracted charge run
 took about 1,360 CPU-s a corner and charge_small 329 CPU-s (tt, Magic's C extraction), which left
-no room in CI's 90 CPU-minutes. The benches were shortened so that each reads the netlist once and
-simulates fewer pump-cycles:
+no room in CI's 90 CPU-minutes. The two charge benches were shortened to simulate fewer
+pump-cycles:
 
-- iout runs its two sweeps in one transient, and powerup its two ramps in two transients with
-  VDD's PWL altered between them, both without `reset`.
 - charge runs one pump a level through a sequence (four locked cycles, UP leading, locked, DN
   leading, locked) in place of eleven pumps, and charge_small one pump through twelve cycles in
   place of five pumps. Each step is taken against the mean of the locked cycles either side of it.
-  UP and DN are written out cycle by cycle as PWL sources: a leading pulse made by a second source
-  in series with the pulse train (or summed by a B source) took eight times the Newton iterations
-  with KLU on SG13G2 (40,125 against 4,907 for three cycles of one pump; 6.3 CPU-s without KLU).
+  The two pumps that gave each side alone (qup_mid_fc, qdn_mid_fc, read by no row) are gone.
 - The charge into OUT is integrated by the simulator (the vm current, reversed, into 1 fF), which
   allows a 5 ns step between the edges; the step at the edges stays under the solver's control.
+- UP and DN are written out cycle by cycle as PWL sources. A leading pulse made by a second source
+  in series with the pulse train (or summed by a B source) took eight times the Newton iterations
+  with KLU on SG13G2 (40,125 against 4,907 for three cycles of one pump; without KLU 4,907 as well),
+  and on the tests' ideal pump it moved each cycle's charge by about 0.0005 fC.
+
+iout and powerup were tried in one-netlist forms as well (one transient for both sweeps; VDD's
+PWL altered between the ramps in place of `reset`). With signoff's start-up file reading the
+extracted netlist costs about a second, so they saved nothing measurable (3.9 against 4.0 CPU-s
+an iout run), and on SG13G2 the one-transient iout stopped with too small a time step at IBIAS at
+the UP-to-DN switch in 15 of 96 runs; both keep their earlier form.
 
 The same figures at tt on the schematic, from `signoff sim CONFIG BENCH --corner tt --schematic`
 with a scratch copy of signoff/chargepump_sky130.toml, the earlier decks from the commit before
@@ -201,30 +210,23 @@ this change and the short forms from this change, each in its own copy of the pr
 
 | figure | earlier deck | short form | short form, step 100 ps |
 |---|---|---|---|
-| qnet_lo_fc / qnet_mid_fc / qnet_hi_fc | -0.2331 / 0.2186 / 0.6800 | -0.2303 / 0.2205 / 0.6883 | -0.2306 / 0.2206 / 0.6888 |
-| gup_lo / mid / hi, % | 5.570 / 4.103 / 2.196 | 5.739 / 4.204 / 2.240 | 5.737 / 4.201 / 2.239 |
-| gdn_lo / mid / hi, % | 3.323 / 4.437 / 5.668 | 3.278 / 4.409 / 5.761 | 3.235 / 4.367 / 5.721 |
-| qdrift_lo / mid / hi, fC | 0.0430 / 0.0153 / 0.0056 | 0.0397 / 0.0145 / 0.0063 | 0.0426 / 0.0161 / 0.0072 |
+| qnet_lo_fc / qnet_mid_fc / qnet_hi_fc | -0.2331 / 0.2186 / 0.6800 | -0.2303 / 0.2205 / 0.6883 | -0.2314 / 0.2196 / 0.6877 |
+| gup_lo / mid / hi, % | 5.570 / 4.103 / 2.196 | 5.739 / 4.204 / 2.240 | 5.732 / 4.196 / 2.232 |
+| gdn_lo / mid / hi, % | 3.323 / 4.437 / 5.668 | 3.278 / 4.409 / 5.761 | 3.238 / 4.371 / 5.724 |
+| qdrift_lo / mid / hi, fC | 0.0430 / 0.0153 / 0.0056 | 0.0397 / 0.0145 / 0.0063 | 0.0387 / 0.0140 / 0.0059 |
 | idd_avg_ua | 19.516 | 19.515 | 19.515 |
-| gs_u1 / d1 / u2 / d2, % (charge_small) | 4.926 / 5.450 / 5.129 / 4.566 | see below | 5.883 / 5.428 / 4.969 / 4.722 |
-| iup_mid_ua / idn_mid_ua | 9.9978 / 10.004 | 9.9978 / 10.004 | |
-| mismatch_mid_pct / mismatch_max_pct | -0.059259 / 0.22107 | -0.059248 / 0.22105 | |
-| ipump_dev_max_pct | 0.1608 | 0.1589 | |
-| rout_up_mohm / rout_dn_mohm | 112.13 / 63.518 | 112.13 / 63.518 | |
-| mismatch_sigma, 30 samples at tt, % | 0.932 | 0.932 | |
-| iup / idn fast and slow, uA (powerup) | 9.9978 / 10.004 | 9.9978 / 10.004 | |
+| gs_u1 / d1 / u2 / d2, % (charge_small) | 4.926 / 5.450 / 5.129 / 4.566 | 6.031 / 5.253 / 5.053 / 4.586 | 5.963 / 5.463 / 4.953 / 4.860 |
 | CPU s at tt, charge / charge_small | 310 / about 75 | 29.6 / 10.5 | |
 
-Net charge agrees within 0.009 fC, the 1 ns steps within 0.17 points, the drift within 0.0033 fC
-and the current figures within 0.002 points; the short form's own step error (5 ns against
-100 ps) is under 0.001 fC, 0.05 points and 0.003 fC of drift. The small steps differed by up to
-1.06 points (0.011 fC of a 1 fC step, gs_u1) in the sequence's first form; the sequence reads a
-step one cycle after a locked cycle, where the five-pump deck read a pump that led in every cycle;
-the row's limit is 20 %. On the tests' ideal pump, whose current follows UP's corners at once, the
-small steps carry about 0.003 fC from the simulator's first-order step after each corner (listed
-in signoff/pending as hoglet:miss:benches/ideal_small_steps); a transistor pump's current lags its
-edges, and the settling cases read their hand figures within 0.1 %.
+Net charge agrees within 0.009 fC, the steps for the 1 ns phase error within 0.17 points, the
+drift within 0.0033 fC and idd within 0.001 uA. The small steps differ by up to 1.1 points (0.011 fC of a 1 fC step,
+gs_u1): the sequence reads a step one cycle after a locked cycle, where the five-pump deck read a
+pump that led in every cycle; the row's limit is 20 %. The short form's own step error, 5 ns
+against 100 ps between the edges: net charge under 0.0011 fC, the 1 ns phase steps under 0.04
+points, the drift under 0.001 fC and the small steps under 0.21 points. On the tests' ideal pump, whose current follows UP's corners
+at once, the small steps carry about 0.003 fC from the simulator's first-order step after each
+corner (signoff/pending, hoglet:miss:benches/ideal_small_steps); a transistor pump's current lags
+its edges, and the settling cases read their hand figures within 0.1 %.
 
-On the extracted block at tt (Magic's C extraction; one ngspice run by hand in signoff's run
-folder for iout and powerup) the short forms take about 140 CPU-s (charge, 1 ns step), 40
-(charge_small, 5 ns), 2.6 a run (iout) and 8.6 a run (powerup).
+On the extracted block at tt (Magic's C extraction) the short forms take about 140 CPU-s (charge
+at a 1 ns step) and 40 (charge_small at 5 ns).

@@ -20,7 +20,11 @@ and 81 % pfet), so the sizing reads gds/ID from the table at its own L and the f
 
 Run: `python -m hoglet.tables --kit KIT --out build/tables/KIT` (tt, 27 C; 58.7 s CPU for SKY130,
 8.9 s for SG13G2), then the fit in a Python session on those tables; commit: the working tree on
-top of 7632038. tests/test_physics_ngspice.py holds lambda at L = 1 um, gm/ID 12 against the slope
+top of 7632038. Since issue 12 the decks read the corner's section of the kit's library written out
+as `.include` lines (hoglet/ngspice.py, lib_section) in place of a `.lib` line, which ngspice took
+about 6 s to read on SKY130: `make tables` took 40.2 CPU-s of ngspice for SKY130 and 18.6 for SG13G2
+(six temperature decks each, this machine), and the sizing written from the new tables equalled the
+committed designs/. tests/test_physics_ngspice.py holds lambda at L = 1 um, gm/ID 12 against the slope
 of a direct ID-VDS sweep on each kit (within 10 %).
 
 ## Pelgrom coefficients

@@ -92,3 +92,77 @@ generator. The logic and switch cells take seven times their estimate: the gener
 device a column of its own with a met2 strap a net, sized for strap pitch rather than gate area,
 and every cell a ring. The block is 2.5 times the specification's 6000 um2; the sizing's own
 estimate was already 1.6 times it (signoff/pending, chargepump_sky130:spec:area).
+
+## Sign-off
+
+`signoff run signoff/chargepump_sky130.toml` checks the block and both arrays: drc (KLayout's
+deck and Magic's full rules), lvs (Magic's flat extraction against designs/sky130/chargepump.spice
+by netgen: 97 devices and 45 nets after parallel fingers are merged and shorted dummies dropped)
+and pex pass for all three. Every row is read on Magic's extraction of the block with wiring
+capacitance (parasitics "c"): 305 transistors, 621 capacitors. With wiring resistance as well
+("rc", about 9,600 resistors) an iout run took 33 CPU-s against 5.3, too dear for CI's budget;
+the two at tt (`signoff sim` of a scratch configuration, one corner, no samples):
+
+| figure | C extraction | RC extraction |
+|---|---|---|
+| iup_mid_ua / idn_mid_ua | 9.9978 / 10.004 | 10.011 / 10.023 |
+| mismatch_mid_pct / mismatch_max_pct | -0.0607 / 0.2236 | -0.1154 / 0.2712 |
+| ipump_dev_max_pct | 0.1615 | 0.1567 |
+| rout_up_mohm / rout_dn_mohm | 112.3 / 63.5 | 117.4 / 68.7 |
+| ileak_max_na (85 C) | 0.0902 | 0.0903 |
+| istart_min_ua | 9.9978 | 10.011 |
+
+The wires' resistance moves the currents by 0.13 % and the mismatch at mid-window by 0.055
+points, far inside the rows; an RC run of the charge bench stopped at t = 0 with too small a time
+step at IBIAS (signoff/pending, hoglet:miss:extraction/sky130_rc).
+
+## After extraction
+
+The rows over the six corners, on the schematic at tt (the benches of this issue) and on the
+extracted block at every corner (`signoff run signoff/chargepump_sky130.toml`, see the closing
+runs below):
+
+| row | limit | schematic, tt | extracted, six corners | state |
+|---|---|---|---|---|
+| pump_current_up, uA | 9 to 11 | 9.998 | 9.991 to 10.001 | met |
+| pump_current_down, uA | 9 to 11 | 10.004 | 10.003 to 10.005 | met |
+| mismatch_window, % | 2 | 0.221 | 0.209 to 0.336 | met |
+| mismatch_sigma, % (30 samples, tt, ss_cold, ff_cold) | 1.5 | 0.932 | 0.797 to 0.942 | met |
+| current_window, % | 5 | 0.161 | 0.162 to 0.211 | met |
+| net_charge, fC | 3 | 0.69 | 1.05 to 1.89 | met |
+| phase_gain, % | 20 | 5.76 | 91.8 to 97.1 | missed |
+| phase_gain_small, % | 20 | 6.03 | 89.9 to 99.2 | missed |
+| charge_settled, fC | 0.1 | 0.040 | 0.0007 to 999 (ff_cold) | missed |
+| leakage, nA (85 C) | 1 | not run | 0.089 to 0.095 | met |
+| startup, uA | 9 | 9.998 | 9.991 to 10.001 | met |
+| startup_mismatch, uA (90 samples) | 9 | not run | 9.780 to 10.038 | met |
+| area, um2 | 6000 | 9821 predicted | 14910 | missed |
+| supply_current, uA (stretch) | 15 | 19.5 | 24.4 to 25.4 | missed, printed |
+
+The DC rows hold: the arrays' wiring leaves the mirrors alone. The turn-on does not. On the
+extracted pump a 1 ns lead adds 0.3 to 0.8 fC where it should add 10 fC, and a 0.2 ns lead 0.1 to
+0.2 fC: the sides conduct far less than iref through the short pulses. At tt the switch gate SPG
+falls 0.8 ns after UP against 0.3 ns on the schematic, NS (the down source) 1.5 ns after DN
+against 0.4 ns, and the cascode gates GPC and GNC settle 70 to 100 mV short of their on-levels
+through the pulse. Probes on the tt netlist with the wiring capacitors of some nets removed
+(the charge bench as signoff writes it, run by hand in a folder each):
+
+| wiring capacitance removed | nets | phase_gain, % (gup lo / mid / hi, gdn lo / mid / hi) | net charge, fC | idd_avg_ua |
+|---|---|---|---|---|
+| none | | 93.8 / 86.7 / 73.9, 67.4 / 74.1 / 80.0 | -1.63 / -0.48 / 0.70 | 24.6 |
+| logic | UPB, UPX1, UPX, UPS1, DNB, DNX1, DND, DNS1, DNS2 | 34.0 / 22.0 / 13.0, 12.0 / 10.0 / 10.7 | -9.16 / -5.31 / -0.93 | 21.7 |
+| switch drivers | SPG, SNG, UPK, DNK, PCUB, PCD, NAUX, NODX | 89.1 / 83.2 / 70.7, 67.4 / 74.0 / 78.6 | -1.67 / -0.28 / 1.16 | 21.7 |
+| cascode gates | GPC, GNC | 81.3 / 66.5 / 52.0, 34.3 / 42.5 / 52.1 | -2.39 / -0.34 / 1.60 | 24.2 |
+| logic, switch drivers and cascode gates | the three sets and UP, DN | 19.3 / 15.9 / 12.5, 12.2 / 12.4 / 12.8 | -4.41 / -1.18 / 1.97 | 19.5 |
+| bias | VBP, VBPC, VBNC, IBIAS, ARS, BRS, AR, BR, VBUF and the buffer's inner nets | 91.6 / 83.8 / 71.1, 68.2 / 73.2 / 77.1 | -0.88 / 0.25 / 1.46 | 24.0 |
+| source nodes | A, B, PS, NS and the replica's | 77.0 / 72.9 / 69.8, 69.7 / 70.0 / 72.0 | -0.44 / -0.17 / 0.32 | 24.4 |
+
+The parasitic that moves phase_gain, phase_gain_small and the supply current is the wiring
+capacitance of the logic's nets (18 to 58 fF each, routed along the channel from the logic
+cells at the left end to the switches and cascodes), with the cascode gates' 45 and 40 fF second.
+The logic's delay stages are inverters of W 0.42 and 0.84 um at L 1 um (designs/sky130/chargepump.spice),
+and the sizing gave their nets no wiring. The
+probes ran on the eight-cycle charge deck before its leading pulses were written out as PWL; the
+phase figures agree with the final run at tt within 0.1 points. The next layout keeps the logic
+beside the switches and sizes its delay stages with the wiring in their load; that is not done
+here.
