@@ -60,12 +60,16 @@ The reference's V is floored at zero smoothly, (V + sqrt(V^2 + (1 mV)^2)) / 2: w
 two of 90 SG13G2 samples at ss_cold stopped with too small a time step at IBIAS during the slow
 ramp, and with the smooth floor both ran (10.18 and 9.98 uA). A third stopped early in the fast
 ramp with IBIAS floating (every device on it off, the reference at no compliance); rshunt, 1 Tohm
-from every node, let it run (10.04 uA) and adds 1 pA a volt. In issue 12's CI run a fourth (ss_cold,
-seed 24) stopped 0.33 ms into the slow ramp at IBIAS; with rshunt at 100 Gohm (10 pA a volt), with
-gmin at 1e-13 or with a 1 us step it ran (10.049 uA each, by hand in a copy of its run folder), and
-the deck now uses 100 Gohm.
+from every node, let it run (10.04 uA) and adds 1 pA a volt. In issue 12's CI runs other ss_cold
+samples stopped 0.33 ms into the slow ramp at IBIAS (seed 24; with rshunt at 100 Gohm seeds 1, 9
+and 12 in its place). With 1 pF on the reference line, as a mirror's output line would carry, all
+four ran at either rshunt (10.128, 9.989, 10.006 and 10.049 uA, by hand in copies of their run
+folders), but an ss_cold and an ff_cold sample stopped in their place; 10 pF alone left one
+ss_cold sample stopped. With 1 pF and the step at most 5 us (10 us before) all 90 SG13G2 samples
+of the startup_mismatch row ran (`signoff sim signoff/chargepump_sg13g2.toml powerup --corner C
+--schematic` at tt, ss_cold and ff_cold), and the deck keeps rshunt at 1 Tohm.
 
-The deck integrates with gear: with trap at its 10 us step the currents read after an edge rang by
+The deck integrates with gear: with trap at a 10 us step the currents read after an edge rang by
 up to 20 % (7.60 uA against 9.90 uA for one ff_cold sample), while gear gives the DC operating
 point's figures at a 10 us and a 0.1 us step alike (9.7683 and 9.9042 uA, as the iout bench reads
 the same sample). A run takes about 1 CPU-s.

@@ -118,9 +118,10 @@ step at IBIAS (signoff/pending, hoglet:miss:extraction/sky130_rc).
 
 ## After extraction
 
-The rows over the six corners, on the schematic at tt (the benches of this issue) and on the
-extracted block at every corner (`signoff run signoff/chargepump_sky130.toml`, see the closing
-runs below):
+The rows on the schematic at tt (`signoff sim ... --schematic`, the benches of this issue) and on
+the extracted block at every corner (`signoff run signoff/chargepump_sky130.toml` in `.ci/run` on a
+clean clone of 1d6262f; the powerup bench has changed since in its step and reference line, see
+doc/benches.md):
 
 | row | limit | schematic, tt | extracted, six corners | state |
 |---|---|---|---|---|
@@ -128,11 +129,11 @@ runs below):
 | pump_current_down, uA | 9 to 11 | 10.004 | 10.003 to 10.005 | met |
 | mismatch_window, % | 2 | 0.221 | 0.209 to 0.336 | met |
 | mismatch_sigma, % (30 samples, tt, ss_cold, ff_cold) | 1.5 | 0.932 | 0.797 to 0.942 | met |
-| current_window, % | 5 | 0.161 | 0.162 to 0.211 | met |
-| net_charge, fC | 3 | 0.69 | 1.05 to 1.89 | met |
+| current_window, % | 5 | 0.161 | 0.162 to 0.206 | met |
+| net_charge, fC | 3 | 0.69 | 1.05 to 1.90 | met |
 | phase_gain, % | 20 | 5.76 | 91.8 to 97.1 | missed |
 | phase_gain_small, % | 20 | 6.03 | 89.9 to 99.2 | missed |
-| charge_settled, fC | 0.1 | 0.040 | 0.0007 to 999 (ff_cold) | missed |
+| charge_settled, fC | 0.1 | 0.040 | 0.0007 to 999 (ff_cold; 0.198 at ss_cold) | missed |
 | leakage, nA (85 C) | 1 | not run | 0.089 to 0.095 | met |
 | startup, uA | 9 | 9.998 | 9.991 to 10.001 | met |
 | startup_mismatch, uA (90 samples) | 9 | not run | 9.780 to 10.038 | met |
@@ -160,9 +161,9 @@ through the pulse. Probes on the tt netlist with the wiring capacitors of some n
 The parasitic that moves phase_gain, phase_gain_small and the supply current is the wiring
 capacitance of the logic's nets (18 to 58 fF each, routed along the channel from the logic
 cells at the left end to the switches and cascodes), with the cascode gates' 45 and 40 fF second.
-The logic's delay stages are inverters of W 0.42 and 0.84 um at L 1 um (designs/sky130/chargepump.spice),
-and the sizing gave their nets no wiring. The
-probes ran on the eight-cycle charge deck before its leading pulses were written out as PWL; the
-phase figures agree with the final run at tt within 0.1 points. The next layout keeps the logic
-beside the switches and sizes its delay stages with the wiring in their load; that is not done
-here.
+The logic's delay stages are inverters of W 0.42 and 0.84 um at L 1 um
+(designs/sky130/chargepump.spice), and hoglet/sizing.py counts no wiring capacitance on any net.
+The probes ran on the eight-cycle charge deck before its leading pulses were written out as PWL
+and at a 1 ns step; the row with nothing removed agrees with the CI run's tt figures within 0.01
+points and 0.002 fC. The next layout keeps the logic beside the switches and sizes its delay
+stages with the wiring in their load; that is not done here.
