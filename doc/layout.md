@@ -113,8 +113,9 @@ the two at tt (`signoff sim` of a scratch configuration, one corner, no samples)
 | istart_min_ua | 9.9978 | 10.011 |
 
 The wires' resistance moves the currents by 0.13 % and the mismatch at mid-window by 0.055
-points, far inside the rows; an RC run of the charge bench stopped at t = 0 with too small a time
-step at IBIAS (signoff/pending, hoglet:miss:extraction/sky130_rc).
+points, far inside the rows. An RC run of the charge bench's first short form stopped at t = 0
+with too small a time step at IBIAS; the committed form was not run on RC (signoff/pending,
+hoglet:miss:extraction/sky130_rc).
 
 ## After extraction
 
