@@ -51,12 +51,13 @@ class Figure:
 
 
 def verdict(f: Figure, listed: set[str]) -> str:
-    """pass, miss (listed) or FAIL: a figure without a value always fails."""
+    """pass, miss (listed) or FAIL: a figure without a value always fails, and so does a listed
+    miss that is now within the bar, until its row leaves signoff/pending."""
     err = f.error_pct
     if err is None:
         return "FAIL (no value)"
     if abs(err) <= BAR_PCT:
-        return "pass"
+        return "FAIL (listed, now within the bar)" if f.key in listed else "pass"
     return "miss (listed)" if f.key in listed else "FAIL"
 
 

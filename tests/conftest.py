@@ -17,7 +17,8 @@ PENDING = ROOT / "signoff" / "pending"
 
 def pytest_configure(config):
     config.addinivalue_line("markers", "miss(key): a case that misses, run and printed as xfail "
-                                       "while signoff/pending lists its key")
+                                       "while signoff/pending lists its key; once it passes the run "
+                                       "fails until the row is removed")
 
 
 def pytest_collection_modifyitems(config, items):
@@ -26,4 +27,4 @@ def pytest_collection_modifyitems(config, items):
     for item in items:
         for mark in item.iter_markers("miss"):
             if mark.args[0] in listed:
-                item.add_marker(pytest.mark.xfail(reason=f"listed miss {mark.args[0]}", strict=False))
+                item.add_marker(pytest.mark.xfail(reason=f"listed miss {mark.args[0]}", strict=True))

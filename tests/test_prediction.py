@@ -1,5 +1,5 @@
-"""check-prediction's verdicts: the bar just either side, a listed and an unlisted miss, a run with
-no value, a garbled or missing open list."""
+"""check-prediction's verdicts: the bar just either side, a listed and an unlisted miss, a listed
+miss now within the bar, a run with no value, a garbled or missing open list."""
 import math
 
 import pytest
@@ -23,6 +23,12 @@ def test_a_miss_either_way_round(predicted, simulated):
     f = fig(predicted, simulated)
     assert verdict(f, set()) == "FAIL"
     assert verdict(f, {f.key}) == "miss (listed)"
+
+
+def test_a_listed_miss_now_within_the_bar_fails():
+    f = fig(100 * (1 + BAR_PCT / 100) - 1e-6, 100.0)
+    assert verdict(f, {f.key}).startswith("FAIL")
+    assert verdict(fig(130.0, 100.0), {f.key}) == "miss (listed)"
 
 
 def test_a_run_without_a_value_fails_even_when_listed():

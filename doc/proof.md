@@ -5,8 +5,8 @@ mid-window and its up/down mismatch sigma (designs/KIT/sizing.json). `make check
 those three against the iout bench at tt, and the sigma against fixed-seed mismatch samples of the
 same bench (60 samples at 10 uA, 20 elsewhere; seeds 1 to N), at the 10 uA points of the grid on
 both kits; CI runs it. `make proof` runs the whole grid. The bar is 15 %. A figure over the bar passes
-only as a listed miss in signoff/pending (hoglet:miss:prediction/KIT/POINT/FIGURE); a run that gives
-no value fails. The sampling band is the relative standard error of a sigma from N samples,
+only as a listed miss in signoff/pending (hoglet:miss:prediction/KIT/POINT/FIGURE); a listed figure
+back within the bar fails until its row is removed; a run that gives no value fails. The sampling band is the relative standard error of a sigma from N samples,
 1 / sqrt(2 (N - 1)): 9.2 % at 60 samples and 16.2 % at 20.
 
 The grid is tests/cases/grid_*.toml: 1, 10 and 50 uA, each with a narrow window (0.7 to 1.1 V on
