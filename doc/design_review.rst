@@ -309,3 +309,67 @@ each fix; "the turn-on issue" is the next issue, which builds it.
      - low (timing only)
      - MGPN sized for 0.3 ns at ss_cold, carried in the timing table.
      - The turn_on bench's t90 at tt; sizing's pass-gate rule at -40 C.
+
+Review of the first drawing
+---------------------------
+
+The drawn SKY130 block of c10afb1 was read and measured: its extraction at the six corners, a
+second Monte Carlo draw, three specifications the tool had not seen, and probes on copies of the
+extracted netlist ("Hoglet: design review", section "Review of the first drawing"). D2, D3, D5 and
+D6 are filled in as their issues land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The block was drawn at 14910 um2 against the 6000 um2 area row, and the sizing's own
+       estimate (9821 um2) was already over it: a dummy frame round each array, a routing channel
+       of 2803 um2, a ring round every cell and rows of unequal height.
+     - high (the area row fails)
+     - A floorplan of rows of one height each, wired over the cells on met3 and met4, dummies at
+       the rows' ends only, one ring for neighbours of one well, and the capacitors spread over
+       filler cells so that every row runs to the block's width (hoglet/layout/floorplan.py). The
+       sizing's area is the generator's own floorplan, and `hoglet layout` draws the plan the
+       sizing record holds. CDAR and CDBR cut from 1 pF to 0.2 pF. 5730 um2 drawn
+       (doc/layout.md).
+     - The area row after extraction; tests/test_sizing.py (the estimate against the drawn block
+       at every grid point); tests/test_floorplan.py.
+   * - D2
+     - Phase gain read 91.8-97.1 % and the small steps 89.9-99.2 % after extraction, against
+       2-6 % on the schematic: the pre-charge windows stay open through the pulse and the cascode
+       gates' wiring kicks VBPC and VBNC.
+     - high (two rows fail: a dead zone)
+     - The turn-on sized with its wiring (the next issue).
+     - The phase_gain and phase_gain_small rows after extraction (signoff/pending).
+   * - D3
+     - At ff_cold the settling estimator read start-up ringing: lock changes of +0.0235 then
+       -0.0485 fC gave a ratio of -2.1 and 999 fC for 0.07 fC of real drift.
+     - medium (a row fails on its estimator)
+     - The ratio read over locked cycles after the ringing (the turn-on issue).
+     - The charge_settled row (signoff/pending).
+   * - D4
+     - Another 30-sample draw on the same extracted block read 1.09-1.29 % against 0.80-0.94 %
+       for the fixed seeds.
+     - medium (the sigma row's margin is smaller than it reads)
+     - No matched device changes size: a half-size replica read 1.31 and 1.33 % at ss_cold and
+       ff_cold on 60 samples of the schematic (1.09 and 1.10 % as committed) and was dropped; MNI
+       cannot shrink while it carries iref at the pump's current density (doc/layout.md).
+     - The mismatch_sigma row; the 60-sample runs recorded in doc/layout.md.
+   * - D5
+     - The output-resistance prediction read the wrong operating point: 60.8 / 42.6 MOhm against
+       112.2 / 63.5 measured at the 10 uA wide point.
+     - medium (the proof fails where the figure is right)
+     - The prediction issue.
+     - `make proof` (signoff/pending).
+   * - D6
+     - A pump sized for a lower current read 9.99 uA with every row met: the sign-off
+       configuration included the locked 10 uA limits.
+     - high (a user's pump is signed off against another specification)
+     - The own-pump issue.
+     - Not built yet.

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -19,15 +20,18 @@ def layout(kit: str, sizing_path: Path, out: Path) -> list[Path]:
     """Draw the whole pump and its two source arrays from a sizing record; everything is made in
     memory and written only when every cell has passed the generator's own checks."""
     from hoglet.layout.matched import draw_matched
-    from hoglet.layout.pump import arrays, draw_block
+    from hoglet.layout.cells import arrays
+    from hoglet.layout.pump import draw_block
     from hoglet.pump import devices, read_sizes
     rules = layout_rules(kit)
     devs = devices(read_sizes(sizing_path))
+    plan = recorded_plan(sizing_path)
+    block, block_report = draw_block(rules, devs, plan)
     made = []
-    for name, m in arrays(rules, devs).items():
-        drawing, report = draw_matched(rules, m)
-        made.append((name, drawing, m, report))
-    block, block_report = draw_block(rules, devs)
+    for rep in block_report.arrays:
+        m = arrays(rules, devs, dict(block_report.array_rows))[rep.cell]
+        drawing, report = draw_matched(rules, m, rep.inner[3] - rep.inner[1])
+        made.append((rep.cell, drawing, m, report))
     for name, drawing, *_ in [*made, ("chargepump", block)]:
         faults = implant_faults(drawing.layout, drawing.cell, rules)
         if faults:
@@ -51,13 +55,14 @@ def layout(kit: str, sizing_path: Path, out: Path) -> list[Path]:
     for p in block_report.cells:
         x0, y0, x1, y1 = (v / 1000 for v in p.box)
         lines.append(f"{p.name} {p.row} {x0:.2f} {y0:.2f} {x1:.2f} {y1:.2f} {p.area_um2:.0f}")
-    lines.append(f"channel tracks={block_report.tracks} area_um2={block_report.channel_um2:.0f}")
+    for row, used, held in block_report.tracks:
+        lines.append(f"tracks {row} used={used} held={held}")
     lines.append(f"chargepump width_um={block_report.width_um:.2f} height_um={block_report.height_um:.2f} "
                  f"area_um2={block_report.area_um2:.0f}")
     (out / "layout.txt").write_text("\n".join(lines) + "\n")
     written += [out / "chargepump.gds", out / "layout.txt"]
     print(f"chargepump: {block_report.width_um:.2f} x {block_report.height_um:.2f} um = "
-          f"{block_report.area_um2:.0f} um2, {block_report.tracks} channel tracks")
+          f"{block_report.area_um2:.0f} um2, tracks " + ", ".join(f"{r} {u}/{h}" for r, u, h in block_report.tracks))
     return written
 
 
@@ -80,6 +85,16 @@ The specification (specs/cp_10u.toml is one):
 A window that leaves a side too little headroom for its switch, source and cascode is refused
 with the headroom it leaves; so is a pump current outside 1 to 50 uA.
 """
+
+
+def recorded_plan(sizing_path: Path):
+    """The floorplan the sizing record holds, or None for a record without one."""
+    from hoglet.layout.floorplan import read_plan
+    body = json.loads(Path(sizing_path).read_text())
+    area = body.get("area_um2") if isinstance(body, dict) else None
+    if isinstance(area, dict) and "floorplan" in area:
+        return read_plan(area["floorplan"])
+    return None
 
 
 def check_out(out: Path, names: tuple[str, ...]) -> None:
@@ -189,6 +204,10 @@ def main(argv: list[str] | None = None) -> int:
             z = sizing.size(sp, args.kit, args.tables)
             for path in sizing.write(z, sp, out, f"hoglet size {args.spec} --kit {args.kit}"):
                 print(f"wrote {path}")
+            limit = sp.kit(args.kit).area_max_um2
+            if limit is not None and z.area_um2["total"] > limit:
+                print(f"hoglet size: the block is estimated at {z.area_um2['total']:g} um2, over the area "
+                      f"row's {limit:g} um2 ({z.area_um2['note']})")
         elif args.command == "tables":
             from hoglet import mismatch, tables
             tables.main(["--kit", args.kit, "--out", str(args.out)])

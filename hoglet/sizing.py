@@ -17,7 +17,7 @@ from hoglet.mismatch import load as load_pelgrom
 from hoglet.physics import (cascode_rout_ohm, cox_f_per_um2, gate_charge_over_swing_c, kick_charge_per_um2,
                             on_resistance_ohm_um, rout_ohm)
 from hoglet.pump import PumpSizes, Size
-from hoglet.spec import Spec
+from hoglet.spec import KitSpec, Spec
 
 GMID_GRID = tuple(float(g) for g in range(12, 25))
 GMID_CASCODE = {"pmos": 15.0, "nmos": 18.0}   # MNC higher: a lower VBNC gives GNC's pass gate drive
@@ -33,9 +33,13 @@ FINGER_MAX_UM = 7.0          # widest finger: the tables sweep 5 um, inside SKY1
 TPULSE_GRID_S = (1.0e-9, 1.5e-9, 2.0e-9, 2.5e-9, 3.0e-9)
 TPULSE_MIN_S = 2.0e-9        # each side reaches its current within about 1 ns of its edge
 QNET_LIMIT_C = 3e-15
-DECAP_REPLICA_F = 1e-12      # AR and BR, inside the replica loop
+DECAP_REPLICA_F = 0.2e-12    # AR and BR: 1 pF gave 5.8 % of phase gain at tt and 0.2 pF 7.4 % (issue 15's measure)
 DECAP_BIAS_F = 0.2e-12       # VBN, VBNC, VBP, VBPC: 1 pF slowed their settling past the drift row
 RESERVOIR_F = 3.2e-12        # ARS and BRS
+# Reservoir fingers of 10 um on SKY130: a unit's lanes and gate bar (1.5 um) take 13 % of a 10 um
+# finger against 23 % of 5 um. A capacitor's gate charge does not depend on the width bin the way a
+# mirror's current does, and SKY130 has a bin from 7 to 100 um. SG13G2 keeps the sources' fingers.
+RESERVOIR_FINGER_MAX_UM = {"sky130": 10.0, "sg13g2": 7.0}
 KEEPER_FINGERS = 4           # sources and cascodes in at least 4 fingers; a keeper is one of each
 BIAS_RATIO = 8               # the cascode-bias branches run at I / 8
 BIAS_MIN_A = 0.5e-6          # and no less: at 0.125 uA the VBNC diode was narrower than the kit allows at L 16 um
@@ -88,10 +92,10 @@ def _round_up(x: float, step: float) -> float:
     return math.ceil(x / step - 1e-9) * step
 
 
-def fingers(w_um: float) -> tuple[float, int]:
+def fingers(w_um: float, finger_max_um: float = FINGER_MAX_UM) -> tuple[float, int]:
     """Total width on the 0.01 um grid a finger, and an even finger count with fingers no wider
-    than FINGER_MAX_UM (units are two fingers about a shared drain)."""
-    nf = max(2, 2 * math.ceil(w_um / (2 * FINGER_MAX_UM)))
+    than finger_max_um (units are two fingers about a shared drain)."""
+    nf = max(2, 2 * math.ceil(w_um / (2 * finger_max_um)))
     finger = _round_up(w_um / nf, 0.01)
     return round(finger * nf, 4), nf
 
@@ -106,11 +110,11 @@ def pair_fingers(w_um: float) -> tuple[float, int]:
     return round(finger * nf, 4), nf
 
 
-def split(z: Size) -> Size:
-    """The same device in fingers no wider than FINGER_MAX_UM."""
-    if z.w_um / z.nf <= FINGER_MAX_UM + 1e-9:
+def split(z: Size, finger_max_um: float = FINGER_MAX_UM) -> Size:
+    """The same device in fingers no wider than finger_max_um."""
+    if z.w_um / z.nf <= finger_max_um + 1e-9:
         return z
-    nf = math.ceil(z.w_um / FINGER_MAX_UM)
+    nf = math.ceil(z.w_um / finger_max_um)
     return Size(round(_round_up(z.w_um / nf, 0.01) * nf, 4), z.l_um, nf)
 
 
@@ -228,11 +232,11 @@ def at_gmid_size(t: Table, current_a: float, gmid_per_v: float, vds_v: float, w_
                       f"with W of {w_min_um} um or more")
 
 
-def decap_size(t: Table, c_f: float) -> Size:
+def decap_size(t: Table, c_f: float, finger_max_um: float = FINGER_MAX_UM) -> Size:
     """A MOS capacitor of c_f in strong inversion, L = 2 um in fingers (short fingers keep its
     channel resistance low enough to deliver charge within a pre-charge pulse)."""
     cox = cox_f_per_um2(t, 2.0)
-    w, nf = fingers(c_f / cox / 2.0)
+    w, nf = fingers(c_f / cox / 2.0, finger_max_um)
     return Size(w, 2.0, nf)
 
 
@@ -300,155 +304,359 @@ def device_area_um2(z: Size, count: int = 1) -> float:
     return count * (z.w_um + 1.0 * z.nf) * (z.l_um + 1.2) * (1 + 0.2 * (z.nf > 1))
 
 
-def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
-    ks = spec.kit(kit)
-    tn, tp = (load(table_path(tables_root, kit, d, 27)) for d in ("nmos", "pmos"))
-    tn_cold, tp_cold = (load(table_path(tables_root, kit, d, -40)) for d in ("nmos", "pmos"))
-    pel = load_pelgrom(Path(tables_root) / kit / "pelgrom.json")
-    i_a = spec.pump_current_ua * 1e-6
-    vdd = ks.vdd_v
-    lo, mid, hi = ks.window_lo_v, ks.window_mid_v, ks.window_hi_v
-    wn, ln = MIN_SIZE_UM[kit]["nmos"]
-    wp, lp = MIN_SIZE_UM[kit]["pmos"]
+@dataclass(frozen=True)
+class Devices:
+    """The kit's gm/ID tables at 27, -40 and 85 C, its Pelgrom fit and its smallest devices."""
+    nmos: Table
+    pmos: Table
+    nmos_cold: Table
+    pmos_cold: Table
+    nmos_hot: Table
+    pmos_hot: Table
+    pelgrom: dict[str, Coefficients]
+    nmos_min: Size
+    pmos_min: Size
 
-    # stacks: gm/ID from the headroom, lengths from the mismatch aim at -40 C
-    gs_up = source_gmid(vdd - hi, GMID_CASCODE["pmos"], "SP, MP and MPC between window_hi_v and VDD")
-    gs_dn = source_gmid(lo, GMID_CASCODE["nmos"], "SN, MN and MNC between VSS and window_lo_v")
-    vds_up, vds_dn = 2 / gs_up + MARGIN_V, 2 / gs_dn + MARGIN_V
-    cu, cd = pick_sources(source_choices(tp, tp_cold, i_a, gs_up, vds_up, pel["pmos"]),
-                          source_choices(tn, tn_cold, i_a, gs_dn, vds_dn, pel["nmos"]), SIGMA_AIM_PCT)
-    up = side(tp, cu, i_a, gs_up, GMID_CASCODE["pmos"], SWITCH_DROP_V + vds_up)
-    down = side(tn, cd, i_a, gs_dn, GMID_CASCODE["nmos"], SWITCH_DROP_V + vds_dn)
+
+def load_devices(tables_root: Path, kit: str) -> Devices:
+    nmos, pmos = (load(table_path(tables_root, kit, device, 27)) for device in ("nmos", "pmos"))
+    nmos_cold, pmos_cold = (load(table_path(tables_root, kit, device, -40)) for device in ("nmos", "pmos"))
+    pelgrom = load_pelgrom(Path(tables_root) / kit / "pelgrom.json")
+    nmos_hot, pmos_hot = (load(table_path(tables_root, kit, device, 85)) for device in ("nmos", "pmos"))
+    return Devices(nmos, pmos, nmos_cold, pmos_cold, nmos_hot, pmos_hot, pelgrom,
+                   Size(*MIN_SIZE_UM[kit]["nmos"]), Size(*MIN_SIZE_UM[kit]["pmos"]))
+
+
+@dataclass(frozen=True)
+class Headroom:
+    gmid_up: float        # the sources' gm/ID
+    gmid_down: float
+    vds_up_v: float       # and their VDS
+    vds_down_v: float
+
+
+def stack_headroom(kit_spec: KitSpec) -> Headroom:
+    gmid_up = source_gmid(kit_spec.vdd_v - kit_spec.window_hi_v, GMID_CASCODE["pmos"],
+                          "SP, MP and MPC between window_hi_v and VDD")
+    gmid_down = source_gmid(kit_spec.window_lo_v, GMID_CASCODE["nmos"], "SN, MN and MNC between VSS and window_lo_v")
+    return Headroom(gmid_up, gmid_down, 2 / gmid_up + MARGIN_V, 2 / gmid_down + MARGIN_V)
+
+
+def size_sources(devices: Devices, headroom: Headroom, current_a: float) -> tuple[SourceChoice, SourceChoice]:
+    up = source_choices(devices.pmos, devices.pmos_cold, current_a, headroom.gmid_up, headroom.vds_up_v,
+                        devices.pelgrom["pmos"])
+    down = source_choices(devices.nmos, devices.nmos_cold, current_a, headroom.gmid_down, headroom.vds_down_v,
+                          devices.pelgrom["nmos"])
+    return pick_sources(up, down, SIGMA_AIM_PCT)
+
+
+def size_cascodes(devices: Devices, headroom: Headroom, source_up: SourceChoice, source_down: SourceChoice,
+                  current_a: float) -> tuple[StackSide, StackSide]:
+    up = side(devices.pmos, source_up, current_a, headroom.gmid_up, GMID_CASCODE["pmos"],
+              SWITCH_DROP_V + headroom.vds_up_v)
+    down = side(devices.nmos, source_down, current_a, headroom.gmid_down, GMID_CASCODE["nmos"],
+                SWITCH_DROP_V + headroom.vds_down_v)
+    return up, down
+
+
+@dataclass(frozen=True)
+class Levels:
+    """On-levels and bias voltages, from VSS."""
+    a_on_v: float
+    b_on_v: float
+    vbp_v: float
+    vbn_v: float
+    vbpc_v: float
+    vbnc_v: float
+
+
+def on_levels(up: StackSide, down: StackSide, vdd_v: float) -> Levels:
+    a_on = vdd_v - up.on_level_v
     b_on = down.on_level_v
-    a_on = vdd - up.on_level_v
-    vbnc = b_on + down.vgs_cascode_v
-    vbpc = a_on - up.vgs_cascode_v
-    vbp = vdd - SWITCH_DROP_V - up.vgs_source_v
-    vbn = SWITCH_DROP_V + down.vgs_source_v
-    i_b = max(i_a / BIAS_RATIO, BIAS_MIN_A)
-    nf_up, nf_dn = pair_fingers(up.w_source_um)[1], pair_fingers(down.w_source_um)[1]
+    return Levels(a_on, b_on, vdd_v - SWITCH_DROP_V - up.vgs_source_v, SWITCH_DROP_V + down.vgs_source_v,
+                  a_on - up.vgs_cascode_v, b_on + down.vgs_cascode_v)
+
+
+@dataclass(frozen=True)
+class Fingers:
+    up: int               # fingers of MP and MPC alike
+    down: int             # of MN and MNC
+    cascode_p_um: float   # one finger of MPC
+    cascode_n_um: float   # of MNC
+
+
+def stack_fingers(devices: Devices, up: StackSide, down: StackSide) -> Fingers:
+    count_up, count_down = pair_fingers(up.w_source_um)[1], pair_fingers(down.w_source_um)[1]
     # a cascode finger no narrower than the kit allows: at 1 uA MNC's fingers were 0.21 um
-    finger_p = max(wp, _round_up(up.w_cascode_um / nf_up, 0.01))
-    finger_n = max(wn, _round_up(down.w_cascode_um / nf_dn, 0.01))
-    i_k = (i_a / nf_up + i_a / nf_dn) / 2
-    half = BUF_TAIL_A / 2
+    return Fingers(count_up, count_down,
+                   max(devices.pmos_min.w_um, _round_up(up.w_cascode_um / count_up, 0.01)),
+                   max(devices.nmos_min.w_um, _round_up(down.w_cascode_um / count_down, 0.01)))
 
-    # turn-on: source switches, pass gates, pre-charge switches
-    ps_up = at_gmid(tp, up.l_source_um, up.vds_source_v, 0.0, up.gmid_source)
-    ps_dn = at_gmid(tn, down.l_source_um, down.vds_source_v, 0.0, down.gmid_source)
-    cgs_up = (ps_up.cgg_f_per_um - ps_up.cgd_f_per_um) * up.w_source_um
-    cgs_dn = (ps_dn.cgg_f_per_um - ps_dn.cgd_f_per_um) * down.w_source_um
-    w_sp = switch_width_um(tp, lp, vdd, i_a, cgs_up)
-    w_sn = switch_width_um(tn, ln, vdd, i_a, cgs_dn)
-    c_a, c_b = node_c_f(tp, up), node_c_f(tn, down)
-    pc_up = at_gmid(tp, up.l_cascode_um, 2 / up.gmid_cascode + MARGIN_V, 0.0, up.gmid_cascode)
-    pc_dn = at_gmid(tn, down.l_cascode_um, 2 / down.gmid_cascode + MARGIN_V, 0.0, down.gmid_cascode)
-    c_gate_up = pc_up.cgg_f_per_um * up.w_cascode_um
-    c_gate_dn = pc_dn.cgg_f_per_um * down.w_cascode_um
-    vsb_grid = lambda t, v: min((float(x) for x in t.vsb_v), key=lambda x: abs(x - v))  # noqa: E731
-    w_gpc = pass_width_um(tn_cold, ln, vdd - vbpc, vsb_grid(tn_cold, vbpc), c_gate_up, TAU_PASS_S, wn)
-    w_gnc = pass_width_um(tn_cold, ln, vdd - vbnc, vsb_grid(tn_cold, vbnc), c_gate_dn, TAU_PASS_S, wn)
-    w_pcu = pass_width_um(tp, lp, a_on, vsb_grid(tp, vdd - a_on), c_a, TAU_PRECHARGE_S, wp)
-    w_pcd = pass_width_um(tn, ln, vdd - b_on, vsb_grid(tn, b_on), c_b, TAU_PRECHARGE_S, wn)
 
-    # kicks: what each switched node pushes into its bias node, and the capacitor that returns it
-    t_off = spec.period_s - TPULSE_MIN_S
-    dps = source_swing_v(tp, up, i_a, at_vgs(tp, lp, 0.05, 0.0, 0.0).cdb_f_per_um * w_sp, t_off)
-    dns = source_swing_v(tn, down, i_a, at_vgs(tn, ln, 0.05, 0.0, 0.0).cdb_f_per_um * w_sn, t_off)
-    q_kick_up = source_kick_c(tp, up, i_a, dps)
-    q_kick_dn = source_kick_c(tn, down, i_a, dns)
-    q_gpc = cascode_gate_charge_c(tp, up, vdd - vbpc)
-    q_gnc = cascode_gate_charge_c(tn, down, vbnc)
+@dataclass(frozen=True)
+class Switches:
+    cgs_up_f: float       # Cgs of MP and MN, each switch's load
+    cgs_down_f: float
+    w_up_um: float        # SP and SN
+    w_down_um: float
 
-    # the bias diodes: VBPC leaves MP its VDSAT and margin; no narrower than the tables' width
+
+def size_switches(devices: Devices, up: StackSide, down: StackSide, current_a: float, vdd_v: float) -> Switches:
+    source_up = at_gmid(devices.pmos, up.l_source_um, up.vds_source_v, 0.0, up.gmid_source)
+    source_down = at_gmid(devices.nmos, down.l_source_um, down.vds_source_v, 0.0, down.gmid_source)
+    cgs_up = (source_up.cgg_f_per_um - source_up.cgd_f_per_um) * up.w_source_um
+    cgs_down = (source_down.cgg_f_per_um - source_down.cgd_f_per_um) * down.w_source_um
+    return Switches(cgs_up, cgs_down,
+                    switch_width_um(devices.pmos, devices.pmos_min.l_um, vdd_v, current_a, cgs_up),
+                    switch_width_um(devices.nmos, devices.nmos_min.l_um, vdd_v, current_a, cgs_down))
+
+
+def nearest_vsb(table: Table, v: float) -> float:
+    return min((float(x) for x in table.vsb_v), key=lambda x: abs(x - v))
+
+
+@dataclass(frozen=True)
+class PassGates:
+    c_gate_up_f: float    # the cascodes' gates, on GPC and GNC
+    c_gate_down_f: float
+    w_gpc_um: float       # MGPN
+    w_gnc_um: float       # MGNN
+
+
+def size_pass_gates(devices: Devices, up: StackSide, down: StackSide, levels: Levels, vdd_v: float) -> PassGates:
+    cascode_up = at_gmid(devices.pmos, up.l_cascode_um, 2 / up.gmid_cascode + MARGIN_V, 0.0, up.gmid_cascode)
+    cascode_down = at_gmid(devices.nmos, down.l_cascode_um, 2 / down.gmid_cascode + MARGIN_V, 0.0,
+                           down.gmid_cascode)
+    c_gate_up = cascode_up.cgg_f_per_um * up.w_cascode_um
+    c_gate_down = cascode_down.cgg_f_per_um * down.w_cascode_um
+    cold, smallest = devices.nmos_cold, devices.nmos_min
+    return PassGates(c_gate_up, c_gate_down,
+                     pass_width_um(cold, smallest.l_um, vdd_v - levels.vbpc_v, nearest_vsb(cold, levels.vbpc_v),
+                                   c_gate_up, TAU_PASS_S, smallest.w_um),
+                     pass_width_um(cold, smallest.l_um, vdd_v - levels.vbnc_v, nearest_vsb(cold, levels.vbnc_v),
+                                   c_gate_down, TAU_PASS_S, smallest.w_um))
+
+
+@dataclass(frozen=True)
+class Precharge:
+    c_a_f: float          # nodes A and B at the on-point
+    c_b_f: float
+    w_up_um: float        # SPCU
+    w_down_um: float      # SPCD
+
+
+def size_precharge(devices: Devices, up: StackSide, down: StackSide, levels: Levels, vdd_v: float) -> Precharge:
+    c_a, c_b = node_c_f(devices.pmos, up), node_c_f(devices.nmos, down)
+    pmos, nmos = devices.pmos, devices.nmos
+    return Precharge(c_a, c_b,
+                     pass_width_um(pmos, devices.pmos_min.l_um, levels.a_on_v,
+                                   nearest_vsb(pmos, vdd_v - levels.a_on_v), c_a, TAU_PRECHARGE_S,
+                                   devices.pmos_min.w_um),
+                     pass_width_um(nmos, devices.nmos_min.l_um, vdd_v - levels.b_on_v,
+                                   nearest_vsb(nmos, levels.b_on_v), c_b, TAU_PRECHARGE_S,
+                                   devices.nmos_min.w_um))
+
+
+@dataclass(frozen=True)
+class Kicks:
+    swing_ps_v: float     # PS and NS fall while their side is off
+    swing_ns_v: float
+    charge_vbp_c: float   # MP and MN push into VBP and VBN at turn-on
+    charge_vbn_c: float
+    charge_gpc_c: float   # GPC and GNC draw from VBPC and VBNC
+    charge_gnc_c: float
+
+
+def size_kicks(devices: Devices, up: StackSide, down: StackSide, levels: Levels, switches: Switches,
+               current_a: float, vdd_v: float, period_s: float) -> Kicks:
+    pmos, nmos = devices.pmos, devices.nmos
+    off_time_s = period_s - TPULSE_MIN_S
+    switch_drain_p_f = at_vgs(pmos, devices.pmos_min.l_um, 0.05, 0.0, 0.0).cdb_f_per_um * switches.w_up_um
+    switch_drain_n_f = at_vgs(nmos, devices.nmos_min.l_um, 0.05, 0.0, 0.0).cdb_f_per_um * switches.w_down_um
+    swing_ps = source_swing_v(pmos, up, current_a, switch_drain_p_f, off_time_s)
+    swing_ns = source_swing_v(nmos, down, current_a, switch_drain_n_f, off_time_s)
+    return Kicks(swing_ps, swing_ns,
+                 source_kick_c(pmos, up, current_a, swing_ps), source_kick_c(nmos, down, current_a, swing_ns),
+                 cascode_gate_charge_c(pmos, up, vdd_v - levels.vbpc_v),
+                 cascode_gate_charge_c(nmos, down, levels.vbnc_v))
+
+
+@dataclass(frozen=True)
+class Turnon:
+    pass_gates: PassGates
+    precharge: Precharge
+    kicks: Kicks
+
+
+def size_turn_on(devices: Devices, up: StackSide, down: StackSide, levels: Levels, switches: Switches,
+                 current_a: float, vdd_v: float, period_s: float) -> Turnon:
+    return Turnon(size_pass_gates(devices, up, down, levels, vdd_v),
+                  size_precharge(devices, up, down, levels, vdd_v),
+                  size_kicks(devices, up, down, levels, switches, current_a, vdd_v, period_s))
+
+
+@dataclass(frozen=True)
+class Bias:
+    current_a: float      # each cascode-bias branch
+    diode_p: Size         # MBPC, and MBPS its twin
+    diode_n: Size         # MBNC
+    source_n: Size        # MBNS
+
+
+def size_bias(devices: Devices, down: StackSide, levels: Levels, current_a: float, vdd_v: float) -> Bias:
+    branch_a = max(current_a / BIAS_RATIO, BIAS_MIN_A)
+
+    # VBPC leaves MP its VDSAT and margin; no narrower than the tables' width
     try:
-        bias_diode_p = diode_size(tp, vdd - vbpc, i_b, tp.w_ref_um)
+        diode_p = diode_size(devices.pmos, vdd_v - levels.vbpc_v, branch_a, devices.pmos.w_ref_um)
     except SizingError:  # SG13G2 at 10 uA: narrower than the tables' width even at L 8 um
-        bias_diode_p = diode_size(tp, vdd - vbpc, i_b, wp, longest=True, name="MBPC, the VBPC diode,")
+        diode_p = diode_size(devices.pmos, vdd_v - levels.vbpc_v, branch_a, devices.pmos_min.w_um, longest=True,
+                             name="MBPC, the VBPC diode,")
+
+    diode_n = diode_size(devices.nmos, levels.vbnc_v, branch_a, devices.nmos_min.w_um, longest=True,
+                         name="MBNC, the VBNC diode,")
+    source_n = Size(_round_up(down.w_source_um * branch_a / current_a, 0.01), down.l_source_um)
+    return Bias(branch_a, diode_p, diode_n, source_n)
+
+
+@dataclass(frozen=True)
+class Capacitors:
+    kick_p: Size
+    kick_pc: Size
+    kick_n: Size
+    kick_nc: Size
+    decap_bias_n: Size
+    decap_bias_p: Size
+    decap_rep_n: Size
+    decap_rep_p: Size
+    reservoir_n: Size
+    reservoir_p: Size
+
+
+def size_capacitors(kit: str, devices: Devices, levels: Levels, kicks: Kicks, vdd_v: float) -> Capacitors:
+    pmos, nmos, w_min = devices.pmos, devices.nmos, devices.pmos_min.w_um
+    return Capacitors(
+        kick_p=kick_size(pmos, kicks.charge_vbp_c, levels.vbp_v, vdd_v, w_min),
+        kick_pc=kick_size(pmos, kicks.charge_gpc_c, levels.vbpc_v, vdd_v, w_min),
+        kick_n=kick_size(pmos, kicks.charge_vbn_c, levels.vbn_v, vdd_v, w_min),
+        kick_nc=kick_size(pmos, kicks.charge_gnc_c, levels.vbnc_v, vdd_v, w_min),
+        decap_bias_n=decap_size(nmos, DECAP_BIAS_F), decap_bias_p=decap_size(pmos, DECAP_BIAS_F),
+        decap_rep_n=decap_size(nmos, DECAP_REPLICA_F), decap_rep_p=decap_size(pmos, DECAP_REPLICA_F),
+        reservoir_n=decap_size(nmos, RESERVOIR_F, RESERVOIR_FINGER_MAX_UM[kit]),
+        reservoir_p=decap_size(pmos, RESERVOIR_F, RESERVOIR_FINGER_MAX_UM[kit]))
+
+
+def pump_sizes(kit: str, devices: Devices, up: StackSide, down: StackSide, fingers: Fingers, switches: Switches,
+               turnon: Turnon, bias: Bias, capacitors: Capacitors, current_a: float) -> PumpSizes:
+    """Every role, each split into fingers no wider than FINGER_MAX_UM."""
+    nmos_min, pmos_min = devices.nmos_min, devices.pmos_min
+    delay_l_um = PRECHARGE_DELAY_L_UM[kit]
+    buffer_half_a = BUF_TAIL_A / 2
     sizes = PumpSizes(
-        source_p=Size(up.w_source_um, up.l_source_um, nf_up),
-        source_n=Size(down.w_source_um, down.l_source_um, nf_dn),
+        source_p=Size(up.w_source_um, up.l_source_um, fingers.up),
+        source_n=Size(down.w_source_um, down.l_source_um, fingers.down),
         # cascodes in as many fingers as their sources, so each keeper is one finger of its side's
         # source and one of its cascode: a single narrow keeper sat 21 mV off A_on, through the
         # width-dependent VT
-        cascode_p=Size(finger_p * nf_up, up.l_cascode_um, nf_up),
-        cascode_n=Size(finger_n * nf_dn, down.l_cascode_um, nf_dn),
-        switch_p=Size(w_sp, lp), switch_n=Size(w_sn, ln),
-        pass_n=Size(wn, ln), pass_p=Size(wp, lp),
-        pass_gpc_n=Size(w_gpc, ln), pass_gnc_n=Size(w_gnc, ln),
-        pass_pc_p=Size(w_pcu, lp), pass_pc_n=Size(w_pcd, ln),
-        rail_p=Size(wp, lp), rail_n=Size(wn, ln),
-        logic_n=Size(wn, ln), logic_p=Size(2 * wp, lp),
-        drive_n=Size(DRIVE_FACTOR * wn, ln), drive_p=Size(2 * DRIVE_FACTOR * wp, lp),
-        delay_n=Size(wn, PRECHARGE_DELAY_L_UM[kit]), delay_p=Size(2 * wp, PRECHARGE_DELAY_L_UM[kit]),
-        buf_pair_n=at_gmid_size(tn, half, BUF_PAIR_GMID["nmos"], 0.3, wn),
-        buf_load_p=at_gmid_size(tp, half, BUF_LOAD_GMID, 0.5, wp),
-        buf_tail_n=Size(_round_up(down.w_source_um * BUF_TAIL_A / i_a, 0.01), down.l_source_um),
-        buf_pair_p=at_gmid_size(tp, half, BUF_PAIR_GMID["pmos"], 0.3, wp),
-        buf_load_n=at_gmid_size(tn, half, BUF_LOAD_GMID, 0.5, wn),
-        buf_tail_p=Size(_round_up(up.w_source_um * BUF_TAIL_A / i_a, 0.01), up.l_source_um),
-        bias_src_p=bias_diode_p,
-        bias_diode_n=diode_size(tn, vbnc, i_b, wn, longest=True, name="MBNC, the VBNC diode,"),
-        bias_src_n=Size(_round_up(down.w_source_um * i_b / i_a, 0.01), down.l_source_um),
-        bias_diode_p=bias_diode_p,
-        keep_src_p=Size(round(up.w_source_um / nf_up, 4), up.l_source_um),
-        keep_cas_p=Size(finger_p, up.l_cascode_um),
-        keep_src_n=Size(round(down.w_source_um / nf_dn, 4), down.l_source_um),
-        keep_cas_n=Size(finger_n, down.l_cascode_um),
-        kick_p=kick_size(tp, q_kick_up, vbp, vdd, wp), kick_pc=kick_size(tp, q_gpc, vbpc, vdd, wp),
-        kick_n=kick_size(tp, q_kick_dn, vbn, vdd, wp), kick_nc=kick_size(tp, q_gnc, vbnc, vdd, wp),
-        decap_bias_n=decap_size(tn, DECAP_BIAS_F), decap_bias_p=decap_size(tp, DECAP_BIAS_F),
-        decap_rep_n=decap_size(tn, DECAP_REPLICA_F), decap_rep_p=decap_size(tp, DECAP_REPLICA_F),
-        reservoir_n=decap_size(tn, RESERVOIR_F), reservoir_p=decap_size(tp, RESERVOIR_F))
-    sizes = PumpSizes(**{role: split(z) for role, z in asdict_shallow(sizes).items()})
+        cascode_p=Size(fingers.cascode_p_um * fingers.up, up.l_cascode_um, fingers.up),
+        cascode_n=Size(fingers.cascode_n_um * fingers.down, down.l_cascode_um, fingers.down),
+        switch_p=Size(switches.w_up_um, pmos_min.l_um), switch_n=Size(switches.w_down_um, nmos_min.l_um),
 
-    # net charge against V(OUT): each reservoir droops by the charge it gives A (B), which the
-    # source then makes up: C^2 (V_on - V_before) / C_res, plus the on-levels' travel
+        # pass gates, pre-charge switches and logic
+        pass_n=nmos_min, pass_p=pmos_min,
+        pass_gpc_n=Size(turnon.pass_gates.w_gpc_um, nmos_min.l_um),
+        pass_gnc_n=Size(turnon.pass_gates.w_gnc_um, nmos_min.l_um),
+        pass_pc_p=Size(turnon.precharge.w_up_um, pmos_min.l_um),
+        pass_pc_n=Size(turnon.precharge.w_down_um, nmos_min.l_um),
+        rail_p=pmos_min, rail_n=nmos_min,
+        logic_n=nmos_min, logic_p=Size(2 * pmos_min.w_um, pmos_min.l_um),
+        drive_n=Size(DRIVE_FACTOR * nmos_min.w_um, nmos_min.l_um),
+        drive_p=Size(2 * DRIVE_FACTOR * pmos_min.w_um, pmos_min.l_um),
+        delay_n=Size(nmos_min.w_um, delay_l_um), delay_p=Size(2 * pmos_min.w_um, delay_l_um),
+
+        # buffer
+        buf_pair_n=at_gmid_size(devices.nmos, buffer_half_a, BUF_PAIR_GMID["nmos"], 0.3, nmos_min.w_um),
+        buf_load_p=at_gmid_size(devices.pmos, buffer_half_a, BUF_LOAD_GMID, 0.5, pmos_min.w_um),
+        buf_tail_n=Size(_round_up(down.w_source_um * BUF_TAIL_A / current_a, 0.01), down.l_source_um),
+        buf_pair_p=at_gmid_size(devices.pmos, buffer_half_a, BUF_PAIR_GMID["pmos"], 0.3, pmos_min.w_um),
+        buf_load_n=at_gmid_size(devices.nmos, buffer_half_a, BUF_LOAD_GMID, 0.5, nmos_min.w_um),
+        buf_tail_p=Size(_round_up(up.w_source_um * BUF_TAIL_A / current_a, 0.01), up.l_source_um),
+
+        # bias and keepers
+        bias_src_p=bias.diode_p,
+        bias_diode_n=bias.diode_n,
+        bias_src_n=bias.source_n,
+        bias_diode_p=bias.diode_p,
+        keep_src_p=Size(round(up.w_source_um / fingers.up, 4), up.l_source_um),
+        keep_cas_p=Size(fingers.cascode_p_um, up.l_cascode_um),
+        keep_src_n=Size(round(down.w_source_um / fingers.down, 4), down.l_source_um),
+        keep_cas_n=Size(fingers.cascode_n_um, down.l_cascode_um),
+
+        # capacitors
+        **asdict_shallow(capacitors))
+    return PumpSizes(**{role: split(z, RESERVOIR_FINGER_MAX_UM[kit] if role.startswith("reservoir") else FINGER_MAX_UM)
+                        for role, z in asdict_shallow(sizes).items()})
+
+
+@dataclass(frozen=True)
+class Pulse:
+    qnet_c: dict          # net charge at window_lo_v, the middle and window_hi_v, by V(OUT)
+    qnet_max_c: float     # its widest departure from mid-window
+    sigma_pct: float      # both pairs, at 27 C
+    sigma_cold_pct: float  # and at -40 C
+    tpulse_s: float
+    rule_met: bool
+
+
+def choose_pulse(kit_spec: KitSpec, levels: Levels, precharge: Precharge, up: StackSide, down: StackSide,
+                 current_a: float) -> Pulse:
+    c_a, c_b, a_on, b_on = precharge.c_a_f, precharge.c_b_f, levels.a_on_v, levels.b_on_v
+    lo, mid, hi = kit_spec.window_lo_v, kit_spec.window_mid_v, kit_spec.window_hi_v
     sigma_pct = math.hypot(up.sigma_pct, down.sigma_pct)
     sigma_cold_pct = math.hypot(up.sigma_cold_pct, down.sigma_cold_pct)
 
-    def droop_c(v_out: float) -> float:
-        return (c_a * c_a * (a_on - v_out) - c_b * c_b * (v_out - b_on)) / RESERVOIR_F
-
+    # each reservoir droops by the charge it gives A (B), which the source then makes up:
+    # C^2 (V_on - V_before) / C_res, plus the on-levels' travel
     qnet = {v: -c_a * c_a * (a_on - v) / RESERVOIR_F + c_b * c_b * (v - b_on) / RESERVOIR_F for v in (lo, mid, hi)}
-    qmax = max(abs(q - qnet[mid]) for q in qnet.values())
-    tpulse, tpulse_rule_met = choose_tpulse(qmax, sigma_cold_pct, i_a)
+    qnet_max = max(abs(q - qnet[mid]) for q in qnet.values())
 
-    tn85, tp85 = load(table_path(tables_root, kit, "nmos", 85)), load(table_path(tables_root, kit, "pmos", 85))
-    vds_leak = float(tn85.vds_v[1])
-    leak_a = (at_vgs(tn85, down.l_cascode_um, vds_leak, 0.0, 0.0).id_a_per_um * down.w_cascode_um
-              + at_vgs(tp85, up.l_cascode_um, float(tp85.vds_v[1]), 0.0, 0.0).id_a_per_um * up.w_cascode_um)
-    window = hi - lo
+    tpulse, rule_met = choose_tpulse(qnet_max, sigma_cold_pct, current_a)
+    return Pulse(qnet, qnet_max, sigma_pct, sigma_cold_pct, tpulse, rule_met)
 
-    def dev_pct(rout: float) -> float:
-        return 100 * (window / 2) / (rout * i_a)
 
-    def rout_with(t: Table, s: StackSide, l_c: float) -> float:
-        ps = at_gmid(t, s.l_source_um, s.vds_source_v, 0.0, s.gmid_source)
-        pc = at_gmid(t, l_c, 2 / s.gmid_cascode + MARGIN_V, 0.0, s.gmid_cascode)
-        return cascode_rout_ohm(pc.gm_id_per_v * i_a, rout_ohm(i_a, pc.gds_id_per_v), rout_ohm(i_a, ps.gds_id_per_v))
+def area_lines(sizes: PumpSizes, kit: str) -> dict:
+    """The block's area as the layout generator lays it out (hoglet.layout.floorplan): each cell's
+    outline, what lies between the cells, the total, and the floorplan that `hoglet layout` draws.
+    A kit the generator does not draw yet gets an estimate from W and L."""
+    from hoglet.kits import KitError, layout_rules
+    from hoglet.pump import devices
+    try:
+        rules = layout_rules(kit)
+    except KitError as error:
+        return estimated_area(sizes, error)
+    from hoglet.layout.array import PatternError
+    from hoglet.layout.cells import Cells
+    from hoglet.layout.draw import DrawError
+    from hoglet.layout.floorplan import best, plan_boxes, plan_record
+    cells = Cells(rules, devices(sizes))
+    try:
+        total_nm2, plan = best(cells)
+    except (DrawError, PatternError) as error:  # `hoglet layout` stops on the same error
+        return estimated_area(sizes, error)
+    boxes = plan_boxes(cells, plan)
+    out: dict = {"cells": {b.name: round(b.width * (b.above + b.below) / 1e6, 1) for b in boxes}}
+    out["between_cells"] = round(total_nm2 / 1e6 - sum(out["cells"].values()), 1)
+    out["total"] = round(total_nm2 / 1e6, 1)
+    out["floorplan"] = plan_record(plan)
+    out["note"] = "the layout generator's floorplan, every cell's outline from its own geometry"
+    return out
 
-    def rout_mid(t: Table, s: StackSide, bias_rail_v: float, out_rail_v: float, drop_v: float) -> float:
-        """At mid-window, where the iout bench reads it, in volts from the side's own rail. The
-        on-level there is the cascode's bias less its gate-source drop at its own VDS there (three
-        passes); the source sits between the switch's drop and that on-level; the cascode's gm
-        takes its body transconductance, read across the tables' VSB grid."""
-        dens_c = i_a / s.w_cascode_um
-        on = s.on_level_v
-        for _ in range(3):
-            pc = at_density(t, s.l_cascode_um, out_rail_v - on, on, dens_c)
-            on = bias_rail_v - pc.vgs_v
-        ps = at_density(t, s.l_source_um, on - drop_v, 0.0, i_a / s.w_source_um)
-        pb = at_vgs(t, s.l_cascode_um, out_rail_v - on, on + 0.2, pc.vgs_v)
-        gmb = abs(pc.id_a_per_um - pb.id_a_per_um) / 0.2 * s.w_cascode_um
-        return cascode_rout_ohm(pc.gm_id_per_v * i_a + gmb, rout_ohm(i_a, pc.gds_id_per_v), rout_ohm(i_a, ps.gds_id_per_v))
 
-    drop_p = i_a * on_resistance_ohm_um(tp, lp, vdd) / sizes.switch_p.w_um
-    drop_n = i_a * on_resistance_ohm_um(tn, ln, vdd) / sizes.switch_n.w_um
-    lmin = float(tn.l_um[0])
+def estimated_area(sizes: PumpSizes, error: Exception) -> dict:
+    """Every line estimated from W and L, for a kit without layout rules."""
     kicks = (sizes.kick_p, sizes.kick_pc, sizes.kick_n, sizes.kick_nc)
     area = {
-        "matched_sources_up": 0.0, "matched_sources_down": 0.0,   # filled from the generator below
+        "matched_sources_up": 0.0, "matched_sources_down": 0.0,   # estimated below
         "cascodes": device_area_um2(sizes.cascode_p, 2) + device_area_um2(sizes.cascode_n, 3),
         "switches": device_area_um2(sizes.switch_p, 2) + device_area_um2(sizes.switch_n, 3),
         "pass_and_logic": device_area_um2(sizes.pass_n, 2) + device_area_um2(sizes.pass_p, 4)
@@ -470,66 +678,88 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
         + device_area_um2(sizes.decap_rep_n) + device_area_um2(sizes.decap_rep_p),
         "reservoirs": device_area_um2(sizes.reservoir_n) + device_area_um2(sizes.reservoir_p),
     }
-    from hoglet.kits import KitError, layout_rules
-    from hoglet.layout.matched import draw_matched
-    from hoglet.layout.pump import arrays
-    from hoglet.pump import devices
-    try:
-        rules = layout_rules(kit)
-        for key, (name, m) in zip(("matched_sources_up", "matched_sources_down"),
-                                  arrays(rules, devices(sizes)).items()):
-            _, rep = draw_matched(rules, m)
-            area[key] = round(rep.area_um2, 1)
-        area_note = "matched sources drawn by the generator; other lines estimated from W and L"
-    except KitError as e:  # a kit without layout rules yet: estimate the pairs too
-        area["matched_sources_up"] = device_area_um2(sizes.source_p, 2) * 1.6
-        area["matched_sources_down"] = device_area_um2(sizes.source_n, 3) * 1.6
-        area_note = f"every line estimated from W and L ({type(e).__name__}: {e})"
+
+    area["matched_sources_up"] = device_area_um2(sizes.source_p, 2) * 1.6
+    area["matched_sources_down"] = device_area_um2(sizes.source_n, 3) * 1.6
     area["rings_and_routing"] = 0.3 * sum(area.values())
     area = {k: round(v, 1) for k, v in area.items()}
     area["total"] = round(sum(area.values()), 1)
-    area["note"] = area_note
+    area["note"] = f"every line estimated from W and L ({type(error).__name__}: {error})"
+    return area
 
-    # supply: the static branches, and each cycle's switched charge from VDD at fref
-    kick_gate_f = sum(z.w_um * z.l_um for z in kicks) * cox_f_per_um2(tp, KICK_L_UM)
-    idd_static_a = i_a + 2 * i_b + 2 * BUF_TAIL_A + 2 * i_k
-    idd_switched_a = (kick_gate_f + c_gate_up + c_gate_dn) * vdd * spec.fref_hz
 
-    pred = {
-        "iup_mid_ua": spec.pump_current_ua, "idn_mid_ua": spec.pump_current_ua,
-        "rout_up_mohm": round(up.rout_ohm / 1e6, 1), "rout_dn_mohm": round(down.rout_ohm / 1e6, 1),
-        "rout_up_mid_mohm": round(rout_mid(tp, up, vdd - vbpc, vdd - mid, drop_p) / 1e6, 2),
-        "rout_dn_mid_mohm": round(rout_mid(tn, down, vbnc, mid, drop_n) / 1e6, 2),
-        "ipump_dev_max_pct": round(max(dev_pct(up.rout_ohm), dev_pct(down.rout_ohm)), 4),
-        "mismatch_sigma_pct": round(sigma_pct, 3), "mismatch_sigma_cold_pct": round(sigma_cold_pct, 3),
-        "a_on_v": round(a_on, 4), "b_on_v": round(b_on, 4), "vbpc_v": round(vbpc, 4), "vbnc_v": round(vbnc, 4),
-        "turn_on": {
-            "c_a_ff": round(c_a * 1e15, 2), "c_b_ff": round(c_b * 1e15, 2),
-            "tau_ps_ns": round(on_resistance_ohm_um(tp, lp, vdd) / sizes.switch_p.w_um * cgs_up * 1e9, 3),
-            "tau_ns_ns": round(on_resistance_ohm_um(tn, ln, vdd) / sizes.switch_n.w_um * cgs_dn * 1e9, 3),
-            "ps_swing_v": round(dps, 4), "ns_swing_v": round(dns, 4),
-            "kick_vbp_fc": round(q_kick_up * 1e15, 1), "kick_vbn_fc": round(q_kick_dn * 1e15, 1),
-            "gate_gpc_fc": round(q_gpc * 1e15, 1), "gate_gnc_fc": round(q_gnc * 1e15, 1),
-            "precharge_up_fc": {k: round(c_a * (a_on - v) * 1e15, 1) for k, v in (("lo", lo), ("mid", mid), ("hi", hi))},
-            "precharge_dn_fc": {k: round(c_b * (v - b_on) * 1e15, 1) for k, v in (("lo", lo), ("mid", mid), ("hi", hi))},
-            "droop_qnet_fc": {k: round(-droop_c(v) * 1e15, 3) for k, v in (("lo", lo), ("mid", mid), ("hi", hi))},
-            "qnet_slope_fc": round((qnet[hi] - qnet[lo]) * 1e15, 3),
-        },
-        "qmismatch_3sigma_fc": round(3 * sigma_cold_pct / 100 * i_a * tpulse * 1e15, 3),
-        "tpulse_rule": {"rule": "max abs(qnet) + 3 sigma iref tpulse <= 3 fC, qnet the reservoirs' droop about mid-window",
-                        "met": tpulse_rule_met,
-                        "value_fc": round((qmax + 3 * sigma_cold_pct / 100 * i_a * tpulse) * 1e15, 3)},
-        "ileak_bound_na": round(leak_a * 1e9, 4),
-        "idd_static_ua": round(idd_static_a * 1e6, 2),
-        "idd_switched_ua": round(idd_switched_a * 1e6, 2),
-        "area_um2": area["total"],
+def current_deviation_pct(rout: float, kit_spec: KitSpec, current_a: float) -> float:
+    """The pump current's largest departure over the window, from its output resistance."""
+    window = kit_spec.window_hi_v - kit_spec.window_lo_v
+    return 100 * (window / 2) / (rout * current_a)
+
+
+def rout_at_length(table: Table, stack: StackSide, l_cascode_um: float, current_a: float) -> float:
+    """A side's output resistance with its cascode at another length."""
+    source = at_gmid(table, stack.l_source_um, stack.vds_source_v, 0.0, stack.gmid_source)
+    cascode = at_gmid(table, l_cascode_um, 2 / stack.gmid_cascode + MARGIN_V, 0.0, stack.gmid_cascode)
+    return cascode_rout_ohm(cascode.gm_id_per_v * current_a, rout_ohm(current_a, cascode.gds_id_per_v),
+                            rout_ohm(current_a, source.gds_id_per_v))
+
+
+def rout_mid_window(table: Table, stack: StackSide, bias_rail_v: float, out_rail_v: float, drop_v: float,
+                    current_a: float) -> float:
+    """A side's output resistance at mid-window, where the iout bench reads it, in volts from the
+    side's own rail. The on-level there is the cascode's bias less its gate-source drop at its own
+    VDS there (three passes); the source sits between the switch's drop and that on-level; the
+    cascode's gm takes its body transconductance, read across the tables' VSB grid."""
+    cascode_density = current_a / stack.w_cascode_um
+    on_level = stack.on_level_v
+    for _ in range(3):
+        cascode = at_density(table, stack.l_cascode_um, out_rail_v - on_level, on_level, cascode_density)
+        on_level = bias_rail_v - cascode.vgs_v
+    source = at_density(table, stack.l_source_um, on_level - drop_v, 0.0, current_a / stack.w_source_um)
+    body = at_vgs(table, stack.l_cascode_um, out_rail_v - on_level, on_level + 0.2, cascode.vgs_v)
+    gmb = abs(cascode.id_a_per_um - body.id_a_per_um) / 0.2 * stack.w_cascode_um
+    return cascode_rout_ohm(cascode.gm_id_per_v * current_a + gmb, rout_ohm(current_a, cascode.gds_id_per_v),
+                            rout_ohm(current_a, source.gds_id_per_v))
+
+
+def reservoir_droop_c(precharge: Precharge, levels: Levels, v_out: float) -> float:
+    c_a, c_b = precharge.c_a_f, precharge.c_b_f
+    return (c_a * c_a * (levels.a_on_v - v_out) - c_b * c_b * (v_out - levels.b_on_v)) / RESERVOIR_F
+
+
+def turn_on_figures(devices: Devices, kit_spec: KitSpec, levels: Levels, switches: Switches, turnon: Turnon,
+                    pulse: Pulse, sizes: PumpSizes) -> dict:
+    vdd = kit_spec.vdd_v
+    lo, mid, hi = kit_spec.window_lo_v, kit_spec.window_mid_v, kit_spec.window_hi_v
+    c_a, c_b = turnon.precharge.c_a_f, turnon.precharge.c_b_f
+    a_on, b_on = levels.a_on_v, levels.b_on_v
+    kicks = turnon.kicks
+    ends = (("lo", lo), ("mid", mid), ("hi", hi))
+    return {
+        "c_a_ff": round(c_a * 1e15, 2), "c_b_ff": round(c_b * 1e15, 2),
+        "tau_ps_ns": round(on_resistance_ohm_um(devices.pmos, devices.pmos_min.l_um, vdd) / sizes.switch_p.w_um
+                           * switches.cgs_up_f * 1e9, 3),
+        "tau_ns_ns": round(on_resistance_ohm_um(devices.nmos, devices.nmos_min.l_um, vdd) / sizes.switch_n.w_um
+                           * switches.cgs_down_f * 1e9, 3),
+        "ps_swing_v": round(kicks.swing_ps_v, 4), "ns_swing_v": round(kicks.swing_ns_v, 4),
+        "kick_vbp_fc": round(kicks.charge_vbp_c * 1e15, 1), "kick_vbn_fc": round(kicks.charge_vbn_c * 1e15, 1),
+        "gate_gpc_fc": round(kicks.charge_gpc_c * 1e15, 1), "gate_gnc_fc": round(kicks.charge_gnc_c * 1e15, 1),
+        "precharge_up_fc": {k: round(c_a * (a_on - v) * 1e15, 1) for k, v in ends},
+        "precharge_dn_fc": {k: round(c_b * (v - b_on) * 1e15, 1) for k, v in ends},
+        "droop_qnet_fc": {k: round(-reservoir_droop_c(turnon.precharge, levels, v) * 1e15, 3) for k, v in ends},
+        "qnet_slope_fc": round((pulse.qnet_c[hi] - pulse.qnet_c[lo]) * 1e15, 3),
     }
-    rout_min_l = rout_with(tn, down, lmin)
-    rout_min_l_p = rout_with(tp, up, lmin)
-    faults = {
+
+
+def fault_figures(devices: Devices, kit_spec: KitSpec, up: StackSide, down: StackSide, current_a: float) -> dict:
+    """What each seeded fault should do to the rows, and whether a row catches it."""
+    l_min_um = float(devices.nmos.l_um[0])
+    rout_down = rout_at_length(devices.nmos, down, l_min_um, current_a)
+    rout_up = rout_at_length(devices.pmos, up, l_min_um, current_a)
+    deviation_pct = max(current_deviation_pct(rout_down, kit_spec, current_a),
+                        current_deviation_pct(rout_up, kit_spec, current_a))
+    return {
         "cascode_min_length": {"row": "current_window", "limit_pct": 5.0,
-                               "ipump_dev_max_pct": round(max(dev_pct(rout_min_l), dev_pct(rout_min_l_p)), 3),
-                               "caught": max(dev_pct(rout_min_l), dev_pct(rout_min_l_p)) > 5.0},
+                               "ipump_dev_max_pct": round(deviation_pct, 3),
+                               "caught": deviation_pct > 5.0},
         "up_source_narrow": {"row": "mismatch_window", "limit_pct": 2.0,
                              "mismatch_max_pct": round(100 * (1 - 0.5) / 0.75, 1), "caught": True,
                              "how": "the patch halves MP's W; Iup falls to about half of Idn"},
@@ -539,8 +769,86 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
         "lookup_swap": {"command": "make check-prediction", "caught": True,
                         "how": "NMOS tables give the PMOS side's widths and the reverse; predictions miss by far more than 15 %"},
     }
-    pred["faults"] = faults
-    return Sizing(kit, sizes, tpulse, up, down, vbpc, vbnc, pred, area)
+
+
+def predict(spec: Spec, kit_spec: KitSpec, devices: Devices, up: StackSide, down: StackSide, levels: Levels,
+            fingers: Fingers, switches: Switches, turnon: Turnon, bias: Bias, pulse: Pulse, sizes: PumpSizes,
+            area_total_um2: float) -> dict:
+    current_a = spec.pump_current_ua * 1e-6
+    vdd, mid = kit_spec.vdd_v, kit_spec.window_mid_v
+    pmos, nmos = devices.pmos, devices.nmos
+
+    # cascode leakage at 85 C
+    nmos_hot, pmos_hot = devices.nmos_hot, devices.pmos_hot
+    leak_n_a = at_vgs(nmos_hot, down.l_cascode_um, float(nmos_hot.vds_v[1]), 0.0, 0.0).id_a_per_um * down.w_cascode_um
+    leak_p_a = at_vgs(pmos_hot, up.l_cascode_um, float(pmos_hot.vds_v[1]), 0.0, 0.0).id_a_per_um * up.w_cascode_um
+    leak_a = leak_n_a + leak_p_a
+
+    # output resistance at mid-window, past the switch drops
+    drop_p = current_a * on_resistance_ohm_um(pmos, devices.pmos_min.l_um, vdd) / sizes.switch_p.w_um
+    drop_n = current_a * on_resistance_ohm_um(nmos, devices.nmos_min.l_um, vdd) / sizes.switch_n.w_um
+    rout_up_mid = rout_mid_window(pmos, up, vdd - levels.vbpc_v, vdd - mid, drop_p, current_a)
+    rout_down_mid = rout_mid_window(nmos, down, levels.vbnc_v, mid, drop_n, current_a)
+
+    # supply: the static branches, and each cycle's switched charge from VDD at fref
+    kicks = (sizes.kick_p, sizes.kick_pc, sizes.kick_n, sizes.kick_nc)
+    kick_gate_f = sum(z.w_um * z.l_um for z in kicks) * cox_f_per_um2(pmos, KICK_L_UM)
+    keeper_a = (current_a / fingers.up + current_a / fingers.down) / 2
+    idd_static_a = current_a + 2 * bias.current_a + 2 * BUF_TAIL_A + 2 * keeper_a
+    pass_gates = turnon.pass_gates
+    idd_switched_a = (kick_gate_f + pass_gates.c_gate_up_f + pass_gates.c_gate_down_f) * vdd * spec.fref_hz
+
+    mismatch_c = 3 * pulse.sigma_cold_pct / 100 * current_a * pulse.tpulse_s
+    return {
+        "iup_mid_ua": spec.pump_current_ua, "idn_mid_ua": spec.pump_current_ua,
+        "rout_up_mohm": round(up.rout_ohm / 1e6, 1), "rout_dn_mohm": round(down.rout_ohm / 1e6, 1),
+        "rout_up_mid_mohm": round(rout_up_mid / 1e6, 2), "rout_dn_mid_mohm": round(rout_down_mid / 1e6, 2),
+        "ipump_dev_max_pct": round(max(current_deviation_pct(up.rout_ohm, kit_spec, current_a),
+                                       current_deviation_pct(down.rout_ohm, kit_spec, current_a)), 4),
+        "mismatch_sigma_pct": round(pulse.sigma_pct, 3), "mismatch_sigma_cold_pct": round(pulse.sigma_cold_pct, 3),
+        "a_on_v": round(levels.a_on_v, 4), "b_on_v": round(levels.b_on_v, 4),
+        "vbpc_v": round(levels.vbpc_v, 4), "vbnc_v": round(levels.vbnc_v, 4),
+        "turn_on": turn_on_figures(devices, kit_spec, levels, switches, turnon, pulse, sizes),
+        "qmismatch_3sigma_fc": round(mismatch_c * 1e15, 3),
+        "tpulse_rule": {"rule": "max abs(qnet) + 3 sigma iref tpulse <= 3 fC, qnet the reservoirs' droop about mid-window",
+                        "met": pulse.rule_met,
+                        "value_fc": round((pulse.qnet_max_c + mismatch_c) * 1e15, 3)},
+        "ileak_bound_na": round(leak_a * 1e9, 4),
+        "idd_static_ua": round(idd_static_a * 1e6, 2),
+        "idd_switched_ua": round(idd_switched_a * 1e6, 2),
+        "area_um2": area_total_um2,
+        "faults": fault_figures(devices, kit_spec, up, down, current_a),
+    }
+
+
+def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
+    kit_spec = spec.kit(kit)
+    devices = load_devices(tables_root, kit)
+    current_a = spec.pump_current_ua * 1e-6
+    vdd = kit_spec.vdd_v
+
+    # stacks: gm/ID from the headroom, lengths from the mismatch aim at -40 C
+    headroom = stack_headroom(kit_spec)
+    source_up, source_down = size_sources(devices, headroom, current_a)
+    up, down = size_cascodes(devices, headroom, source_up, source_down, current_a)
+    levels = on_levels(up, down, vdd)
+    fingers = stack_fingers(devices, up, down)
+
+    # turn-on
+    switches = size_switches(devices, up, down, current_a, vdd)
+    turnon = size_turn_on(devices, up, down, levels, switches, current_a, vdd, spec.period_s)
+
+    # bias and capacitors
+    bias = size_bias(devices, down, levels, current_a, vdd)
+    capacitors = size_capacitors(kit, devices, levels, turnon.kicks, vdd)
+    sizes = pump_sizes(kit, devices, up, down, fingers, switches, turnon, bias, capacitors, current_a)
+
+    # pulse, area and predictions
+    pulse = choose_pulse(kit_spec, levels, turnon.precharge, up, down, current_a)
+    area = area_lines(sizes, kit)
+    predictions = predict(spec, kit_spec, devices, up, down, levels, fingers, switches, turnon, bias, pulse, sizes,
+                          area["total"])
+    return Sizing(kit, sizes, pulse.tpulse_s, up, down, levels.vbpc_v, levels.vbnc_v, predictions, area)
 
 
 def record(z: Sizing, spec: Spec, generator: str) -> str:
@@ -549,7 +857,7 @@ def record(z: Sizing, spec: Spec, generator: str) -> str:
             "choices": {"sigma_aim_pct": SIGMA_AIM_PCT, "margin_v": MARGIN_V, "switch_drop_v": SWITCH_DROP_V,
                         "tau_switch_s": TAU_SWITCH_S, "tau_pass_s": TAU_PASS_S, "tau_precharge_s": TAU_PRECHARGE_S,
                         "tpulse_min_s": TPULSE_MIN_S, "decap_replica_f": DECAP_REPLICA_F, "decap_bias_f": DECAP_BIAS_F,
-                        "reservoir_f": RESERVOIR_F, "keeper_fingers": KEEPER_FINGERS, "bias_ratio": BIAS_RATIO, "bias_min_a": BIAS_MIN_A,
+                        "reservoir_f": RESERVOIR_F, "reservoir_finger_max_um": RESERVOIR_FINGER_MAX_UM, "keeper_fingers": KEEPER_FINGERS, "bias_ratio": BIAS_RATIO, "bias_min_a": BIAS_MIN_A,
                         "buffer_tail_a": BUF_TAIL_A, "drive_factor": DRIVE_FACTOR,
                         "precharge_delay_l_um": PRECHARGE_DELAY_L_UM,
                         "gmid_cascode": GMID_CASCODE},

@@ -36,6 +36,7 @@ class KitSpec:
     window_hi_v: float
     limits: Path
     corners: tuple[Corner, ...]
+    area_max_um2: float | None = None      # the limits file's area row
 
     @property
     def window_mid_v(self) -> float:
@@ -112,6 +113,18 @@ def corners(limits: Path, key: str) -> tuple[Corner, ...]:
     return tuple(out)
 
 
+def area_max(limits: Path, key: str) -> float | None:
+    """The area row's bound from the limits file, or None where it has none."""
+    data = tomllib.loads(Path(limits).read_text())
+    for row in data.get("spec", []):
+        if isinstance(row, dict) and row.get("name") == "area":
+            try:
+                return float(row["max"])
+            except (KeyError, TypeError, ValueError):
+                raise SpecError(f"key {key}: the area row of {limits} has no bound") from None
+    return None
+
+
 def parse(text: str, root: Path = Path(".")) -> Spec:
     try:
         data = tomllib.loads(text)
@@ -141,7 +154,7 @@ def parse(text: str, root: Path = Path(".")) -> Spec:
                             f"are not a window inside the rails 0-{k['vdd_v']:g} V")
         limits = root / k["limits"]
         kits[name] = KitSpec(name, k["vdd_v"], k["window_lo_v"], k["window_hi_v"], limits,
-                             corners(limits, where + "limits"))
+                             corners(limits, where + "limits"), area_max(limits, where + "limits"))
     if not kits:
         raise SpecError("key kit names no kit")
     return Spec(top["name"], top["pump_current_ua"], top["crystal_mhz"], top["reference_divider"],

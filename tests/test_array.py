@@ -1,15 +1,15 @@
-"""Common-centroid arrays: the dummy frame, the centroids of A, B (and C), and the counts refused."""
+"""Common-centroid arrays: a dummy at each row end, the centroids of A, B (and C), and the counts refused."""
 from pathlib import Path
 
 import pytest
 
 from hoglet.kits import sky130
 from hoglet.layout.array import (PatternError, centroid_nm, centroid_offset_nm, common_centroid,
-                                 frame_faults, interdigitate, placement)
+                                 frame_faults, interdigitate)
+from hoglet.layout.cells import arrays
 from hoglet.layout.draw import Drawing
-from hoglet.layout.matched import draw_matched, row_heights
-from hoglet.layout.mos import Unit, draw_unit, unit_size_nm
-from hoglet.layout.pump import arrays
+from hoglet.layout.matched import draw_matched, place_units, row_heights, row_pitch_nm
+from hoglet.layout.mos import Unit, unit_size_nm
 from hoglet.pump import devices, read_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,35 +20,40 @@ SMALL = Unit("nmos", 4.0, 2.0, 2)
 def place(pattern, unit=SMALL, row_y=None):
     """Draw the pattern's units on a fresh cell as draw_matched places them; the PlacedUnit list."""
     d = Drawing.new("t", sky130)
-    uw, uh = unit_size_nm(sky130, unit)
-    pl = placement(uw, uh)
+    _, uh = unit_size_nm(sky130, unit)
     if row_y is None:
-        row_y = [r * pl.row_pitch_nm for r in range(len(pattern))]
-    return [draw_unit(d, sky130, unit, c * pl.col_pitch_nm, row_y[r], ch)
-            for r, row in enumerate(pattern) for c, ch in enumerate(row)]
+        row_y = [r * row_pitch_nm(uh) for r in range(len(pattern))]
+    return place_units(d, sky130, pattern, unit, row_y)
 
 
-def test_interdigitate_4_2_has_a_whole_frame():
+def test_interdigitate_4_2_has_a_dummy_at_each_row_end_and_no_dummy_row():
     pattern = interdigitate(4, 2)
     assert frame_faults(pattern) == []
-    assert len(pattern) == 4
-    assert set(pattern[0]) == {"D"} and set(pattern[-1]) == {"D"}
-    for row in pattern[1:-1]:
-        assert row[0] == "D" and row[-1] == "D"
+    assert pattern == ("DABBAD", "DBAABD")
+    for row in pattern:
+        assert row[0] == "D" and row[-1] == "D" and set(row[1:-1]) == {"A", "B"}
 
 
 def test_interdigitate_4_2_centroids_coincide():
     assert centroid_offset_nm(place(interdigitate(4, 2))) <= 5
 
 
+def test_end_dummies_are_one_finger():
+    units = place(("DABD",))
+    widths = [u.diff[2] - u.diff[0] for u in units]
+    assert widths[0] == widths[-1] < widths[1] == widths[2]
+    assert len(units[0].gates) == 1 and len(units[1].gates) == 2
+
+
 @pytest.mark.parametrize("name", ["cp_psrc", "cp_nsrc"])
-def test_drawn_arrays_centroids_coincide(name):
-    m = arrays(sky130, devices(read_sizes(SIZING)))[name]
+@pytest.mark.parametrize("rows", [1, 2])
+def test_drawn_arrays_centroids_coincide(name, rows):
+    m = arrays(sky130, devices(read_sizes(SIZING)), {name: rows})[name]
     _, report = draw_matched(sky130, m)
     unit = Unit(m.a.kind, m.a.w_um / m.a.nf, m.a.l_um, 2)
     pattern = common_centroid("ABC"[:len(m.devices)], m.units_per_device, m.rows)
-    uw, uh = unit_size_nm(sky130, unit)
-    row_y, _ = row_heights(sky130, len(pattern), uh, placement(uw, uh).row_pitch_nm)
+    _, uh = unit_size_nm(sky130, unit)
+    row_y, _ = row_heights(sky130, len(pattern), uh, row_pitch_nm(uh))
     units = place(pattern, unit, row_y)
     assert report.pattern == pattern
     for other in "BC"[:len(m.devices) - 1]:
@@ -58,12 +63,12 @@ def test_drawn_arrays_centroids_coincide(name):
 
 
 def test_three_devices_two_rows_mirror():
-    assert common_centroid("ABC", 2, 2) == ("DDDDD", "DABCD", "DCBAD", "DDDDD")
+    assert common_centroid("ABC", 2, 2) == ("DABCD", "DCBAD")
 
 
 def test_three_devices_even_count_rows_are_palindromes():
     pattern = common_centroid("ABC", 4, 2)
-    for row in pattern[1:-1]:
+    for row in pattern:
         assert row == row[::-1]
     units = place(pattern)
     for other in "BC":
@@ -72,7 +77,7 @@ def test_three_devices_even_count_rows_are_palindromes():
 
 
 def test_three_devices_off_centre_is_seen():
-    units = place(("DDDDD", "DABCD", "DABCD", "DDDDD"))
+    units = place(("DABCD", "DABCD"))
     (ax, _), (cx, _) = centroid_nm(units, "A"), centroid_nm(units, "C")
     assert abs(ax - cx) > 5
 
@@ -84,43 +89,52 @@ def test_letters_that_are_not_devices_are_refused(letters):
 
 
 def test_unbalanced_arrangement_is_off_centre():
-    pattern = ("DDDDDD", "DAABBD", "DAABBD", "DDDDDD")
+    pattern = ("DAABBD", "DAABBD")
     assert frame_faults(pattern) == []
     assert centroid_offset_nm(place(pattern)) > 5
 
 
 def test_missing_end_dummy_is_a_frame_fault():
-    faults = frame_faults(("DDDDDD", "DABBAD", "DBAABB", "DDDDDD"))
+    faults = frame_faults(("DABBAD", "DBAABB"))
     assert any("lacks a dummy" in f for f in faults)
 
 
-def test_missing_top_dummy_row_is_a_frame_fault():
-    faults = frame_faults(("DDDDDD", "DABBAD", "DBAABD"))
-    assert any("top row" in f for f in faults)
+def test_missing_start_dummy_is_a_frame_fault():
+    faults = frame_faults(("BABBAD", "DBAABD"))
+    assert any("lacks a dummy" in f for f in faults)
 
 
-def test_missing_bottom_dummy_row_is_a_frame_fault():
-    faults = frame_faults(("DABBAD", "DBAABD", "DDDDDD"))
-    assert any("bottom row" in f for f in faults)
+def test_a_row_of_dummies_alone_is_a_frame_fault():
+    faults = frame_faults(("DABBAD", "DDDDDD"))
+    assert any("holds no device" in f for f in faults)
+
+
+def test_no_rows_is_a_frame_fault():
+    assert frame_faults(()) != []
 
 
 def test_rows_of_unequal_length_are_a_frame_fault():
-    faults = frame_faults(("DDDDDD", "DABBAD", "DBAAD", "DDDDDD"))
+    faults = frame_faults(("DABBAD", "DBAAD"))
     assert any("unequal length" in f for f in faults)
 
 
 def test_centroid_offset_is_symmetric():
-    a_left = centroid_offset_nm(place(("DDDDDD", "DAABBD", "DDDDDD")))
-    b_left = centroid_offset_nm(place(("DDDDDD", "DBBAAD", "DDDDDD")))
+    a_left = centroid_offset_nm(place(("DAABBD",)))
+    b_left = centroid_offset_nm(place(("DBBAAD",)))
     assert a_left > 5
     assert a_left == pytest.approx(b_left)
 
 
 def test_centroid_offset_is_symmetric_off_both_axes():
-    a_low = centroid_offset_nm(place(("DDDD", "DADD", "DDBD", "DDDD")))
-    b_low = centroid_offset_nm(place(("DDDD", "DBDD", "DDAD", "DDDD")))
+    a_low = centroid_offset_nm(place(("DADD", "DDBD")))
+    b_low = centroid_offset_nm(place(("DBDD", "DDAD")))
     assert a_low > 5
     assert a_low == pytest.approx(b_low)
+
+
+def test_cross_coupled_rows_are_centred_and_stacked_pairs_are_not():
+    assert centroid_offset_nm(place(("DABD", "DBAD"))) <= 5
+    assert centroid_offset_nm(place(("DAAD", "DBBD"))) > 5
 
 
 @pytest.mark.parametrize("units, rows", [(1, 1), (3, 2)])

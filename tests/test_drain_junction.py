@@ -11,7 +11,7 @@ import pytest
 
 from hoglet.kits import layout_rules
 from hoglet.layout.matched import draw_matched
-from hoglet.layout.pump import arrays
+from hoglet.layout.cells import arrays
 from hoglet.pump import devices, read_sizes
 
 CASE = Path(__file__).parent / "cases" / "drain_junction.sp"

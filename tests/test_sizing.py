@@ -152,13 +152,38 @@ def test_help_describes_the_specification(capsys):
         assert key in text, key
 
 
-@pytest.mark.parametrize("point", sorted(p.stem for p in (ROOT / "tests" / "cases").glob("grid_*.toml")))
-@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
-def test_every_grid_point_sizes_in_fingers_the_kit_draws(tmp_path, point, kit):
-    from hoglet.pump import devices
+GRID = sorted(p.stem for p in (ROOT / "tests" / "cases").glob("grid_*.toml"))
+SIZED: dict = {}
+
+
+def sized(point: str, kit: str):
+    """Each grid point sized once for the tests below."""
     from hoglet.spec import load
-    sp = load(ROOT / "tests" / "cases" / f"{point}.toml", ROOT)
-    z = sizing.size(sp, kit, TABLES)
+    if (point, kit) not in SIZED:
+        SIZED[(point, kit)] = sizing.size(load(ROOT / "tests" / "cases" / f"{point}.toml", ROOT), kit, TABLES)
+    return SIZED[(point, kit)]
+
+
+@pytest.mark.parametrize("point", GRID)
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_every_grid_point_sizes_in_fingers_the_kit_draws(point, kit):
+    from hoglet.pump import devices
+    z = sized(point, kit)
     w_min = sizing.MIN_SIZE_UM[kit]["nmos"][0]
     for d in devices(z.sizes):
-        assert w_min - 1e-9 <= d.w_um / d.nf <= sizing.FINGER_MAX_UM + 1e-9, (d.name, d.w_um, d.nf)
+        widest = sizing.RESERVOIR_FINGER_MAX_UM[kit] if d.name in ("CDARS", "CDBRS") else sizing.FINGER_MAX_UM
+        assert w_min - 1e-9 <= d.w_um / d.nf <= widest + 1e-9, (d.name, d.w_um, d.nf)
+
+
+@pytest.mark.parametrize("point", GRID)
+def test_the_area_estimate_is_the_drawn_block(point):
+    """The sizing's area comes from the generator's own floorplan; the block drawn from the record
+    lands within 10 % of it (in fact on it, unless a row had to be raised for its tracks)."""
+    from hoglet.kits import layout_rules
+    from hoglet.layout.floorplan import read_plan
+    from hoglet.layout.pump import draw_block
+    from hoglet.pump import devices
+    z = sized(point, "sky130")
+    _, report = draw_block(layout_rules("sky130"), devices(z.sizes), read_plan(z.area_um2["floorplan"]))
+    assert abs(report.area_um2 - z.area_um2["total"]) <= 0.1 * report.area_um2, (report.area_um2, z.area_um2["total"])
+    assert sum(z.area_um2["cells"].values()) + z.area_um2["between_cells"] == pytest.approx(z.area_um2["total"], abs=0.5)

@@ -90,8 +90,8 @@ XCDVBN VDD IBIAS VDD VDD sg13_lv_pmos w=8.12u l=2u ng=2
 XCDVBNC VSS VBNC VSS VSS sg13_lv_nmos w=7.82u l=2u ng=2
 XCDVBP VSS VBP VSS VSS sg13_lv_nmos w=7.82u l=2u ng=2
 XCDVBPC VSS VBPC VSS VSS sg13_lv_nmos w=7.82u l=2u ng=2
-XCDBR VDD BR VDD VDD sg13_lv_pmos w=40.62u l=2u ng=6
-XCDAR VSS AR VSS VSS sg13_lv_nmos w=39.06u l=2u ng=6
+XCDBR VDD BR VDD VDD sg13_lv_pmos w=8.12u l=2u ng=2
+XCDAR VSS AR VSS VSS sg13_lv_nmos w=7.82u l=2u ng=2
 XCDBRS VDD BRS VDD VDD sg13_lv_pmos w=130u l=2u ng=20
 XCDARS VSS ARS VSS VSS sg13_lv_nmos w=125.1u l=2u ng=18
 .ends chargepump

@@ -90,8 +90,8 @@ XCDVBN VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=13.16 L=2 nf=2
 XCDVBNC VSS VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=12.5 L=2 nf=2
 XCDVBP VSS VBP VSS VSS sky130_fd_pr__nfet_01v8 W=12.5 L=2 nf=2
 XCDVBPC VSS VBPC VSS VSS sky130_fd_pr__nfet_01v8 W=12.5 L=2 nf=2
-XCDBR VDD BR VDD VDD sky130_fd_pr__pfet_01v8 W=65.8 L=2 nf=10
-XCDAR VSS AR VSS VSS sky130_fd_pr__nfet_01v8 W=62.5 L=2 nf=10
-XCDBRS VDD BRS VDD VDD sky130_fd_pr__pfet_01v8 W=210.56 L=2 nf=32
-XCDARS VSS ARS VSS VSS sky130_fd_pr__nfet_01v8 W=199.8 L=2 nf=30
+XCDBR VDD BR VDD VDD sky130_fd_pr__pfet_01v8 W=13.16 L=2 nf=2
+XCDAR VSS AR VSS VSS sky130_fd_pr__nfet_01v8 W=12.5 L=2 nf=2
+XCDBRS VDD BRS VDD VDD sky130_fd_pr__pfet_01v8 W=210.32 L=2 nf=22
+XCDARS VSS ARS VSS VSS sky130_fd_pr__nfet_01v8 W=199.8 L=2 nf=20
 .ends chargepump

@@ -56,6 +56,8 @@ LAYERS: dict[str, Layer] = {l.name: l for l in (
     Layer("met3_label", 70, 5),
     Layer("via3", 70, 44),
     Layer("met4", 71, 20),
+    Layer("met4_pin", 71, 16),
+    Layer("met4_label", 71, 5),
 )}
 
 RULES: dict[str, Rule] = {r.name: r for r in (
@@ -119,7 +121,7 @@ SD_EXT_UM = 0.29        # licon.5c 0.06 + licon.1 0.17 + 0.06 to the gate (licon
 GATE_BAR_GAP_UM = 0.30  # diff edge to the poly bar that joins a unit's fingers (poly.4 0.075)
 GATE_BAR_H_UM = 0.33    # bar height: licon.1 0.17 + 2 x licon.8a 0.08
 RING_TAP_UM = 0.41      # guard-ring tap width: licon.1 + 2 x licon.7
-RING_GAP_UM = 0.70      # device diff to guard-ring tap
+RING_GAP_UM = 0.40      # device diff to guard-ring tap (difftap.3 0.27, implants 0.125 each)
 RING_METAL_UM = 0.33    # li and met1 on the ring
 BUS_UM = 0.30           # met1 bus width
 STRAP_UM = 0.40         # met2 strap width (via.1a 0.15 + 2 x m2.5 0.085 = 0.32 at least)

@@ -1,27 +1,28 @@
 """Plain devices in guarded cells. A column is a stack of units, of one device or several; each
 unit has its source on a met1 lane below the diffusion (li run down from the source columns), its
 drain on a lane over the diffusion and its gate on a lane over the poly bar. One met2 strap a net
-joins the column's lanes of that net and runs down past the cell's ring to the pin edge, where
-the channel picks it up. A lowest source on the ring's own net is tied to the ring on li instead.
+joins the column's lanes of that net; a strap of a net that leaves the column runs the whole height
+inside the ring, where the block's tracks on met3 reach it. A lowest source on the ring's own net
+is tied to the ring on li instead.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
+from functools import cache
 
 from hoglet.design import Mos
 from hoglet.grid import GRID_NM, on_grid_nm
 from hoglet.layout.draw import DrawError, Drawing
-from hoglet.layout.matched import Pin
+from hoglet.layout.matched import Pin, ring_pin
 from hoglet.layout.mos import Unit, draw_unit, nm, unit_size_nm
 from hoglet.layout.ring import draw_ring
 
 LANE_NM = 330              # met1 lane: mcon 0.17 with 0.08 each side
 S_LANE_NM = (-580, -250)   # source lane and li bar, from the diffusion's bottom edge
 UNIT_GAP_NM = 300          # gate lane of one unit to the source lane of the next
-COLUMN_GAP_NM = 500
-STRAP_PITCH_NM = 700       # met3 pads of the channel's lower row need 0.4 + 0.3
-LANE_CLEAR_NM = 400        # lanes to the ring's tap
-PIN_DROP_NM = 500          # ring's outer edge to the pin edge
+COLUMN_GAP_NM = 300        # difftap.3 0.27 between the widest units of neighbouring columns
+STRAP_PITCH_NM = 560       # m2.2 0.14 between straps, rounded up
+LANE_CLEAR_NM = 300        # lanes to the ring's tap
 LATCHUP_SPAN_NM = 28000    # every diffusion within 14 um of the ring
 
 
@@ -32,8 +33,8 @@ class Part:
     outer: str = "s"           # the terminal on the unit's end columns; "d" keeps a source node inside
 
     def __post_init__(self) -> None:
-        if sum(self.fingers) != self.mos.nf or min(self.fingers) < 1:
-            raise DrawError(f"{self.mos.name}: units of {self.fingers} fingers do not make nf = {self.mos.nf}")
+        if sum(self.fingers) > self.mos.nf or min(self.fingers) < 1:
+            raise DrawError(f"{self.mos.name}: units of {self.fingers} fingers are more than nf = {self.mos.nf}")
         if self.outer not in ("s", "d"):
             raise DrawError(f"{self.mos.name}: outer terminal {self.outer!r} is neither s nor d")
 
@@ -77,14 +78,15 @@ class Strap:
     x0: int
     x1: int
     y0: int          # lowest via
-    to_pin: bool     # runs on to the pin edge
+    y1: int          # highest via
+    to_pin: bool     # may leave the column
 
 
 @dataclass(frozen=True)
 class DrawnCell:
     drawing: Drawing
     pins: tuple[Pin, ...]
-    pin_y: int
+    inner: tuple[int, int, int, int]   # the ring tap's inner edge, nm
 
 
 def lane_nets(col: Column) -> list[tuple[str, str, str]]:
@@ -96,6 +98,7 @@ def tied(col: Column, well: str) -> bool:
     return col.parts[0].end == well
 
 
+@cache
 def strapped(col: Column, well: str) -> list[str]:
     """The column's nets that need a strap: all but a ring-tied net seen only on the lowest lane."""
     lanes = [n for unit in lane_nets(col) for n in unit]
@@ -105,26 +108,30 @@ def strapped(col: Column, well: str) -> list[str]:
     return out
 
 
+@cache
 def unit_width_nm(kit, part: Part, fingers: int) -> int:
     return unit_size_nm(kit, Unit(part.mos.kind, finger_um(part.mos), part.mos.l_um, fingers))[0]
 
 
+@cache
 def column_width_nm(kit, col: Column, well: str) -> int:
     unit_w = max(unit_width_nm(kit, p, f) for p in col.parts for f in p.fingers)
     straps = len(strapped(col, well)) * STRAP_PITCH_NM - STRAP_PITCH_NM + on_grid_nm(kit.STRAP_UM)
-    return max(unit_w, straps + 200)
+    return max(unit_w, straps)
 
 
 def finger_um(mos: Mos) -> float:
     return round(mos.w_um / mos.nf, 6)
 
 
+@cache
 def unit_height_nm(kit, mos: Mos) -> int:
     """Source lane bottom to gate lane top."""
     bar = on_grid_nm(kit.GATE_BAR_GAP_UM) + on_grid_nm(kit.GATE_BAR_H_UM)
     return -S_LANE_NM[0] + on_grid_nm(finger_um(mos)) + bar
 
 
+@cache
 def column_height_nm(kit, col: Column) -> int:
     """Lowest source lane bottom to highest gate lane top."""
     return sum(len(p.fingers) * (unit_height_nm(kit, p.mos) + UNIT_GAP_NM) for p in col.parts) - UNIT_GAP_NM
@@ -190,15 +197,83 @@ def draw_column(d: Drawing, kit, col: Column, x0: int, well: str) -> tuple[list[
         cx = x + strap_w // 2
         for y in ys:
             d.rect("via", cx - via // 2, y - via // 2, cx + via // 2, y + via // 2)
-        d.rect("met2", x, min(ys) - LANE_NM // 2, x + strap_w, max(ys) + LANE_NM // 2)
-        straps.append(Strap(net, x, x + strap_w, min(ys), not (net == well and tie is not None)))
+        straps.append(Strap(net, x, x + strap_w, min(ys), max(ys), not (net == well and tie is not None)))
     return straps, tie
 
 
-def draw_cell(kit, plan: CellPlan) -> DrawnCell:
-    """The plan's columns side by side inside one tap ring, straps run down to the pin edge."""
+@cache
+def diff_box(kit, plan: CellPlan) -> tuple[int, int, int, int]:
+    """The bounding box of the plan's diffusion as draw_column places it, columns from x = 0."""
+    x, left, right, top = 0, None, None, 0
+    for col in plan.columns:
+        width = column_width_nm(kit, col, plan.well)
+        uy = -S_LANE_NM[0]
+        for part in col.parts:
+            w = on_grid_nm(finger_um(part.mos))
+            bar = on_grid_nm(kit.GATE_BAR_GAP_UM) + on_grid_nm(kit.GATE_BAR_H_UM)
+            for f in part.fingers:
+                uw = unit_width_nm(kit, part, f)
+                ux = x + (width - uw) // 2 // GRID_NM * GRID_NM
+                left = ux if left is None else min(left, ux)
+                right = ux + uw if right is None else max(right, ux + uw)
+                top = max(top, uy + w)
+                uy = uy + w + bar + UNIT_GAP_NM - S_LANE_NM[0]
+        x += width + COLUMN_GAP_NM
+    return left, -S_LANE_NM[0], right, top
+
+
+@cache
+def ring_inner(kit, plan: CellPlan, inner_height_nm: int = 0) -> tuple[int, int, int, int]:
+    """The ring tap's inner edge round the plan's columns, at least inner_height_nm high."""
+    if not plan.columns:
+        raise DrawError(f"{plan.name}: no columns to draw")
+    x_end = sum(column_width_nm(kit, c, plan.well) for c in plan.columns) + COLUMN_GAP_NM * (len(plan.columns) - 1)
+    top = max(column_height_nm(kit, col) for col in plan.columns)
+    gap = on_grid_nm(kit.RING_GAP_UM)
+    dl, db_, dr, dt = diff_box(kit, plan)
+    y0 = min(-LANE_CLEAR_NM, db_ - gap)
+    return (min(-LANE_CLEAR_NM, dl - gap), y0, max(x_end + LANE_CLEAR_NM, dr + gap),
+            max(top + LANE_CLEAR_NM, dt + gap, y0 + inner_height_nm))
+
+
+@cache
+def cell_box(kit, plan: CellPlan, inner_height_nm: int = 0) -> tuple[int, int, int, int]:
+    """The drawn cell's bounding box: the ring's tap, and round it the n-well of a PMOS cell or
+    the p-tap's implant of an NMOS one."""
+    x0, y0, x1, y1 = ring_inner(kit, plan, inner_height_nm)
+    grow = on_grid_nm(kit.RING_TAP_UM) + (nm(kit, "difftap.10") if plan.kind == "pmos" else nm(kit, "nsd.5a"))
+    return x0 - grow, y0 - grow, x1 + grow, y1 + grow
+
+
+@cache
+def plan_pins(kit, plan: CellPlan, inner_height_nm: int = 0) -> tuple[Pin, ...]:
+    """The straps draw_cell would bring out of the plan, the ring's own among them."""
+    inner = ring_inner(kit, plan, inner_height_nm)
+    strap_w = on_grid_nm(kit.STRAP_UM)
+    pins, x = [], 0
+    for col in plan.columns:
+        width = column_width_nm(kit, col, plan.well)
+        net_list = strapped(col, plan.well)
+        span = (len(net_list) - 1) * STRAP_PITCH_NM + strap_w
+        sx = x + (width - span) // 2 // GRID_NM * GRID_NM
+        tie = tied(col, plan.well)
+        for i, net in enumerate(net_list):
+            if not (net == plan.well and tie) and net not in plan.local:
+                pins.append(Pin(net, sx + i * STRAP_PITCH_NM, sx + i * STRAP_PITCH_NM + strap_w, inner[1], inner[3]))
+        x += width + COLUMN_GAP_NM
+    tap, m1 = on_grid_nm(kit.RING_TAP_UM), on_grid_nm(kit.RING_METAL_UM)
+    cx = inner[0] - tap + (tap - m1) // 2 + m1 // 2
+    pins.append(Pin(plan.well, cx - strap_w // 2, cx + strap_w // 2, inner[1], inner[3]))
+    return tuple(sorted(pins, key=lambda p: p.x0))
+
+
+def draw_cell(kit, plan: CellPlan, inner_height_nm: int = 0) -> DrawnCell:
+    """The plan's columns side by side inside one tap ring, at least inner_height_nm high inside;
+    every strap that may leave its column runs the whole height inside the ring."""
     if plan.kind not in ("nmos", "pmos"):
         raise DrawError(f"{plan.name}: kind {plan.kind!r} is neither nmos nor pmos")
+    if not plan.columns:
+        raise DrawError(f"{plan.name}: no columns to draw")
     d = Drawing.new(plan.name, kit)
     straps: list[Strap] = []
     ties = []
@@ -212,16 +287,14 @@ def draw_cell(kit, plan: CellPlan) -> DrawnCell:
         if tie:
             ties.append(tie)
         x += column_width_nm(kit, col, plan.well) + COLUMN_GAP_NM
-    x_end = x - COLUMN_GAP_NM
-    top = max(column_height_nm(kit, col) for col in plan.columns)
 
-    gap = on_grid_nm(kit.RING_GAP_UM)
     diff = d.merged("diff").bbox()
+    if (diff.left, diff.bottom, diff.right, diff.top) != diff_box(kit, plan):
+        raise DrawError(f"{plan.name}: diffusion drawn at {diff} where the plan puts it at {diff_box(kit, plan)}")
     imp = nm(kit, "nsd.5a")
     d.rect("psdm" if plan.kind == "pmos" else "nsdm", diff.left - imp, diff.bottom - imp,
            diff.right + imp, diff.top + imp)
-    inner = (min(-LANE_CLEAR_NM, diff.left - gap), min(-LANE_CLEAR_NM, diff.bottom - gap),
-             max(x_end + LANE_CLEAR_NM, diff.right + gap), max(top + LANE_CLEAR_NM, diff.top + gap))
+    inner = ring_inner(kit, plan, inner_height_nm)
     if min(inner[2] - inner[0], inner[3] - inner[1]) > LATCHUP_SPAN_NM:
         raise DrawError(f"{plan.name}: {inner[2] - inner[0]} x {inner[3] - inner[1]} nm inside its ring "
                         f"puts a diffusion over {LATCHUP_SPAN_NM // 2000} um from a tap")
@@ -230,7 +303,6 @@ def draw_cell(kit, plan: CellPlan) -> DrawnCell:
         w = nm(kit, "difftap.10")
         ox0, oy0, ox1, oy1 = ring.outer
         d.rect("nwell", ox0 - w, oy0 - w, ox1 + w, oy1 + w)
-    pin_y = ring.outer[1] - PIN_DROP_NM
 
     # ring-tied source bars: li down onto the ring's li
     for x0, x1 in ties:
@@ -239,12 +311,15 @@ def draw_cell(kit, plan: CellPlan) -> DrawnCell:
     pins = []
     for s in straps:
         if s.to_pin and s.net not in plan.local:
-            d.rect("met2", s.x0, pin_y, s.x1, s.y0)
-            pins.append(Pin(s.net, s.x0, s.x1))
-    via, strap_w = nm(kit, "via.1a"), on_grid_nm(kit.STRAP_UM)
-    m1 = on_grid_nm(kit.RING_METAL_UM)
-    cx, cy = ring.metal[0] + m1 // 2, ring.metal[1] + m1 // 2
-    d.rect("via", cx - via // 2, cy - via // 2, cx + via // 2, cy + via // 2)
-    d.rect("met2", cx - strap_w // 2, pin_y, cx + strap_w // 2, cy + strap_w // 2)
-    pins.append(Pin(plan.well, cx - strap_w // 2, cx + strap_w // 2))
-    return DrawnCell(d, tuple(sorted(pins, key=lambda p: p.x0)), pin_y)
+            d.rect("met2", s.x0, inner[1], s.x1, inner[3])
+            pins.append(Pin(s.net, s.x0, s.x1, inner[1], inner[3]))
+        else:
+            d.rect("met2", s.x0, s.y0 - LANE_NM // 2, s.x1, s.y1 + LANE_NM // 2)
+    pins.append(ring_pin(d, kit, ring, plan.well))
+    pins = sorted(pins, key=lambda p: p.x0)
+    if tuple(pins) != plan_pins(kit, plan, inner_height_nm):
+        raise DrawError(f"{plan.name}: straps drawn where the plan does not put them")
+    bbox = d.cell.bbox()
+    if (bbox.left, bbox.bottom, bbox.right, bbox.top) != cell_box(kit, plan, inner_height_nm):
+        raise DrawError(f"{plan.name}: drawn over {bbox} where the plan puts it in {cell_box(kit, plan, inner_height_nm)}")
+    return DrawnCell(d, tuple(pins), inner)

@@ -14,7 +14,7 @@ from hoglet.kits import KitError, layout_rules
 
 RAILS = {"n": "VDD", "p": "VSS"}
 STACK = ("tap", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
-LABELS = {"met1_label": "met1", "met2_label": "met2", "met3_label": "met3"}
+LABELS = {"met1_label": "met1", "met2_label": "met2", "met3_label": "met3", "met4_label": "met4"}
 
 
 class RingCheckError(RuntimeError):
@@ -94,7 +94,7 @@ def check(path: Path, kit, well_nets: tuple[str, ...] = ()) -> list[str]:
 
 
 def _extract(layout: db.Layout, top: db.Cell, kit) -> tuple[db.LayoutToNetlist, dict]:
-    """Tap up to met4, joined through their cuts, named by the labels on met1 to met3."""
+    """Tap up to met4, joined through their cuts, named by the labels on met1 to met4."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {}
     for name in STACK:

@@ -1,10 +1,11 @@
 """A current source and its twins as one guarded common-centroid cell (cp_psrc, cp_nsrc).
 
-The pattern's units sit on a regular grid. Each active row has met1 buses over the diffusion for
-every device's source and drain and one over the poly bars for the gate; met2 straps at the left
-(sources, gate) and right (drains) join the rows and run down past the ring to the cell's pin
-edge, where the block's channel picks them up. Dummies are tied on li to the guard ring. The drain
-buses span only the units that need them, since node A (B) capacitance is the pump's central budget.
+The pattern's two-finger units sit in rows, a one-finger dummy at each row end. Each row has met1
+buses over the diffusion for every device's source and drain and one over the poly bars for the
+gate; met2 straps at the left (sources, gate) and right (drains) join the rows and run the whole
+height inside the ring, where the block's tracks on met3 reach them anywhere. Dummies are tied on
+li to the guard ring. The drain buses span only the units that need them, since node A (B)
+capacitance is the pump's central budget.
 """
 from __future__ import annotations
 
@@ -12,24 +13,31 @@ from dataclasses import dataclass
 
 from hoglet.design import Matched
 from hoglet.grid import GRID_NM, on_grid_nm
-from hoglet.layout.array import (PatternError, centroid_nm, common_centroid, frame_faults,
-                                 placement)
+from hoglet.layout.array import PatternError, centroid_nm, common_centroid, frame_faults
 from hoglet.layout.draw import Drawing
-from hoglet.layout.mos import Unit, draw_unit, nm, unit_size_nm
+from hoglet.layout.mos import PlacedUnit, Unit, draw_unit, nm, unit_size_nm
 from hoglet.layout.ring import draw_ring, draw_tap_strip
 
 STRAP_PITCH_NM = 800
-STRAP_CLEAR_NM = 1000     # array edge to the nearest strap
-RING_CLEAR_NM = 600       # outermost strap to the ring's tap
-PIN_DROP_NM = 500         # ring's outer edge to the pin edge below it
+STRAP_CLEAR_NM = 500      # array edge to the nearest strap
+RING_CLEAR_NM = 400       # outermost strap to the ring's tap
+UNIT_GAP_NM = 300         # diffusion to diffusion along a row (difftap.3 0.27)
+ROW_GAP_NM = 1400         # room above a row for its poly-bar pads and below it for a dummy's li comb
+EDGE_NM = 800             # ring's tap to the bottom row's diffusion, and to the top row's pads
 LETTERS = "ABC"
 
 
 @dataclass(frozen=True)
 class Pin:
+    """A met2 strap that the block's tracks may reach anywhere between y0 and y1."""
     net: str
     x0: int
     x1: int
+    y0: int = 0
+    y1: int = 0
+
+    def moved(self, dx: int, dy: int) -> "Pin":
+        return Pin(self.net, self.x0 + dx, self.x1 + dx, self.y0 + dy, self.y1 + dy)
 
 
 @dataclass(frozen=True)
@@ -41,15 +49,40 @@ class ArrayReport:
     centroid_offset_nm: float
     drain_area_um2: float       # drain diffusion of the output device (node A or B)
     drain_perimeter_um: float   # its perimeter, gate edges left out
-    pins: tuple[Pin, ...]       # met2 straps ending at the pin edge
-    pin_y: int                  # nm
+    pins: tuple[Pin, ...]       # met2 straps, the ring's own among them
+    inner: tuple[int, int, int, int]   # the ring tap's inner edge, nm
+    well: str = ""              # the n-well's net; empty for an NMOS array
 
     @property
     def area_um2(self) -> float:
         return self.width_um * self.height_um
 
 
-def draw_matched(kit, m: Matched) -> tuple[Drawing, ArrayReport]:
+def column_x_nm(pattern: tuple[str, ...], unit_w_nm: int, dummy_w_nm: int) -> list[int]:
+    """Left edge of each column of the pattern: units and end dummies, UNIT_GAP_NM apart."""
+    x, out = 0, []
+    for ch in pattern[0]:
+        out.append(x)
+        x += (dummy_w_nm if ch == "D" else unit_w_nm) + UNIT_GAP_NM
+    return out
+
+
+def row_pitch_nm(unit_h_nm: int) -> int:
+    return unit_h_nm + ROW_GAP_NM
+
+
+def place_units(d: Drawing, kit, pattern: tuple[str, ...], unit: Unit, row_y: list[int],
+                li_down: int = 0) -> list[PlacedUnit]:
+    """Every unit of the pattern, active units of `unit` and one-finger dummies at the row ends."""
+    dummy = Unit(unit.kind, unit.w_finger_um, unit.l_um, 1)
+    xs = column_x_nm(pattern, unit_size_nm(kit, unit)[0], unit_size_nm(kit, dummy)[0])
+    return [draw_unit(d, kit, dummy if ch == "D" else unit, xs[c], row_y[r], ch, 0 if ch == "D" else li_down)
+            for r, row in enumerate(pattern) for c, ch in enumerate(row)]
+
+
+def draw_matched(kit, m: Matched, inner_height_nm: int = 0) -> tuple[Drawing, ArrayReport]:
+    """The array in its ring; the ring's inside is at least inner_height_nm high, so the cell can
+    stand in a row of taller cells with its straps the row's height."""
     devs = m.devices
     a = devs[0]
     letters = LETTERS[:len(devs)]
@@ -66,18 +99,14 @@ def draw_matched(kit, m: Matched) -> tuple[Drawing, ArrayReport]:
     # columns run on
     lane_pitch = bus_w + nm(kit, "m1.2")
     chan = max(0, lanes * lane_pitch - uh + GRID_NM - 1) // GRID_NM * GRID_NM
-    pl = placement(uw, uh + chan)
-    slots, strips = row_heights(kit, len(pattern), uh + chan, pl.row_pitch_nm)
+    slots, strips = row_heights(kit, len(pattern), uh + chan, row_pitch_nm(uh + chan))
     row_y = [y + chan for y in slots]
-    units = []
-    for r, row in enumerate(pattern):
-        for c, ch in enumerate(row):
-            units.append(draw_unit(d, kit, unit, c * pl.col_pitch_nm, row_y[r], ch, chan))
+    units = place_units(d, kit, pattern, unit, row_y, chan)
     offset = max(_distance(centroid_nm(units, "A"), centroid_nm(units, x)) for x in letters[1:])
     if offset > GRID_NM:
         raise PatternError(f"{m.cell}: centroids differ by {offset:.1f} nm")
-    ncols = len(pattern[0])
-    x_lo, x_hi = 0, (ncols - 1) * pl.col_pitch_nm + uw
+    x_lo = min(u.diff[0] for u in units)
+    x_hi = max(u.diff[2] for u in units)
 
     left = [x.s for x in devs] + [a.g]
     right = [x.d for x in devs]
@@ -93,9 +122,7 @@ def draw_matched(kit, m: Matched) -> tuple[Drawing, ArrayReport]:
     ct = nm(kit, "ct.1")
     via = nm(kit, "via.1a")
     gap = on_grid_nm(kit.GATE_BAR_GAP_UM)
-    y_hi = None
-    for r in range(1, len(pattern) - 1):
-        y0 = row_y[r]
+    for y0 in row_y:
         row_units = [u for u in units if u.diff[1] == y0]
         nets = {}
         for letter, x in zip(letters, devs):
@@ -115,29 +142,24 @@ def draw_matched(kit, m: Matched) -> tuple[Drawing, ArrayReport]:
                 start = px0 + ((px1 - px0 - ct - (n - 1) * 360) // 2) // GRID_NM * GRID_NM
                 xs += [start + i * 360 + ct // 2 for i in range(n)]
         _bus(d, a.g, yc, bus_w, xs, straps[a.g], ct, via)
-        y_hi = yc + bus_w // 2
 
     # guard ring clear of the straps, the dummies' li combs and the top row's poly-bar pads
     xs_all = [x for s in straps.values() for x in s]
-    top_y0 = row_y[-1]
-    inner = (min(xs_all) - RING_CLEAR_NM, -900, max(xs_all) + RING_CLEAR_NM, top_y0 + uh + 900)
+    top = max(row_y[-1] + uh + EDGE_NM, -EDGE_NM + inner_height_nm)
+    inner = (min(xs_all) - RING_CLEAR_NM, -EDGE_NM, max(xs_all) + RING_CLEAR_NM, top)
     ring = draw_ring(d, kit, inner, "n" if a.kind == "pmos" else "p")
     rail = a.b
-    pin_y = ring.outer[1] - PIN_DROP_NM
 
-    # straps down to the pin edge; the ring's own strap from its bottom-left corner
+    # straps the whole height inside the ring, labelled at the top for the cell's own checks
     pins = []
     for net, (sx0, sx1) in straps.items():
-        d.rect("met2", sx0, pin_y, sx1, y_hi)
-        d.rect("met2_pin", sx0, y_hi - strap_w, sx1, y_hi)
-        d.label("met2_label", net, (sx0 + sx1) // 2, y_hi - strap_w // 2)
-        pins.append(Pin(net, sx0, sx1))
+        d.rect("met2", sx0, inner[1], sx1, inner[3])
+        d.rect("met2_pin", sx0, inner[3] - strap_w, sx1, inner[3])
+        d.label("met2_label", net, (sx0 + sx1) // 2, inner[3] - strap_w // 2)
+        pins.append(Pin(net, sx0, sx1, inner[1], inner[3]))
+    pins.append(ring_pin(d, kit, ring, rail))
     mx0, my0, mx1, _ = ring.metal
     m1 = on_grid_nm(kit.RING_METAL_UM)
-    cx, cy = mx0 + m1 // 2, my0 + m1 // 2
-    d.rect("via", cx - via // 2, cy - via // 2, cx + via // 2, cy + via // 2)
-    d.rect("met2", cx - strap_w // 2, pin_y, cx + strap_w // 2, cy + strap_w // 2)
-    pins.append(Pin(rail, cx - strap_w // 2, cx + strap_w // 2))
     d.rect("met1_pin", mx0, my0, mx1, my0 + m1)
     d.label("met1_label", rail, (mx0 + mx1) // 2, my0 + m1 // 2)
 
@@ -145,17 +167,16 @@ def draw_matched(kit, m: Matched) -> tuple[Drawing, ArrayReport]:
     for y in strips:
         draw_tap_strip(d, kit, inner[0] + 400, inner[2] - 400, y, ring.tap, ring.metal[0], ring.metal[2])
 
-    # dummies to the ring on li: end dummies outwards, dummy rows from side to side
+    # end dummies to the ring on li
     lic_diff = nm(kit, "licon.5c")
     li_x0, li_x1 = ring.metal[0], ring.metal[2]
     for u in units:
         if u.device != "D":
             continue
         cy0, cy1 = u.comb_y
-        whole_row = all(v.device == "D" for v in units if v.diff[1] == u.diff[1])
-        if whole_row or u.diff[0] == x_lo:
+        if u.diff[0] == x_lo:
             d.rect("li", li_x0, cy0, u.diff[0] + lic_diff + 10, cy1)
-        if whole_row or u.diff[2] == x_hi:
+        if u.diff[2] == x_hi:
             d.rect("li", u.diff[2] - lic_diff - 10, cy0, li_x1, cy1)
 
     # implants and well
@@ -171,26 +192,45 @@ def draw_matched(kit, m: Matched) -> tuple[Drawing, ArrayReport]:
     sd = on_grid_nm(kit.SD_EXT_UM)
     n_drain = m.units_per_device
     report = ArrayReport(m.cell, pattern, bbox.width() / 1000, bbox.height() / 1000, offset,
-                         n_drain * sd * uh / 1e6, n_drain * 2 * sd / 1000, tuple(pins), pin_y)
+                         n_drain * sd * uh / 1e6, n_drain * 2 * sd / 1000, tuple(pins), inner,
+                         rail if a.kind == "pmos" else "")
     return d, report
+
+
+def ring_pin(d: Drawing, kit, ring, net: str) -> Pin:
+    """The ring's own net: a met2 strap over the ring's left side, joined at both corners."""
+    via, strap_w = nm(kit, "via.1a"), on_grid_nm(kit.STRAP_UM)
+    m1 = on_grid_nm(kit.RING_METAL_UM)
+    mx0, my0, _, my1 = ring.metal
+    cx = mx0 + m1 // 2
+    for cy in (my0 + m1 // 2, my1 - m1 // 2):
+        d.rect("via", cx - via // 2, cy - via // 2, cx + via // 2, cy + via // 2)
+    d.rect("met2", cx - strap_w // 2, my0, cx + strap_w // 2, my1)
+    return Pin(net, cx - strap_w // 2, cx + strap_w // 2, ring.inner[1], ring.inner[3])
 
 
 def _distance(p: tuple[float, float], q: tuple[float, float]) -> float:
     return ((p[0] - q[0]) ** 2 + (p[1] - q[1]) ** 2) ** 0.5
 
 
-def best_rows(kit, m_rows: tuple[int, ...], make) -> int:
+def best_rows(kit, m_rows: tuple[int, ...], make, height_nm: int = 0) -> int:
     """Of the row counts that give a common-centroid pattern, the one whose drawn array is nearest
-    to square; `make(rows)` builds the Matched for a row count."""
+    to square, or with height_nm the least area among those no taller; `make(rows)` builds the
+    Matched for a row count."""
     shapes = []
     for rows in m_rows:
         try:
             _, rep = draw_matched(kit, make(rows))
         except PatternError:
             continue
-        shapes.append((max(rep.width_um, rep.height_um) / min(rep.width_um, rep.height_um), rows))
+        if height_nm:
+            if rep.height_um * 1000 <= height_nm:
+                shapes.append((rep.width_um, rows))
+        else:
+            shapes.append((max(rep.width_um, rep.height_um) / min(rep.width_um, rep.height_um), rows))
     if not shapes:
-        raise PatternError(f"no row count of {m_rows} gives a common-centroid array")
+        raise PatternError(f"no row count of {m_rows} gives a common-centroid array"
+                           + (f" within {height_nm / 1000:g} um" if height_nm else ""))
     return min(shapes)[1]
 
 
@@ -202,10 +242,10 @@ def row_heights(kit, rows: int, uh: int, pitch: int) -> tuple[list[int], list[in
     strip_gap = pitch + 540
     y = [0]
     strips = []
-    last_tap = -900                          # the ring's inner edge below the first row
+    last_tap = -EDGE_NM                      # the ring's inner edge below the first row
     for r in range(1, rows):
         plain = y[-1] + pitch
-        ahead = plain + uh + (800 if r < rows - 1 else 900)
+        ahead = plain + uh + (800 if r < rows - 1 else EDGE_NM)
         if ahead - last_tap > span:
             strips.append(y[-1] + uh + 800)
             last_tap = strips[-1] + on_grid_nm(kit.RING_TAP_UM)

@@ -1,9 +1,6 @@
-"""The whole `chargepump` cell, flat: a row of guarded cells over the routing channel over another.
-
-The upper row starts with the up side (PMOS logic, switches, the MP array, cascodes), the lower
-row with the down side, so the arrays sit one over the other with their switches and cascodes
-beside them and nodes A and B stay short. The bias, buffer, kick capacitors, decoupling and
-reservoirs follow in whichever row is shorter, widest first. No cell is taller than the arrays.
+"""The whole `chargepump` cell, flat: the floorplan's rows of guarded cells (hoglet.layout.floorplan),
+drawn and wired over the cells (hoglet.layout.route). Of the floorplans of least estimated area, the
+least once wired is drawn; a row whose band cannot hold its tracks is drawn again taller.
 """
 from __future__ import annotations
 
@@ -12,50 +9,22 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from hoglet.design import Matched, Mos, source_arrays
+from hoglet.design import Mos
 from hoglet.layout import route
-from hoglet.layout.device import (COLUMN_GAP_NM, CellPlan, Column, DrawnCell, Part, column_height_nm,
-                                  column_width_nm, draw_cell, split)
+from hoglet.layout.cells import FILLS, GROUPS, Built, Cells, arrange, arrays, local_nets
 from hoglet.layout.draw import DrawError, Drawing
-from hoglet.layout.matched import ArrayReport, Pin, best_rows, draw_matched
+from hoglet.layout.floorplan import TEMPLATES, Floorplan, floorplans
+from hoglet.layout.matched import ArrayReport
 from hoglet.pump import PORTS
 
-CELL_GAP_NM = 1500        # n-wells of different nets 1.27 apart
-CELL_OVERHEAD_NM = 2500   # a cell's ring, lane clearance, n-well and pin drop round its columns
-ARRAY_ROWS = (1, 2, 3, 4, 6)
+TRIED = 6                 # floorplans drawn and wired, of the least estimated area
 SKIP = ("met1_pin", "met1_label", "met2_pin", "met2_label", "li_label")
-
-LOGIC = ("IU", "ID", "IU1", "IU2", "ID1", "ID2", "IUS1", "IUS2", "IUK", "IDS1", "IDS2", "IDS3", "IDK")
-UPPER = (
-    ("logic_p", "VDD", tuple(f"M{g}P" for g in LOGIC) + ("MNAUP1", "MNAUP2", "MNODP1", "MNODP2")),
-    ("switch_p", "VDD", ("SP", "SPR", "MGPU", "MGPP", "MGNP", "SW1P", "SW2P", "SPCU")),
-    ("cp_psrc", "", ()),
-    ("cascode_p", "VDD", ("MPC", "MPCR")),
-)
-LOWER = (
-    ("logic_n", "VSS", tuple(f"M{g}N" for g in LOGIC) + ("MNAUN1", "MNAUN2", "MNODN1", "MNODN2")),
-    ("switch_n", "VSS", ("SN", "SNR", "SNI", "MGPN", "MGND", "MGNN", "SW1N", "SW2N", "SPCD")),
-    ("cp_nsrc", "", ()),
-    ("cascode_n", "VSS", ("MNC", "MNCR", "MNCI")),
-)
-SHARED = (
-    ("bias_p", "VDD", ("MBPS", "MBPC", "MPKS", "MPCD", "MBT2", "MBP1", "MBP2", "MBL1", "MBL2")),
-    ("bias_n", "VSS", ("MBNC", "MBNS", "MNKS", "MNCD", "MBT1", "MBN1", "MBN2", "MBL3", "MBL4")),
-    ("kick_up", "UPK", ("CKP", "CKPC")),
-    ("kick_dn", "DNK", ("CKN", "CKNC")),
-    ("decap_p", "VDD", ("CDVBN", "CDBR")),
-    ("decap_n", "VSS", ("CDVBNC", "CDVBP", "CDVBPC", "CDAR")),
-    ("reservoir_p", "VDD", ("CDBRS",)),
-    ("reservoir_n", "VSS", ("CDARS",)),
-)
-# the cascodes' sources are nodes A and B: their shared inner columns, the outputs outside
-INNER_SOURCE = ("MPC", "MNC")
 
 
 @dataclass(frozen=True)
 class Placed:
     name: str
-    row: str                   # "upper" or "lower"
+    row: str
     box: tuple[int, int, int, int]   # nm, in the block
 
     @property
@@ -69,71 +38,97 @@ class BlockReport:
     width_um: float
     height_um: float
     cells: tuple[Placed, ...]
-    tracks: int
-    channel_um2: float
+    tracks: tuple[tuple[str, int, int], ...]    # row, tracks used, tracks the band holds
     arrays: tuple[ArrayReport, ...]
+    plan: Floorplan
 
     @property
     def area_um2(self) -> float:
         return self.width_um * self.height_um
 
-
-def part(kit, mos: Mos, well: str, height_nm: int) -> Part:
-    """The device's stacking alone: the narrowest column no taller than height_nm, fewest units
-    on a tie. A cascode keeps two fingers a unit so its source columns stay shared."""
-    outer = "d" if mos.name in INNER_SOURCE else "s"
-    best = None
-    for units in range(1, mos.nf + 1):
-        if outer == "d" and mos.nf % (2 * units):
-            continue
-        p = split(mos, units, outer)
-        col = Column((p,))
-        if column_height_nm(kit, col) > height_nm and units > 1:
-            break
-        width = column_width_nm(kit, col, well)
-        if best is None or width < best[0]:
-            best = (width, p)
-    return best[1]
+    @property
+    def array_rows(self) -> tuple[tuple[str, int], ...]:
+        return self.plan.array_rows
 
 
-def pack(kit, parts: list[Part], well: str, height_nm: int) -> tuple[Column, ...]:
-    """Parts stacked into columns no taller than height_nm: widest first, each on the column it
-    widens least, or on a column of its own where stacking would cost more than standing beside.
-    A part whose source is the ring's net goes to the bottom, where it ties to the ring."""
-    def width(ps: list[Part]) -> int:
-        return column_width_nm(kit, Column(tuple(ps)), well)
-
-    cols: list[list[Part]] = []
-    for p in sorted(parts, key=lambda p: (-width([p]), p.mos.name)):
-        alone = width([p]) + COLUMN_GAP_NM
-        best = None
-        for i, c in enumerate(cols):
-            trial = _bottom_tied(c + [p], well)
-            if column_height_nm(kit, Column(tuple(trial))) > height_nm:
-                continue
-            grow = width(trial) - width(c)
-            if grow < alone and (best is None or grow < best[0]):
-                best = (grow, i)
-        if best is None:
-            cols.append([p])
-        else:
-            cols[best[1]] = _bottom_tied(cols[best[1]] + [p], well)
-    return tuple(Column(tuple(c)) for c in cols)
+@dataclass(frozen=True)
+class Routed:
+    plan: Floorplan
+    rows: list[list[Built]]
+    trans: list[list[db.Trans]]
+    width_nm: int
+    height_nm: int
+    route_rows: list[route.Row]
+    routing: route.Routing
 
 
-def _bottom_tied(parts: list[Part], well: str) -> list[Part]:
-    first = next((p for p in parts if p.end == well), None)
-    return parts if first is None else [first] + [p for p in parts if p is not first]
+def routed(cells: Cells, plan: Floorplan) -> Routed:
+    """The plan drawn and wired; a row whose band cannot hold its tracks is drawn again taller."""
+    array_rows = dict(plan.array_rows)
+    drafts = [cells.row(names, array_rows, h, plan.row_fills(r)) for r, (names, h) in enumerate(zip(plan.template, plan.heights))]
+    # nets that never leave one column need no strap the row's height
+    local = local_nets([c.plan for row in drafts for c in row if c.plan is not None],
+                       arrays(cells.kit, cells.devices, array_rows))
+    heights = list(plan.heights)
+    used = [r for r, (names, h) in enumerate(zip(plan.template, heights)) if cells.boxes(names, array_rows, h, plan.row_fills(r))]
+    short = ""
+    for _ in range(4):
+        built = [cells.row(plan.template[r], array_rows, heights[r], plan.row_fills(r), local) for r in used]
+        xs, bases, width, height = arrange([[c.box for c in row] for row in built])
+        trans = [[db.Trans(x - c.drawing.cell.bbox().left, base - c.inner[1]) for c, x in zip(row, row_xs)]
+                 for row, row_xs, base in zip(built, xs, bases)]
+        route_rows = [route.Row(f"row {k + 1}", tuple(p.moved(t.disp.x, t.disp.y) for c, t in zip(row, ts) for p in c.pins))
+                      for k, (row, ts) in enumerate(zip(built, trans))]
+        try:
+            routing = route.plan(route_rows, PORTS)
+            return Routed(dataclasses.replace(plan, heights=tuple(heights)), built, trans, width, height,
+                          route_rows, routing)
+        except route.RoutingError as e:
+            short = str(e)
+            for r, need in zip(used, e.need):
+                heights[r] = max(heights[r], route.band_height_nm(need) + 2 * route.STRAP_END_NM)
+    raise DrawError(f"floorplan: {short}, after four tries")
 
 
-def arrays(kit, devices: tuple[Mos, ...]) -> dict[str, Matched]:
-    """The source arrays, each with the row count that draws it nearest to square."""
-    first = source_arrays(devices, {"cp_psrc": 1, "cp_nsrc": 1})
-    out = {}
-    for name, m in first.items():
-        rows = best_rows(kit, ARRAY_ROWS, lambda r, m=m: dataclasses.replace(m, rows=r))
-        out[name] = dataclasses.replace(m, rows=rows)
-    return out
+def best_routed(cells: Cells) -> Routed:
+    """Of the floorplans of least estimated area, the least once wired."""
+    found, first_error = [], None
+    for _, plan in floorplans(cells)[:TRIED]:
+        try:
+            found.append(routed(cells, plan))
+        except DrawError as e:
+            first_error = first_error or e
+    if not found:
+        raise DrawError(f"floorplan: no plan wires ({first_error})")
+    return min(found, key=lambda r: (r.width_nm * r.height_nm, r.width_nm))
+
+
+def check_placed(kit, devices: tuple[Mos, ...], template: tuple[tuple[str, ...], ...]) -> None:
+    """Every device of the pump in the template once: groups, arrays and fillers together."""
+    by_name = {m.name: m for m in devices}
+    names = [n for row in template for n in row]
+    placed = [d for n in names if n in GROUPS for d in GROUPS[n].devices]
+    placed += [d for n in set(names) if n in FILLS for d in FILLS[n].devices]
+    placed += [m.name for a, m in arrays(kit, devices).items() if a in names for m in m.devices]
+    missing = sorted(set(by_name) - set(placed))
+    unknown = sorted(set(placed) - set(by_name))
+    twice = sorted({n for n in placed if placed.count(n) > 1})
+    if missing or unknown or twice:
+        raise DrawError(f"floorplan: not placed {missing}, not in the pump {unknown}, placed twice {twice}")
+
+
+def check_fingers(kit, devices: tuple[Mos, ...], rows: list[list[Built]]) -> None:
+    """Every finger of every plain device drawn once over the block's cells."""
+    drawn: dict[str, int] = {}
+    for c in (c for row in rows for c in row if c.plan is not None):
+        for col in c.plan.columns:
+            for p in col.parts:
+                drawn[p.mos.name] = drawn.get(p.mos.name, 0) + sum(p.fingers)
+    arrayed = {m.name for a in arrays(kit, devices).values() for m in a.devices}
+    wrong = [f"{m.name} {drawn.get(m.name, 0)} of {m.nf}" for m in devices
+             if m.name not in arrayed and drawn.get(m.name, 0) != m.nf]
+    if wrong:
+        raise DrawError("fingers drawn: " + ", ".join(wrong))
 
 
 def _copy(top: Drawing, cell: Drawing, trans: db.Trans) -> None:
@@ -146,85 +141,24 @@ def _copy(top: Drawing, cell: Drawing, trans: db.Trans) -> None:
             top.cell.shapes(top.layers[name]).insert(region.transformed(trans))
 
 
-def draw_block(kit, devices: tuple[Mos, ...]) -> tuple[Drawing, BlockReport]:
-    by_name = {m.name: m for m in devices}
-    placed_names = [n for _, _, names in (*UPPER, *LOWER, *SHARED) for n in names]
-    arr = arrays(kit, devices)
-    placed_names += [m.name for a in arr.values() for m in a.devices]
-    missing = sorted(set(by_name) - set(placed_names))
-    unknown = sorted(set(placed_names) - set(by_name))
-    twice = sorted({n for n in placed_names if placed_names.count(n) > 1})
-    if missing or unknown or twice:
-        raise DrawError(f"floorplan: not placed {missing}, not in the pump {unknown}, placed twice {twice}")
-
-    drawn_arrays = {name: draw_matched(kit, m) for name, m in arr.items()}
-    limit = {name: round(rep.height_um * 1000) - CELL_OVERHEAD_NM for name, (_, rep) in drawn_arrays.items()}
-
-    def build(entry, height_nm: int, local: frozenset[str]) -> tuple[str, Drawing, tuple[Pin, ...], int, ArrayReport | None]:
-        name, well, names = entry
-        if name in drawn_arrays:
-            d, rep = drawn_arrays[name]
-            return name, d, rep.pins, rep.pin_y, rep
-        parts = [part(kit, by_name[n], well, height_nm) for n in names]
-        plan = CellPlan(name, by_name[names[0]].kind, well, pack(kit, parts, well, height_nm), local)
-        cell: DrawnCell = draw_cell(kit, plan)
-        return name, cell.drawing, cell.pins, cell.pin_y, None
-
-    def rows(local: frozenset[str]):
-        up = [build(e, limit["cp_psrc"], local) for e in UPPER]
-        lo = [build(e, limit["cp_nsrc"], local) for e in LOWER]
-        shared = sorted((build(e, min(limit.values()), local) for e in SHARED),
-                        key=lambda c: (-c[1].cell.bbox().width(), c[0]))
-        return up, lo, shared
-
-    # a net whose terminals all share one column's strap needs no pin: drawn again without it
-    upper, lower, shared = rows(frozenset())
-    count: dict[str, int] = {}
-    for c in (*upper, *lower, *shared):
-        for p in c[2]:
-            count[p.net] = count.get(p.net, 0) + 1
-    local = frozenset(n for n, k in count.items() if k == 1 and n not in PORTS)
-    if local:
-        upper, lower, shared = rows(local)
-
-    def width(row) -> int:
-        return sum(c[1].cell.bbox().width() + CELL_GAP_NM for c in row)
-
-    for c in shared:
-        (upper if width(upper) <= width(lower) else lower).append(c)
-
-    # x offsets along each row, pins moved with their cells
-    def line(cells) -> tuple[list[int], list[Pin]]:
-        x, offsets, pins = 0, [], []
-        for _, d, cell_pins, _, _ in cells:
-            box = d.cell.bbox()
-            dx = x - box.left
-            offsets.append(dx)
-            pins += [Pin(p.net, p.x0 + dx, p.x1 + dx) for p in cell_pins]
-            x += box.width() + CELL_GAP_NM
-        return offsets, pins
-
-    up_dx, up_pins = line(upper)
-    lo_dx, lo_pins = line(lower)
-    ports = {net: 0 for net in PORTS}
-    ch = route.plan(up_pins, lo_pins, ports)
+def draw_block(kit, devices: tuple[Mos, ...], plan: Floorplan | None = None) -> tuple[Drawing, BlockReport]:
+    cells = Cells(kit, devices)
+    for template in TEMPLATES:
+        check_placed(kit, devices, template)
+    r = routed(cells, plan) if plan else best_routed(cells)
+    check_fingers(kit, devices, r.rows)
 
     top = Drawing.new("chargepump", kit)
     placed = []
-    for (name, d, _, pin_y, _), dx in zip(upper, up_dx):
-        t = db.Trans(dx, ch.height_nm - pin_y)
-        _copy(top, d, t)
-        b = d.cell.bbox().transformed(t)
-        placed.append(Placed(name, "upper", (b.left, b.bottom, b.right, b.top)))
-    for (name, d, _, pin_y, _), dx in zip(lower, lo_dx):
-        t = db.Trans(db.Trans.M0, dx, pin_y)
-        _copy(top, d, t)
-        b = d.cell.bbox().transformed(t)
-        placed.append(Placed(name, "lower", (b.left, b.bottom, b.right, b.top)))
-    route.draw(top, ch, up_pins, ch.height_nm, lo_pins, 0, ports)
+    for k, (row, ts) in enumerate(zip(r.rows, r.trans)):
+        for c, t in zip(row, ts):
+            _copy(top, c.drawing, t)
+            b = c.drawing.cell.bbox().transformed(t)
+            placed.append(Placed(c.name, f"row {k + 1}", (b.left, b.bottom, b.right, b.top)))
+    route.draw(top, r.route_rows, r.routing, PORTS, top.cell.bbox().top)
 
     box = top.cell.bbox()
-    report = BlockReport(box.width() / 1000, box.height() / 1000, tuple(placed), ch.count,
-                         box.width() * ch.height_nm / 1e6,
-                         tuple(r for *_, r in (*upper, *lower) if r is not None))
+    report = BlockReport(box.width() / 1000, box.height() / 1000, tuple(placed),
+                         tuple((f"row {k + 1}", u, c) for k, (u, c) in enumerate(zip(r.routing.used, r.routing.capacity))),
+                         tuple(c.array for row in r.rows for c in row if c.array is not None), r.plan)
     return top, report

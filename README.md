@@ -50,7 +50,7 @@ is refused with the limit and the devices it concerns.
 
 | part | state |
 |---|---|
-| the whole SKY130 pump drawn from its sizing record (`make layout`, `hoglet layout`): two rows of guarded cells over a routing channel, build/sky130/chargepump.gds | drawn; drc, lvs and pex pass in signoff; rows read on the extracted netlist (signoff/pending lists what misses); doc/layout.md |
+| the whole SKY130 pump drawn from the floorplan its sizing record holds (`make layout`, `hoglet layout`): rows of guarded cells wired over the cells on met3 and met4, build/sky130/chargepump.gds | drawn; drc, lvs and pex pass in signoff; rows read on the extracted netlist (signoff/pending lists what misses); doc/layout.md |
 | cp_psrc (MP with MPR) and cp_nsrc (MN with MNR and MNI): the block's common-centroid source arrays with their dummy frame and guard ring | drawn; drc, lvs, pex pass in signoff; `make check-rings` |
 | gm/ID tables and Pelgrom fits of both kits (`make tables`), lookups (`hoglet lookup`) | built; doc/kits.md |
 | the whole pump on SKY130: sized schematic from specs/cp_10u.toml (`hoglet size`) | sized; designs/sky130/ |
