@@ -360,7 +360,8 @@ D6 are filled in as their issues land.
      - No matched device changes size: a half-size replica read 1.31 and 1.33 % at ss_cold and
        ff_cold on 60 samples of the schematic (1.09 and 1.10 % as committed) and was dropped; MNI
        cannot shrink while it carries iref at the pump's current density (doc/layout.md).
-     - The mismatch_sigma row; the 60-sample runs recorded in doc/layout.md.
+     - The mismatch_sigma row; the case-2 goal (2.70 fC with the compact block's 1.115 %); the
+       60-sample runs recorded in doc/layout.md.
    * - D5
      - The output-resistance prediction read the wrong operating point: 60.8 / 42.6 MOhm against
        112.2 / 63.5 measured at the 10 uA wide point.

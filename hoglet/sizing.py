@@ -46,7 +46,12 @@ BIAS_MIN_A = 0.5e-6          # and no less: at 0.125 uA the VBNC diode was narro
 BUF_TAIL_A = 1e-6
 DRIVE_FACTOR = 4             # the drive stages, times the logic's minimum width
 PRECHARGE_DELAY_L_UM = {"sky130": 1.0, "sg13g2": 1.2}   # the window's delay inverters: about 0.7 ns at tt
-KICK_L_UM = 2.0              # kick capacitors
+KICK_L_UM = 2.0              # kick capacitors, shorter where W would fall under the kit's minimum
+# CKNC at this fraction of the charge GNC draws from VBNC. On SKY130's drawn block (7fbae18, Magic's
+# C extraction) the full size put net charge at -2.40 fC (fs_hot, vlo) against +1.63 fC (sf_hot,
+# vhi); half of it reads -1.91 and +1.98: the row's worst is centred over the corners (turn-on
+# study, attempt 3b). The pump still has its dead zone there; SG13G2 has no drawing to trim on.
+KICK_NC_TRIM = {"sky130": 0.65, "sg13g2": 1.0}
 BUF_PAIR_GMID = {"nmos": 18.0, "pmos": 14.0}   # short-L pairs near weak inversion: the input range
 BUF_LOAD_GMID = 10.0                           # of the two followers overlaps across the window
 
@@ -240,10 +245,15 @@ def decap_size(t: Table, c_f: float, finger_max_um: float = FINGER_MAX_UM) -> Si
     return Size(w, 2.0, nf)
 
 
-def kick_size(t: Table, charge_c: float, v_gate_v: float, vdd_v: float, w_min_um: float) -> Size:
-    """A kick capacitor that puts charge_c on its bias node as its driver swings through VDD."""
-    q = kick_charge_per_um2(t, KICK_L_UM, v_gate_v, vdd_v)
-    return Size(max(w_min_um, _round_up(charge_c / q / KICK_L_UM, 0.01)), KICK_L_UM)
+def kick_size(t: Table, charge_c: float, v_gate_v: float, vdd_v: float, w_min_um: float,
+              l_min_um: float) -> Size:
+    """A kick capacitor that puts charge_c on its bias node as its driver swings through VDD: L of
+    KICK_L_UM, or at the kit's least W a shorter L of the same gate area (no shorter than l_min_um)."""
+    area = charge_c / kick_charge_per_um2(t, KICK_L_UM, v_gate_v, vdd_v)
+    w = _round_up(area / KICK_L_UM, 0.01)
+    if w >= w_min_um:
+        return Size(w, KICK_L_UM)
+    return Size(w_min_um, max(l_min_um, _round_up(area / w_min_um, 0.01)))
 
 
 def source_swing_v(t: Table, s: StackSide, current_a: float, c_extra_f: float, t_off_s: float) -> float:
@@ -534,12 +544,12 @@ class Capacitors:
 
 
 def size_capacitors(kit: str, devices: Devices, levels: Levels, kicks: Kicks, vdd_v: float) -> Capacitors:
-    pmos, nmos, w_min = devices.pmos, devices.nmos, devices.pmos_min.w_um
+    pmos, nmos, w_min, l_min = devices.pmos, devices.nmos, devices.pmos_min.w_um, devices.pmos_min.l_um
     return Capacitors(
-        kick_p=kick_size(pmos, kicks.charge_vbp_c, levels.vbp_v, vdd_v, w_min),
-        kick_pc=kick_size(pmos, kicks.charge_gpc_c, levels.vbpc_v, vdd_v, w_min),
-        kick_n=kick_size(pmos, kicks.charge_vbn_c, levels.vbn_v, vdd_v, w_min),
-        kick_nc=kick_size(pmos, kicks.charge_gnc_c, levels.vbnc_v, vdd_v, w_min),
+        kick_p=kick_size(pmos, kicks.charge_vbp_c, levels.vbp_v, vdd_v, w_min, l_min),
+        kick_pc=kick_size(pmos, kicks.charge_gpc_c, levels.vbpc_v, vdd_v, w_min, l_min),
+        kick_n=kick_size(pmos, kicks.charge_vbn_c, levels.vbn_v, vdd_v, w_min, l_min),
+        kick_nc=kick_size(pmos, KICK_NC_TRIM[kit] * kicks.charge_gnc_c, levels.vbnc_v, vdd_v, w_min, l_min),
         decap_bias_n=decap_size(nmos, DECAP_BIAS_F), decap_bias_p=decap_size(pmos, DECAP_BIAS_F),
         decap_rep_n=decap_size(nmos, DECAP_REPLICA_F), decap_rep_p=decap_size(pmos, DECAP_REPLICA_F),
         reservoir_n=decap_size(nmos, RESERVOIR_F, RESERVOIR_FINGER_MAX_UM[kit]),

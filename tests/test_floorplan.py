@@ -26,13 +26,15 @@ def recorded():
 
 
 @pytest.mark.parametrize("a, b, gap", [("", "", TAP_GAP_NM), ("", "VDD", WELL_GAP_NM), ("VDD", "", WELL_GAP_NM),
-                                        ("VDD", "VDD", 0), ("VDD", "UPK", CELL_GAP_NM), ("UPK", "VDD", CELL_GAP_NM)])
+                                        ("VDD", "VDD", CELL_GAP_NM), ("VDD", "UPK", CELL_GAP_NM),
+                                        ("UPK", "VDD", CELL_GAP_NM)])
 def test_neighbours_stand_apart_by_their_wells(a, b, gap):
     assert gap_nm(a, b) == gap
 
 
-def test_n_wells_of_two_nets_keep_nwell_2a():
+def test_n_wells_keep_nwell_2a_and_p_taps_psd_1():
     assert CELL_GAP_NM >= round(1000 * 1.27)
+    assert TAP_GAP_NM >= round(1000 * 0.38)
 
 
 def test_rows_arrange_left_to_right_and_top_down():

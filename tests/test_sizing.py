@@ -187,3 +187,16 @@ def test_the_area_estimate_is_the_drawn_block(point):
     _, report = draw_block(layout_rules("sky130"), devices(z.sizes), read_plan(z.area_um2["floorplan"]))
     assert abs(report.area_um2 - z.area_um2["total"]) <= 0.1 * report.area_um2, (report.area_um2, z.area_um2["total"])
     assert sum(z.area_um2["cells"].values()) + z.area_um2["between_cells"] == pytest.approx(z.area_um2["total"], abs=0.5)
+
+
+@pytest.mark.parametrize("w_um, l_um", [(0.42, 2.0), (0.41, 1.96)])
+def test_kick_capacitor_shortens_just_under_the_least_width(w_um, l_um):
+    pmos = sizing.load_devices(TABLES, "sky130").pmos
+    q = sizing.kick_charge_per_um2(pmos, sizing.KICK_L_UM, 0.6, 1.8)
+    z = sizing.kick_size(pmos, w_um * sizing.KICK_L_UM * q * (1 - 1e-6), 0.6, 1.8, 0.42, 0.15)
+    assert (z.w_um, z.l_um) == pytest.approx((0.42, l_um))
+
+
+def test_kick_capacitor_keeps_the_least_length():
+    pmos = sizing.load_devices(TABLES, "sky130").pmos
+    assert sizing.kick_size(pmos, 1e-19, 0.6, 1.8, 0.42, 0.15).l_um == 0.15

@@ -85,7 +85,7 @@ XMBL4 VBUF BXP VSS VSS sky130_fd_pr__nfet_01v8 W=0.44 L=4 nf=1
 XCKP UPK VBP UPK UPK sky130_fd_pr__pfet_01v8 W=8.08 L=2 nf=2
 XCKPC UPK VBPC UPK UPK sky130_fd_pr__pfet_01v8 W=2.22 L=2 nf=1
 XCKN DNK IBIAS DNK DNK sky130_fd_pr__pfet_01v8 W=7.14 L=2 nf=2
-XCKNC DNK VBNC DNK DNK sky130_fd_pr__pfet_01v8 W=0.69 L=2 nf=1
+XCKNC DNK VBNC DNK DNK sky130_fd_pr__pfet_01v8 W=0.45 L=2 nf=1
 XCDVBN VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=13.16 L=2 nf=2
 XCDVBNC VSS VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=12.5 L=2 nf=2
 XCDVBP VSS VBP VSS VSS sky130_fd_pr__nfet_01v8 W=12.5 L=2 nf=2

@@ -16,8 +16,8 @@ from hoglet.layout.draw import DrawError, Drawing
 from hoglet.layout.matched import ArrayReport, Pin, draw_matched
 from hoglet.pump import PORTS
 
-CELL_GAP_NM = 1300        # nwell.2a: n-wells of different nets 1.27 apart
-TAP_GAP_NM = 300          # two p-tap rings: difftap.3 0.27 between taps, less their psdm
+CELL_GAP_NM = 1300        # nwell.2a: n-wells 1.27 apart, of one net or two
+TAP_GAP_NM = 400          # two p-tap rings: psd.1, their psdm 0.38 apart
 WELL_GAP_NM = 600         # an n-well beside a p-tap ring
 ARRAY_ROWS = (1, 2, 3, 4, 6)
 ORDERED_STACK = 3         # logic devices a column, so the PMOS and NMOS columns still line up
@@ -239,13 +239,13 @@ class Built:
 
 
 def gap_nm(a: str, b: str) -> int:
-    """Room between cells whose n-wells are on nets a and b ("" for none): n-wells of one net
-    merge, of two nets stand nwell.2a apart."""
+    """Room between cells whose n-wells are on nets a and b ("" for none). Two n-wells keep
+    nwell.2a whatever their nets: abutting ones would put their rings' taps and nsdm too close."""
     if not a and not b:
         return TAP_GAP_NM
     if not a or not b:
         return WELL_GAP_NM
-    return 0 if a == b else CELL_GAP_NM
+    return CELL_GAP_NM
 
 
 def row_width_nm(boxes: list[Box]) -> int:

@@ -50,12 +50,12 @@ is refused with the limit and the devices it concerns.
 
 | part | state |
 |---|---|
-| the whole SKY130 pump drawn from the floorplan its sizing record holds (`make layout`, `hoglet layout`): rows of guarded cells wired over the cells on met3 and met4, build/sky130/chargepump.gds | drawn; drc, lvs and pex pass in signoff; rows read on the extracted netlist (signoff/pending lists what misses); doc/layout.md |
+| the whole SKY130 pump drawn from the floorplan its sizing record holds (`make layout`, `hoglet layout`): five rows of guarded cells wired over the cells on met3 and met4, 5730 um2, build/sky130/chargepump.gds | drawn; drc, lvs and pex pass in signoff; rows read on the extracted netlist (signoff/pending lists what misses); doc/layout.md |
 | cp_psrc (MP with MPR) and cp_nsrc (MN with MNR and MNI): the block's common-centroid source arrays with their dummy frame and guard ring | drawn; drc, lvs, pex pass in signoff; `make check-rings` |
 | gm/ID tables and Pelgrom fits of both kits (`make tables`), lookups (`hoglet lookup`) | built; doc/kits.md |
 | the whole pump on SKY130: sized schematic from specs/cp_10u.toml (`hoglet size`) | sized; designs/sky130/ |
 | benches: iout (one pump, UP on then DN on), charge and charge_small (one pump a level through a sequence of cycles, reltol 1e-5), leak, powerup | built; doc/benches.md |
-| the turn-on plan and study | doc/turn-on-plan.md (reviewed, doc/design_review.rst); attempts 1 to 3 in doc/turn-on-study.md |
+| the turn-on plan and study | doc/turn-on-plan.md (reviewed, doc/design_review.rst); attempts 1 to 3 and the compact block's CKNC trim in doc/turn-on-study.md |
 | the SG13G2 pump: the same description sized from specs/cp_10u.toml | sized; signoff holds its schematic to every row (signoff/pending lists what misses) |
 | the sizing's proof: tests/cases/grid_*.toml, `make check-prediction`, `make proof` | built; doc/proof.md |
 | the SG13G2 layout, the LEFs, Verilog-A, the three circuit faults | not built yet: see signoff/pending |

@@ -13,95 +13,104 @@ and area).
 
 ## Floorplan
 
-Two rows of guarded cells face a routing channel. The upper row holds the PMOS side from the
-left: the up logic, the up switches, the MP array, the up cascodes; the lower row the same for the
-NMOS side, so that the two arrays sit over one another with their switches and cascodes beside
-them and nodes A and B stay short. The bias, buffer, kick capacitors, decoupling and reservoirs
-follow in whichever row is shorter. Every net of the channel runs on its own met3 track (nets whose
-spans do not overlap share one); upper pins drop to their track on met2, lower pins climb on met4,
-so any pin order routes. The six ports are met3 pins at the block's left edge.
+Five rows of one height each, wired over the cells (issue 15's compact floorplan). From the top:
 
-| cell | row | devices | width x height, um | area, um2 |
-|---|---|---|---|---|
-| logic_p | upper | the logic's PMOS (13 inverters, the pre-charge gates) | 22.00 x 33.06 | 727 |
-| switch_p | upper | SP, SPR, MGPU, MGPP, MGNP, SW1P, SW2P, SPCU | 14.48 x 34.62 | 501 |
-| cp_psrc | upper | MP with MPR | 50.80 x 35.59 | 1808 |
-| cascode_p | upper | MPC, MPCR | 6.94 x 21.32 | 148 |
-| reservoir_p | upper | CDBRS | 28.06 x 26.27 | 737 |
-| decap_n | upper | CDVBNC, CDVBP, CDVBPC, CDAR | 21.16 x 25.23 | 534 |
-| bias_n | upper | MBNC, MBNS, MNKS, MNCD, MBT1, MBN1, MBN2, MBL3, MBL4 | 21.13 x 28.90 | 611 |
-| kick_dn | upper | CKN, CKNC (n-well on DNK) | 5.17 x 14.36 | 74 |
-| kick_up | upper | CKP, CKPC (n-well on UPK) | 5.16 x 16.83 | 87 |
-| logic_n | lower | the logic's NMOS | 21.48 x 28.21 | 606 |
-| switch_n | lower | SN, SNR, SNI, MGPN, MGND, MGNN, SW1N, SW2N, SPCD | 15.87 x 17.34 | 275 |
-| cp_nsrc | lower | MN with MNR and MNI | 75.02 x 29.18 | 2189 |
-| cascode_n | lower | MNC, MNCR, MNCI | 7.37 x 23.36 | 172 |
-| reservoir_n | lower | CDARS | 25.66 x 26.45 | 679 |
-| bias_p | lower | MBPS, MBPC, MPKS, MPCD, MBT2, MBP1, MBP2, MBL1, MBL2 | 16.85 x 27.96 | 471 |
-| decap_p | lower | CDVBN, CDBR | 15.12 x 26.27 | 397 |
-| channel | | 21 met3 tracks | 186.90 x 15.00 | 2803 |
-| chargepump | | | 186.90 x 79.78 | 14910 |
+| row | cells, left to right | height, um |
+|---|---|---|
+| 1 | kick_up, kick_dn, logic_p with side_p and a PMOS filler | 11.32 |
+| 2 | logic_n with side_n and an NMOS filler | 12.64 |
+| 3 | cp_psrc (MP with MPR) | 6.83 |
+| 4 | cp_nsrc (MN with MNR and MNI) | 6.90 |
+| 5 | bias_p and a PMOS filler, bias_n and an NMOS filler | 8.02 |
 
-From build/sky130/layout.txt of `make layout`.
+The logic's PMOS row stands over its NMOS row, so the delay and inverter nets stay inside two
+rows; side_p (MPC, MPCR, SW1P, SW2P, SPCU, the pass gates MGPU, MGPP, MGNP) and side_n (MNC, MNCR,
+MNCI, SW1N, SW2N, SPCD, MGPN, MGND, MGNN) follow the logic they are driven by. The two arrays lie
+one over the other across the block's width, each one row of two-finger units. The decoupling
+and reservoir capacitors have no cell of their own: their fingers fill what each row leaves to
+the block's width (the fillers, hoglet/layout/floorplan.py). One guard ring encloses each run of
+like cells in a row (an n-tap ring on VDD, a p-tap ring on VSS); the kick capacitors' rings are on
+their n-wells' drivers UPK and DNK.
+
+Every cell brings its nets up as met2 straps over its whole height, so a met3 track anywhere in a
+row's band crosses every strap of the row. A net gets one met3 track in each row where it has
+straps and one met4 vertical joining its rows; the six ports run their verticals on to the
+block's top edge, where their met4 pins sit. The arrays and cells use met1 and met2 only, so the
+tracks pass over them. Tracks used of those held, row 1 to 5: 14/17, 19/19, 4/10, 5/10, 11/12.
+
+The sizing draws nothing but measures the same cells: every cell's outline is computed from its
+devices' fingers by the generator's own geometry (hoglet/layout/cells.py), `hoglet size` tries the
+floorplan's templates and array row counts and records the least in sizing.json (area_um2), and
+`hoglet layout` draws the recorded plan. `hoglet size` says on screen when the estimate is over the
+area row.
+
+| cell | devices | drawn area, um2 |
+|---|---|---|
+| kick_up | CKP, CKPC (n-well on UPK) | 86 |
+| kick_dn | CKN, CKNC (n-well on DNK) | 93 |
+| logic_p, side_p, PMOS filler | the logic's PMOS, the up side's cascodes and switches, CDBRS fingers | 1027 |
+| logic_n, side_n, NMOS filler | the logic's NMOS, the down side's cascodes and switches; CDARS, CDAR, CDVBNC, CDVBP fingers | 1374 |
+| cp_psrc | MP, MPR | 798 |
+| cp_nsrc | MN, MNR, MNI | 798 |
+| bias_p, PMOS filler | MBPS, MBPC, MPKS, MPCD, MBT2, MBP1, MBP2, MBL1, MBL2, the buffer's PMOS; CDBRS, CDBR, CDVBN fingers | 674 |
+| bias_n, NMOS filler | the NMOS bias and buffer devices; CDVBPC fingers | 380 |
+| between cells and rows | | 500 |
+| chargepump | 100.19 x 57.19 um | 5730 |
+
+From build/sky130/layout.txt of `make layout` on the commit of this record. The sizing record
+(designs/sky130/sizing.json, area_um2) gives 5729.9 um2 for the same plan. The block is 2.6 times
+smaller than the first drawing (14910 um2 at c10afb1), mostly by the routing channel (2803 um2)
+and the dummy rows (32 of the arrays' 50 units) it no longer has, one ring a row segment in
+place of one a cell, and rows of one height.
 
 ## Source arrays
 
 Each array holds its devices in two-finger units (source, gate, shared drain, gate, source),
-common-centroid, in a frame of dummy units: a dummy row above and below and a dummy at each row
-end, every dummy tied to the ring on li. Met1 buses over each row join a device's sources and
-drains; met2 straps at the array's sides join the rows and run down to the pin edge. The drain
-buses span only the units that need them, since A and B are the pump's central capacitance
-budget. The centroids of all devices of an array coincide (offset 0 nm).
+common-centroid, with a one-finger dummy at each row end tied to the ring on li and no dummy rows.
+Met1 buses over each row join a device's sources and drains; met2 straps at the array's sides run
+its whole height. The drain buses span only the units that need them, since A and B are the
+pump's central capacitance budget.
 
-| array | devices | fingers | pattern (dummy rows left out) | width x height, um | drain diffusion of the output device |
+| array | devices | fingers | pattern | width x height, um | drain diffusion of the output device |
 |---|---|---|---|---|---|
-| cp_psrc | MP, MPR (W 62.76 um, L 3 um) | 12 each | DABBAD / DBAABD / DABBAD | 50.80 x 35.59 | 9.10 um2, 3.48 um |
-| cp_nsrc | MN, MNR, MNI (W 21.2 um, L 6 um) | 4 each | DABCD / DCBAD | 75.02 x 29.18 | 3.07 um2, 1.16 um |
+| cp_psrc | MP, MPR (W 62.76 um, L 3 um) | 12 each | DABBAABBAABBAD | 99.68 x 8.01 | 9.10 um2, 3.48 um |
+| cp_nsrc | MN, MNR, MNI (W 21.2 um, L 6 um) | 4 each | DABCCBAD | 100.15 x 7.97 | 3.07 um2, 1.16 um |
 
-A finger too narrow for every bus over its diffusion (three devices need six buses) gets a channel
-below its diffusion where the contact columns run on: the 1 uA points of the sizing's grid draw
-that way. Those arrays were drawn once from grid_1u_narrow's sizes and passed signoff's drc and
-lvs in a scratch configuration; CI draws only the 10 uA pump.
+The centroids of all devices of an array coincide (offset 0 nm; tests/test_array.py draws both at
+one and two rows). A finger too narrow for every bus over its diffusion gets a channel below its
+diffusion where the contact columns run on: the 1 uA points of the sizing's grid draw that way.
 
 ## Guard rings
 
-Every cell sits in its own closed ring: an n-tap ring on VDD round the PMOS cells, a p-tap ring on
-VSS round the NMOS cells. The two arrays have rings of their own (cp_psrc n-tap on VDD, cp_nsrc
-p-tap on VSS), with tap strips across the array where the rows would lie more than the latch-up
-span from a tap. The kick capacitors CKP and CKN are PMOS capacitors whose n-wells are their
-driven plates (UPK, DNK), so their rings are n-taps on those nets. `make check-rings` checks on
-the GDS that every gate lies in a closed ring hole of the right tap type and that each ring is on
-its rail (hoglet/layout/guard_ring.py, tests/test_guard_ring.py).
+`make check-rings` checks on the GDS that every gate lies in a closed ring hole of the right tap
+type and that each ring is on its rail, the kick capacitors' wells on their drivers
+(hoglet/layout/guard_ring.py, tests/test_guard_ring.py).
 
-## Area by group
+## Design changes measured for the compact block
 
-| group | sizing's estimate, um2 | drawn, um2 |
+Each change was measured on the schematic at c10afb1 (`signoff sim` of scratch configurations, one
+per variant, fixed seeds; runs in a scratch clone, not kept) and kept or dropped on its figures at
+tt and the worst corner.
+
+| change | figures | verdict |
 |---|---|---|
-| matched sources (cp_psrc, cp_nsrc) | 3997.5 | 3997 |
-| cascodes | 207.6 | 320 |
-| switches, pass gates and logic | 299.5 | 2109 |
-| buffer, bias and keepers | 352.1 | 1082 |
-| kick capacitors | 89.5 | 161 |
-| decoupling | 794.7 | 931 |
-| reservoirs | 1813.9 | 1416 |
-| rings and routing | 2266.4 | 2803 (channel) + 2091 (gaps and the rows' unequal heights) |
-| total | 9821.2 | 14910 |
-
-The estimate is designs/sky130/sizing.json (area_um2), whose source arrays are drawn by the same
-generator. The logic and switch cells take seven times their estimate: the generator gives every
-device a column of its own with a met2 strap a net, sized for strap pitch rather than gate area,
-and every cell a ring. The block is 2.5 times the specification's 6000 um2; the sizing's own
-estimate was already 1.6 times it (signoff/pending, chargepump_sky130:spec:area).
+| CDAR and CDBR from about 1 pF (nf 10) to nf 2 at the same finger, 0.2 pF | tt: net charge 0.595 against 0.688 fC, phase gain 7.43 against 5.76 %, small steps 7.82 against 6.03 %; ss_cold: net charge 0.604 against 0.538 fC; iout and powerup unchanged to the digit; removing both gave 9.44 % at tt | kept (DECAP_REPLICA_F); saves 205 um2 of gate |
+| replica branch MPR, MPCR, MNCR, MNR, SPR, SNR at half width | 60 samples, same seeds: sigma 1.117 / 1.310 / 1.330 % at tt / ss_cold / ff_cold against 0.928 / 1.087 / 1.104 % (ratio 1.20, sqrt 1.5 by Pelgrom); supply current 14.5 against 19.5 uA at tt | dropped: over the 1.3 % bar at both cold corners |
+| MNI, MNCI, SNI at half width | pump current 20.02 / 20.03 uA at tt (MN mirrors iref by the ratio of W/L); at the same W/L with half L, 11.84 uA | dropped: MNI shrinks only with iref or MN |
+| reservoirs CDARS, CDBRS in fingers of 10 um (against 5 to 7) | a unit's lanes and gate bar take 13 % of a 10 um finger against 23 % of 5 um; 3.2 pF kept | kept (RESERVOIR_FINGER_MAX_UM) |
+| MIM capacitance (cap_mim_m3_1) over the arrays | the kit's KLayout deck flags capm that straddles nwell, diff, tap, poly, li or met1 (capm.10), so a MIM plate can lie over no array or MOS capacitor, whose fingers are edges of diff and poly | not drawn |
+| CKNC at 0.65 of the charge GNC draws (KICK_NC_TRIM) | after extraction, worst net charge: 2.40 fC at full size (fs_hot, vlo), 2.14 at 0.75, 2.03 at 0.65, 2.21 at 0.5 (sf_hot, vhi) | kept: doc/turn-on-study.md |
 
 ## Sign-off
 
 `signoff run signoff/chargepump_sky130.toml` checks the block and both arrays: drc (KLayout's
 deck and Magic's full rules), lvs (Magic's flat extraction against designs/sky130/chargepump.spice
-by netgen: 97 devices and 45 nets after parallel fingers are merged and shorted dummies dropped)
-and pex pass for all three. Every row is read on Magic's extraction of the block with wiring
-capacitance (parasitics "c"): 305 transistors, 621 capacitors. With wiring resistance as well
-("rc", about 9,600 resistors) an iout run took 33 CPU-s against 5.3, too dear for CI's budget;
-the two at tt (`signoff sim` of a scratch configuration, one corner, no samples):
+by netgen: 91 devices and 6 ports match after parallel fingers are merged and shorted dummies
+dropped) and pex pass for all three. Every row is read on Magic's extraction of the block with
+wiring capacitance (parasitics "c"): 209 transistors, 735 capacitors, 1475 fF of wiring. With
+wiring resistance as well ("rc", about 9,600 resistors on the first drawing) an iout run took 33
+CPU-s against 5.3, too dear for CI's budget; the two at tt on the first drawing (c10afb1,
+`signoff sim` of a scratch configuration, one corner, no samples; not run on the compact block):
 
 | figure | C extraction | RC extraction |
 |---|---|---|
@@ -119,27 +128,32 @@ hoglet:miss:extraction/sky130_rc).
 
 ## After extraction
 
-The rows on the schematic at tt (`signoff sim ... --schematic`, the benches of this issue) and on
-the extracted block at every corner (`signoff run signoff/chargepump_sky130.toml` in `.ci/run` on a
-clean clone of 1d6262f; the powerup bench has changed since in its step and reference line, see
-doc/benches.md):
+The rows on the schematic at tt (`signoff sim ... --schematic` at c10afb1) and on the extracted
+compact block at every corner (`signoff run signoff/chargepump_sky130.toml` on the working tree of
+the commit of this record; the first drawing's figures from `.ci/run` on a clean clone of c10afb1):
 
-| row | limit | schematic, tt | extracted, six corners | state |
-|---|---|---|---|---|
-| pump_current_up, uA | 9 to 11 | 9.998 | 9.991 to 10.001 | met |
-| pump_current_down, uA | 9 to 11 | 10.004 | 10.003 to 10.005 | met |
-| mismatch_window, % | 2 | 0.221 | 0.209 to 0.336 | met |
-| mismatch_sigma, % (30 samples, tt, ss_cold, ff_cold) | 1.5 | 0.932 | 0.797 to 0.942 | met |
-| current_window, % | 5 | 0.161 | 0.162 to 0.206 | met |
-| net_charge, fC | 3 | 0.69 | 1.05 to 1.90 | met |
-| phase_gain, % | 20 | 5.76 | 91.8 to 97.1 | missed |
-| phase_gain_small, % | 20 | 6.03 | 89.9 to 99.2 | missed |
-| charge_settled, fC | 0.1 | 0.040 | 0.0007 to 999 (ff_cold; 0.198 at ss_cold) | missed |
-| leakage, nA (85 C) | 1 | not run | 0.089 to 0.095 | met |
-| startup, uA | 9 | 9.998 | 9.991 to 10.001 | met |
-| startup_mismatch, uA (90 samples) | 9 | not run | 9.780 to 10.038 | met |
-| area, um2 | 6000 | 9821 predicted | 14910 | missed |
-| supply_current, uA (stretch) | 15 | 19.5 | 24.4 to 25.4 | missed, printed |
+| row | limit | schematic, tt | first drawing, six corners | compact block, six corners | state |
+|---|---|---|---|---|---|
+| pump_current_up, uA | 9 to 11 | 9.998 | 9.991 to 10.001 | 9.991 to 10.001 | met |
+| pump_current_down, uA | 9 to 11 | 10.004 | 10.003 to 10.005 | 10.003 to 10.005 | met |
+| mismatch_window, % | 2 | 0.221 | 0.209 to 0.336 | 0.210 to 0.336 | met |
+| mismatch_sigma, % (30 samples, tt, ss_cold, ff_cold) | 1.5 | 0.932 | 0.797 to 0.942 | 0.944 to 1.115 | met |
+| current_window, % | 5 | 0.161 | 0.162 to 0.206 | 0.161 to 0.206 | met |
+| net_charge, fC | 3 | 0.69 | 1.05 to 1.90 | 1.19 to 2.03 | met |
+| case-2 goal, fC (net charge + 0.6 fC per % of sigma) | 3 | | 2.46 | 2.70 | met |
+| phase_gain, % | 20 | 5.76 | 91.8 to 97.1 | 88.8 to 95.4 | missed |
+| phase_gain_small, % | 20 | 6.03 | 89.9 to 99.2 | 82.3 to 93.6 | missed |
+| charge_settled, fC | 0.1 | 0.040 | 0.0007 to 999 | 0.003 to 0.77 (ss_cold; 0.72 at ff_cold) | missed |
+| leakage, nA (85 C) | 1 | not run | 0.089 to 0.095 | 0.062 to 0.068 | met |
+| startup, uA | 9 | 9.998 | 9.991 to 10.001 | 9.991 to 10.001 | met |
+| startup_mismatch, uA (90 samples) | 9 | not run | 9.780 to 10.038 | 9.773 to 10.088 | met |
+| area, um2 | 6000 | | 14910 | 5730 | met |
+| supply_current, uA (stretch) | 15 | 19.5 | 24.4 to 25.4 | 23.2 to 24.3 | missed, printed |
+
+The mismatch sigma's rise (0.80-0.94 % to 0.94-1.11 %) is a different draw rather than a weaker
+pair: the arrays keep their devices, and 60 samples of the first drawing's schematic read 0.928 /
+1.087 / 1.104 % at tt / ss_cold / ff_cold. The turn-on rows still miss on the compact block; the
+probes below ran on the first drawing.
 
 The DC rows hold: the arrays' wiring leaves the mirrors alone. The turn-on does not. On the
 extracted pump a 1 ns lead adds 0.3 to 0.8 fC where it should add 10 fC, and a 0.2 ns lead 0.1 to
@@ -166,5 +180,6 @@ The logic's delay stages are inverters of W 0.42 and 0.84 um at L 1 um
 (designs/sky130/chargepump.spice), and hoglet/sizing.py counts no wiring capacitance on any net.
 The probes ran on the eight-cycle charge deck before its leading pulses were written out as PWL
 and at a 1 ns step; the row with nothing removed agrees with the CI run's tt figures within 0.01
-points and 0.002 fC. The next layout keeps the logic beside the switches and sizes its delay
-stages with the wiring in their load; that is not done here.
+points and 0.002 fC. The compact block keeps the logic beside the switches, and the probes of
+this section were not repeated on it; sizing the delay stages with the wiring in their load is
+the next issue's (doc/turn-on-study.md).

@@ -184,3 +184,39 @@ cascode-gate kick is only a fifth cancelled (CKNC sized from 12 fC; VBNC still m
 drift at ss_cold reads 999 because two changes of 0.005 and 0.012 fC do not show a decay; a sixth
 cycle would decide it. The area is over the row (9429 um2 predicted against 6000 um2): the
 reservoirs take 1784 um2 and the generator's source arrays 3519 um2.
+
+## The compact block: CKNC trimmed on its extraction
+
+The compact floorplan of issue 15 (doc/layout.md) left the dead zone of the first drawing in place
+(phase gain 88.9 to 95.6 %) and moved net charge: 1.49 to 2.40 fC over the corners, -2.40 fC at
+fs_hot and vlo, and with the mismatch sigma of that run (1.115 %) the case-2 goal read 3.07 fC
+against 3 fC. Inside the dead zone the net charge is what the kicks and charge sharing leave, and
+it tilts with V(OUT): negative at vlo at every corner, positive at vhi. The down side's kick into
+VBNC sets its offset most cheaply. Probes on the extracted netlist of 7fbae18 (the charge bench as
+signoff writes it, one run a corner, device widths scaled in a copy of the netlist; scratch folder,
+not kept), worst of vlo / vhi:
+
+| change on 7fbae18's extraction | fs_hot vlo / vhi, fC | sf_hot vlo / vhi, fC | ss_hot vlo / vhi, fC |
+|---|---|---|---|
+| none | -2.40 / 0.03 | -1.90 / 1.63 | -1.96 / 0.52 |
+| CKPC x 1.2 | -2.23 / 0.26 | -1.64 / 2.05 | -1.78 / 0.86 |
+| CKPC x 0.8 | -2.55 / -0.18 | -2.14 / 1.24 | -2.09 / 0.36 |
+| CKNC x 1.3 | -2.73 / -0.16 | -2.28 / 1.39 | -2.20 / 0.45 |
+| CKP x 1.1 | -2.40 / 0.02 | -1.90 / 1.60 | -1.95 / 0.58 |
+| CKNC x 0.7 | -2.09 / 0.20 | -1.54 / 1.85 | -1.70 / 0.74 |
+
+CKNC moves the worst corner (fs_hot, vlo) by 1.4 times what it moves the other end (sf_hot,
+vhi); CKPC moves the other end 2.5 times as much. The sizing now gives CKNC a fraction of the charge GNC draws from VBNC
+(KICK_NC_TRIM in hoglet/sizing.py), redrawn and signed off whole at each fraction
+(`signoff run signoff/chargepump_sky130.toml` on the working tree over 7fbae18):
+
+| CKNC, fraction of its charge (W x L, um) | net charge, six corners | worst at | case-2 goal |
+|---|---|---|---|
+| 1 (0.69 x 2) | 1.49 to 2.40 fC | fs_hot, vlo | 3.07 fC (sigma 1.115 %) |
+| 0.75 (0.52 x 2) | 1.27 to 2.14 fC | fs_hot, vlo | 2.80 fC (sigma 1.115 %) |
+| 0.65 (0.45 x 2): adopted | 1.19 to 2.03 fC | fs_hot, vlo | 2.70 fC (sigma 1.115 %) |
+| 0.5 (0.42 x 1.63) | 1.17 to 2.21 fC | sf_hot, vhi | 2.81 fC (sigma 0.996 %) |
+
+This is a trim on the drawn block, not a cure: it weakens the down side's turn-on to match the up
+side's inside the dead zone, and it leaves phase gain, small steps and drift as they were (88.8 to
+95.4 %, 82.3 to 93.6 %, up to 0.77 fC). The turn-on sized with its wiring is the next issue's.
