@@ -8,7 +8,7 @@ SOURCES    := $(wildcard hoglet/*.py hoglet/*/*.py)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup layout plot tables size study test check-prediction check-rings proof clean
+.PHONY: all setup layout plot tables size study test check-prediction check-rings check-wiring prelayout proof clean
 
 all: tables size layout
 
@@ -68,6 +68,18 @@ check-prediction: tables
 proof: tables
 	$(PY) -m hoglet.prediction --points $(basename $(notdir $(wildcard tests/cases/grid_*.toml))) --kits $(KITS) \
 	  --work build/proof
+
+# The pre-layout check: the charge benches at tt on the schematic with the sizing's wiring
+# estimate, net by net, so that a timing fails before the layout is drawn (not part of CI).
+prelayout: build/sky130/.sized
+	$(PY) -m hoglet.prelayout --kit sky130 --design build/sky130 --out build/sky130/prelayout
+	signoff sim build/sky130/prelayout/prelayout_sky130.toml charge charge_small --corner tt --schematic --samples 0 \
+	  --out build/sky130/prelayout/run
+
+# The wiring estimate against the extraction of the last sign-off run (CI, after signoff run).
+check-wiring:
+	$(PY) -m hoglet.layout.wiring --sizing designs/sky130/sizing.json \
+	  build/signoff/chargepump_sky130/netlists/chargepump.spice
 
 # The turn-on study's runs (doc/turn-on-study.md), not part of `make` or CI.
 study: build/sky130/.sized

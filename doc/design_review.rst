@@ -345,8 +345,12 @@ D6 are filled in as their issues land.
        2-6 % on the schematic: the pre-charge windows stay open through the pulse and the cascode
        gates' wiring kicks VBPC and VBNC.
      - high (two rows fail: a dead zone)
-     - The turn-on sized with its wiring (the next issue).
-     - The phase_gain and phase_gain_small rows after extraction (signoff/pending).
+     - The turn-on sized with its wiring (the next issue). The sizing record now carries each
+       net's wiring from its own plan, and `make prelayout` reads the dead zone on the schematic
+       with it (86.5 % at tt against 91.7 % extracted); attempts 4 and 5 sized the turn-on with it
+       and ended the dead zone but missed net charge (doc/turn-on-study.md).
+     - The phase_gain and phase_gain_small rows after extraction (signoff/pending); `make
+       check-wiring` in CI.
    * - D3
      - At ff_cold the settling estimator read start-up ringing: lock changes of +0.0235 then
        -0.0485 fC gave a ratio of -2.1 and 999 fC for 0.07 fC of real drift.

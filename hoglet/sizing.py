@@ -634,32 +634,33 @@ def choose_pulse(kit_spec: KitSpec, levels: Levels, precharge: Precharge, up: St
     return Pulse(qnet, qnet_max, sigma_pct, sigma_cold_pct, tpulse, rule_met)
 
 
-def area_lines(sizes: PumpSizes, kit: str) -> dict:
+def area_lines(sizes: PumpSizes, kit: str) -> tuple[dict, dict[str, float]]:
     """The block's area as the layout generator lays it out (hoglet.layout.floorplan): each cell's
-    outline, what lies between the cells, the total, and the floorplan that `hoglet layout` draws.
-    A kit the generator does not draw yet gets an estimate from W and L."""
+    outline, what lies between the cells, the total, and the floorplan that `hoglet layout` draws;
+    and each net's wiring on that floorplan, fF. A kit the generator does not draw yet gets an
+    estimate from W and L, and no wiring."""
     from hoglet.kits import KitError, layout_rules
     from hoglet.pump import devices
     try:
         rules = layout_rules(kit)
     except KitError as error:
-        return estimated_area(sizes, error)
+        return estimated_area(sizes, error), {}
     from hoglet.layout.array import PatternError
     from hoglet.layout.cells import Cells
     from hoglet.layout.draw import DrawError
-    from hoglet.layout.floorplan import best, plan_boxes, plan_record
+    from hoglet.layout.floorplan import best, plan_boxes, plan_record, plan_wiring
     cells = Cells(rules, devices(sizes))
     try:
         total_nm2, plan = best(cells)
     except (DrawError, PatternError) as error:  # `hoglet layout` stops on the same error
-        return estimated_area(sizes, error)
+        return estimated_area(sizes, error), {}
     boxes = plan_boxes(cells, plan)
     out: dict = {"cells": {b.name: round(b.width * (b.above + b.below) / 1e6, 1) for b in boxes}}
     out["between_cells"] = round(total_nm2 / 1e6 - sum(out["cells"].values()), 1)
     out["total"] = round(total_nm2 / 1e6, 1)
     out["floorplan"] = plan_record(plan)
     out["note"] = "the layout generator's floorplan, every cell's outline from its own geometry"
-    return out
+    return out, plan_wiring(cells, plan)
 
 
 def estimated_area(sizes: PumpSizes, error: Exception) -> dict:
@@ -855,9 +856,10 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
 
     # pulse, area and predictions
     pulse = choose_pulse(kit_spec, levels, turnon.precharge, up, down, current_a)
-    area = area_lines(sizes, kit)
+    area, wiring = area_lines(sizes, kit)
     predictions = predict(spec, kit_spec, devices, up, down, levels, fingers, switches, turnon, bias, pulse, sizes,
                           area["total"])
+    predictions["wiring_ff"] = wiring     # not yet in the sizes: the turn-on is sized without it
     return Sizing(kit, sizes, pulse.tpulse_s, up, down, levels.vbpc_v, levels.vbnc_v, predictions, area)
 
 

@@ -156,18 +156,12 @@ def estimate(cells: Cells, template: tuple[tuple[str, ...], ...], array_rows: di
                 hi = mid
         plan = Floorplan(template, tuple(sorted(array_rows.items())), heights,
                          allocate(cells, template, heights, base, hi))
-        local = local_nets([cells.joined(items, h) for r, (names, h) in enumerate(zip(template, heights))
-                            for n, items in segments(names, plan.row_fills(r)) if n not in ARRAY_NAMES],
-                           arrays(cells.kit, cells.devices, array_rows))
-        rows = [cells.boxes(names, array_rows, h, plan.row_fills(r), local) for r, (names, h) in enumerate(zip(template, heights))]
-        used = [r for r, row in enumerate(rows) if row]
-        xs, bases, width, height = arrange([[b for b, _, _ in rows[r]] for r in used])
-        route_rows = [route.Row(f"row {k + 1}", tuple(p.moved(x, base) for (_, pins, _), x in zip(rows[r], row_xs) for p in pins))
-                      for k, (r, row_xs, base) in enumerate(zip(used, xs, bases))]
+        rows, width, height = plan_routes(cells, plan)
         try:
-            route.plan(route_rows, PORTS)
+            route.plan(rows, PORTS)
             return width * height, plan
         except route.RoutingError as e:
+            used = [r for r, (names, h) in enumerate(zip(template, heights)) if cells.boxes(names, array_rows, h, plan.row_fills(r))]
             raised = list(heights)
             for r, need in zip(used, e.need):
                 raised[r] = max(raised[r], route.band_height_nm(need) + 2 * route.STRAP_END_NM)
@@ -185,6 +179,28 @@ def plan_boxes(cells: Cells, plan: Floorplan) -> list[Box]:
     array_rows = dict(plan.array_rows)
     return [b for r, (names, h) in enumerate(zip(plan.template, plan.heights))
             for b, _, _ in cells.boxes(names, array_rows, h, plan.row_fills(r))]
+
+
+def plan_routes(cells: Cells, plan: Floorplan) -> tuple[list[route.Row], int, int]:
+    """The plan's rows as the router sees them, from the cells' outlines and straps, and the
+    block's width and height."""
+    array_rows = dict(plan.array_rows)
+    local = local_nets([cells.joined(items, h) for r, (names, h) in enumerate(zip(plan.template, plan.heights))
+                        for n, items in segments(names, plan.row_fills(r)) if n not in ARRAY_NAMES],
+                       arrays(cells.kit, cells.devices, array_rows))
+    rows = [cells.boxes(names, array_rows, h, plan.row_fills(r), local)
+            for r, (names, h) in enumerate(zip(plan.template, plan.heights))]
+    used = [r for r, row in enumerate(rows) if row]
+    xs, bases, width, height = arrange([[b for b, _, _ in rows[r]] for r in used])
+    return ([route.Row(f"row {k + 1}", tuple(p.moved(x, base) for (_, pins, _), x in zip(rows[r], row_xs) for p in pins))
+             for k, (r, row_xs, base) in enumerate(zip(used, xs, bases))], width, height)
+
+
+def plan_wiring(cells: Cells, plan: Floorplan) -> dict[str, float]:
+    """Each net's wiring on the plan as drawn, fF (hoglet.layout.wiring)."""
+    from hoglet.layout.wiring import wiring_ff
+    rows, _, _ = plan_routes(cells, plan)
+    return wiring_ff(rows, route.plan(rows, PORTS))
 
 
 def plan_record(plan: Floorplan) -> dict:

@@ -25,7 +25,8 @@ On a fresh Debian machine, from the project's root:
   ihp-sg13g2).
 
 `.ci/run` does all of it from a clean clone: installs what it uses, `make`, `make test`,
-`make check-rings`, `make check-prediction`, both signoff runs (each with its time), and prints
+`make check-rings`, `make check-prediction`, both signoff runs (each with its time), `make
+check-wiring` (the sizing's wiring estimate against the sign-off's extraction), and prints
 signoff/pending, its wall time and its CPU time.
 
 ## Size your own pump
@@ -55,7 +56,8 @@ is refused with the limit and the devices it concerns.
 | gm/ID tables and Pelgrom fits of both kits (`make tables`), lookups (`hoglet lookup`) | built; doc/kits.md |
 | the whole pump on SKY130: sized schematic from specs/cp_10u.toml (`hoglet size`) | sized; designs/sky130/ |
 | benches: iout (one pump, UP on then DN on), charge and charge_small (one pump a level through a sequence of cycles, reltol 1e-5), leak, powerup | built; doc/benches.md |
-| the turn-on plan and study | doc/turn-on-plan.md (reviewed, doc/design_review.rst); attempts 1 to 3 and the compact block's CKNC trim in doc/turn-on-study.md |
+| the pre-layout check (`make prelayout`): the charge benches at tt on the schematic with the sizing's wiring estimate | built, outside CI; doc/layout.md (Wiring) |
+| the turn-on plan and study | doc/turn-on-plan.md (reviewed, doc/design_review.rst); attempts 1 to 5 and the compact block's CKNC trim in doc/turn-on-study.md |
 | the SG13G2 pump: the same description sized from specs/cp_10u.toml | sized; signoff holds its schematic to every row (signoff/pending lists what misses) |
 | the sizing's proof: tests/cases/grid_*.toml, `make check-prediction`, `make proof` | built; doc/proof.md |
 | the SG13G2 layout, the LEFs, Verilog-A, the three circuit faults | not built yet: see signoff/pending |

@@ -86,6 +86,45 @@ diffusion where the contact columns run on: the 1 uA points of the sizing's grid
 type and that each ring is on its rail, the kick capacitors' wells on their drivers
 (hoglet/layout/guard_ring.py, tests/test_guard_ring.py).
 
+## Wiring
+
+The sizing record carries each net's wiring capacitance on the plan it records
+(predictions.wiring_ff in designs/sky130/sizing.json, hoglet/layout/wiring.py): the met2 straps
+each cell brings out for the net, its met3 tracks and its met4 verticals, at 0.19, 0.42 and
+0.66 fF/um, plus 0.4 fF a net. The coefficients were fitted to Magic's extraction of 7fbae18.
+The turn-on is not yet sized with it: every figure of the sizing is still read without wiring.
+`make check-wiring` (in CI, after the sign-off run) holds the estimate against the sign-off's
+extraction, every capacitor on a net counted (a coupling on both its nets): each of the 21
+turn-on nets within 40 % and their sum within 25 %, so a factor of 2 either way fails. On the
+block of this record:
+
+| nets | estimated, fF | extracted, fF |
+|---|---|---|
+| UPB, UPX1, UPX, UPS1 | 53.1, 22.8, 29.6, 30.5 | 51.7, 19.1, 26.0, 28.1 |
+| DNB, DNX1, DND, DNS1, DNS2 | 45.3, 23.5, 26.5, 23.4, 31.6 | 53.7, 21.6, 22.6, 19.7, 28.3 |
+| SPG, SNG, PCUB, PCD | 27.5, 27.0, 38.0, 25.7 | 22.7, 22.8, 31.0, 25.4 |
+| UPK, DNK | 25.0, 29.0 | 33.4, 41.9 |
+| GPC, GNC | 18.7, 27.8 | 27.4, 26.9 |
+| A, B, PS, NS | 60.4, 60.8, 33.6, 23.8 | 55.5, 54.1, 37.6, 26.9 |
+
+The worst are GPC (-32 %) and DNK (-31 %): the estimate leaves out the wiring inside a cell.
+
+`make prelayout` runs the charge benches at tt on the schematic with each net's estimated wiring
+as a capacitor to VSS (hoglet/prelayout.py; a check before drawing, never a sign-off: its
+capacitors are ideal). On the sizing of this record it reads what the extraction reads (schematic:
+`signoff sim signoff/chargepump_sky130.toml charge charge_small --corner tt --schematic --samples 0`;
+extraction: the sign-off run of doc/layout.md's After extraction):
+
+| figure at tt | schematic | schematic with the wiring estimate (`make prelayout`) | extraction |
+|---|---|---|---|
+| net_charge, fC | 1.80 | 1.88 | 1.65 |
+| phase_gain, % | 7.66 | 86.5 | 91.7 |
+| phase_gain_small, % | 7.84 | 81.9 | 87.2 |
+| supply current, uA | 19.5 | 22.7 | 23.5 |
+
+So the dead zone is visible before layout; the make target exits 1 while the rows it reads miss,
+and it is not part of CI.
+
 ## Design changes measured for the compact block
 
 Each change was measured on the schematic at c10afb1 (`signoff sim` of scratch configurations, one

@@ -220,3 +220,40 @@ vhi); CKPC moves the other end 2.5 times as much. The sizing now gives CKNC a fr
 This is a trim on the drawn block, not a cure: it weakens the down side's turn-on to match the up
 side's inside the dead zone, and it leaves phase gain, small steps and drift as they were (88.8 to
 95.4 %, 82.3 to 93.6 %, up to 0.77 fC). The turn-on sized with its wiring is the next issue's.
+
+## Attempts 4 and 5: the turn-on sized with its wiring (not adopted)
+
+Attempt 4 gave the sizing each net's wiring from its own drawing (the estimate of doc/layout.md,
+Wiring) and sized the turn-on with it, on the working tree over 7fbae18 (not committed): the
+switches with PS and NS wiring in their Ron x C, the pass gates so that GPC and GNC slew within
+0.3 ns with their wiring, the pre-charge switches so that A and B slew within 0.2 ns, the kick
+capacitors for the gate and wiring charge of GPC and GNC, every logic stage as narrow as drives
+its gates and wiring within 0.1 ns, the kick drivers at the switches' time constant, and a
+pre-charge window of 0.8 ns; the side cells beside the arrays so that A and B stay short; the
+sizing re-run on its own drawing's wiring until no net moved by more than 1 fF (at most four
+passes). Read on the schematic with the wiring estimate as capacitors (the pre-layout check's
+netlist) at the six corners, by hand in a scratch folder (not kept):
+
+| attempt | worst net charge over the six corners, fC | worst phase gain, % | area predicted, um2 |
+|---|---|---|---|
+| 4: the turn-on sized with its wiring | 7.64 | 8.9 | 5992 |
+| 5: attempt 4 with CKPC x 1.3, CKN x 0.9 and a compensation node (below) | 2.84 | 10.9 | not drawn |
+
+Attempt 4 ends the dead zone (phase gain 8.9 % at worst) but the pump now turns on inside the
+pulse, and what each side loses at its turn-on shows in net charge: it tilts by 4 to 5 fC over
+the window (the reservoirs' droop, C_A squared over C_res: the up side is weakest at vlo, the down
+side at vhi), and its offset moves by 4 to 5 fC over the corners (-2 to -5.4 fC, worst at
+ss_cold): GPC's and GNC's swing takes a charge from VBPC and VBNC that follows VBPC across the
+corners, while CKPC and CKNC cancel a fixed one. Shortening A's and B's wiring (the side cells
+beside the arrays) cut the tilt most; larger reservoirs barely moved it, and larger decoupling on
+VBPC and VBNC broke the drift row.
+
+Attempt 5 searched trims on attempt 4 coordinate by coordinate (CKPC x 1 to 1.4, CKNC x 0.7 to
+1.15, CKP and CKN x 0.9 to 1.1, CDARS and CDBRS x 0.8 to 1.2, 32 variants at six corners each) with
+a compensation node against the tilt: an NMOS capacitor CQ on a node QC that MQR resets to a
+threshold under VDD while UP is low and MQN shares with OUT while UP is high, so OUT gets
+C_Q (V(QC) - V(OUT)) a cycle, more at vlo where the up side loses most. Best: 2.84 fC with CQ
+0.6 um wide, which with the sigma of 1.1 % puts the case-2 goal near 3.5 fC against 3 fC, and
+leaves no room for what extraction adds. Neither attempt was adopted: each trades the dead zone
+for a missed net charge row. The committed block keeps attempt 3's turn-on with CKNC trimmed
+(above); phase_gain, phase_gain_small and charge_settled stay on the open list with their figures.
