@@ -355,8 +355,12 @@ D6 are filled in as their issues land.
      - At ff_cold the settling estimator read start-up ringing: lock changes of +0.0235 then
        -0.0485 fC gave a ratio of -2.1 and 999 fC for 0.07 fC of real drift.
      - medium (a row fails on its estimator)
-     - The ratio read over locked cycles after the ringing (the turn-on issue).
-     - The charge_settled row (signoff/pending).
+     - The charge bench runs eight locked cycles and reads the ratio from cycles 6 to 8; against a
+       32-cycle run at ff_cold and ss_cold the estimate agrees within 0.01 fC there, where from
+       cycles 2 to 4 it was three times the drift (doc/benches.md). The row still misses at sf_hot
+       (0.144 fC), where the lock charge itself moves.
+     - The charge_settled row (signoff/pending); tests/test_benches.py (the settling cases on the
+       ideal pump).
    * - D4
      - Another 30-sample draw on the same extracted block read 1.09-1.29 % against 0.80-0.94 %
        for the fixed seeds.
@@ -364,7 +368,7 @@ D6 are filled in as their issues land.
      - No matched device changes size: a half-size replica read 1.31 and 1.33 % at ss_cold and
        ff_cold on 60 samples of the schematic (1.09 and 1.10 % as committed) and was dropped; MNI
        cannot shrink while it carries iref at the pump's current density (doc/layout.md).
-     - The mismatch_sigma row; the case-2 goal (2.70 fC with the compact block's 1.115 %); the
+     - The mismatch_sigma row; the case-2 goal (2.82 fC with the compact block's 1.115 %); the
        60-sample runs recorded in doc/layout.md.
    * - D5
      - The output-resistance prediction read the wrong operating point: 60.8 / 42.6 MOhm against

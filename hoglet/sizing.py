@@ -47,10 +47,10 @@ BUF_TAIL_A = 1e-6
 DRIVE_FACTOR = 4             # the drive stages, times the logic's minimum width
 PRECHARGE_DELAY_L_UM = {"sky130": 1.0, "sg13g2": 1.2}   # the window's delay inverters: about 0.7 ns at tt
 KICK_L_UM = 2.0              # kick capacitors, shorter where W would fall under the kit's minimum
-# CKNC at this fraction of the charge GNC draws from VBNC. On SKY130's drawn block (7fbae18, Magic's
-# C extraction) the full size put net charge at -2.40 fC (fs_hot, vlo) against +1.63 fC (sf_hot,
-# vhi); half of it reads -1.91 and +1.98: the row's worst is centred over the corners (turn-on
-# study, attempt 3b). The pump still has its dead zone there; SG13G2 has no drawing to trim on.
+# CKNC at this fraction of the charge GNC draws from VBNC, a trim on SKY130's drawn block (Magic's
+# C extraction, fourth locked cycle): the full size put net charge at -2.40 fC (fs_hot, vlo)
+# against +1.63 fC (sf_hot, vhi), 0.65 at -2.03 and +1.89 (turn-on study, "The compact block").
+# The pump still has its dead zone there; SG13G2 has no drawing to trim on.
 KICK_NC_TRIM = {"sky130": 0.65, "sg13g2": 1.0}
 BUF_PAIR_GMID = {"nmos": 18.0, "pmos": 14.0}   # short-L pairs near weak inversion: the input range
 BUF_LOAD_GMID = 10.0                           # of the two followers overlaps across the window

@@ -104,11 +104,11 @@ def test_settling_reads_the_drift_still_to_come(tmp_path, tau, drift):
     # second review, case 3: a node of 3.2 us (about 15 cycles) moves the up current. Cycle k
     # gives iup x drift x integral of exp(-t / tau) over its pulse; successive changes fall by
     # r = exp(-T / tau), and the drift to come after the last is d2 r / (1 - r). A node of 0.5 us
-    # (r = 0.65) as well, where each change is about 0.2 fC.
+    # (r = 0.65) as well. The bench reads the locked cycles 6 to 8.
     f = run_bench("charge", tmp_path, drift=drift, tau=tau)
     per = 1 / CORNER["fref"]
     width = PUMP["tpulse"] + CORNER["tedge"]
-    q = [10e-6 * drift * width * math.exp(-(k * per + 20e-9) / tau) * 1e15 for k in (1, 2, 3)]
+    q = [10e-6 * drift * width * math.exp(-(k * per + 20e-9) / tau) * 1e15 for k in (5, 6, 7)]
     d2 = q[2] - q[1]
     r = math.exp(-per / tau)
     assert f["qdrift_lo_fc"] == pytest.approx(abs(d2 * r / (1 - r)), rel=0.05)

@@ -8,7 +8,7 @@ known by hand.
 | bench | method | figures |
 |---|---|---|
 | iout | one pump, OUT held by a source ramped from vlo to vhi in 1.1 ms and read on a 10 us grid (111 points); run once with UP on and once with DN on (alterparam, reset) | iup_mid_ua, idn_mid_ua, mismatch_mid_pct, mismatch_max_pct, ipump_dev_max_pct, rout_up_mohm, rout_dn_mohm |
-| charge | three pumps, OUT held at vlo, mid, vhi, through eight cycles: four locked from rest, UP leading by tphase, locked, DN leading, locked; charge by an integrator, step at most 1 ns between the edges, reltol 1e-5, KLU | qnet_lo_fc, qnet_mid_fc, qnet_hi_fc, qnet_max_fc, qgain_err_max_pct, idd_avg_ua, qdrift_lo/mid/hi/max_fc |
+| charge | three pumps, OUT held at vlo, mid, vhi, through twelve cycles: eight locked from rest, UP leading by tphase, locked, DN leading, locked; charge by an integrator, step at most 1 ns between the edges, reltol 1e-5, KLU | qnet_lo_fc, qnet_mid_fc, qnet_hi_fc, qnet_max_fc, qgain_err_max_pct, idd_avg_ua, qdrift_lo/mid/hi/max_fc |
 | charge_small | one pump at mid through twelve cycles: four locked, then UP and DN leading by 0.1 and by 0.2 ns, each followed by a locked cycle; as charge | qgain_small_err_max_pct (row phase_gain_small, the project's own) |
 | leak | UP = DN = 0, OUT ramped as in iout, at 85 C by the row's `at` | ileak_max_na, ileak_mid_na |
 | powerup | one pump, VDD ramped from 0 in 1 us and then in 1 ms (alterparam, reset), a reference that cannot pull IBIAS above VDD; UP and then DN on at mid-window after the ramp; gear integration | iup_fast_ua, idn_fast_ua, iup_slow_ua, idn_slow_ua, istart_min_ua (rows startup and startup_mismatch, the project's own) |
@@ -144,7 +144,31 @@ The lock pump at mid gave 2.98, 1.49, 1.14, 1.10 and 1.09 fC in its five cycles 
 benches now run four cycles: the fourth is within 0.01 fC of the fifth, and the drift reads cycles
 two to four. A step of 1 ns outside the edges was tried and dropped: with tmax 1 ns net charge at
 vhi moved by 1.9 fC, and with extra breakpoints every 100 ps around each edge it cost as much as
-the 100 ps step.
+the 100 ps step. The compact block's extraction later asked for eight locked cycles (below).
+
+## Settling after the start-up (design review D3)
+
+On the compact block's extraction the settling estimate read cycles 2 to 4 and printed 0.72 fC at
+ff_cold and 0.77 fC at ss_cold, both at vlo. A 32-cycle run of the lock pump at vlo on the same
+extracted netlist (the charge deck as signoff wrote it for the two corners, UP and DN as pulse
+sources, the mid and hi pumps left out; by hand in a scratch folder, not kept) shows the drift
+that is still to come after each cycle, against the estimate from the three cycles before it:
+
+| corner | read at cycle | net charge, fC | estimated drift to come, fC | drift to come in the 32-cycle run, fC |
+|---|---|---|---|---|
+| ff_cold | 4 | -1.385 | 0.536 | 0.178 |
+| ff_cold | 8 | -1.517 | 0.040 | 0.046 |
+| ff_cold | 12 | -1.549 | 0.012 | 0.014 |
+| ss_cold | 4 | -1.173 | 0.440 | 0.169 |
+| ss_cold | 8 | -1.294 | 0.046 | 0.048 |
+| ss_cold | 12 | -1.326 | 0.050 | 0.017 |
+
+The lock charge settles with two time constants: its changes fall by 0.85 a cycle over cycles 2 to
+4 and by about 0.65 later, so the ratio of the first changes overestimates the tail three times
+over; the drift still to come after cycle 4 (0.17 to 0.18 fC) was over the row's 0.1 fC all the
+same. From cycle 8 the estimate and the long run agree within 0.01 fC. The bench now runs eight
+locked cycles before the phase steps and reads net charge, drift and supply current there: twelve
+cycles in all, half as long again as before.
 
 ## Method notes
 
@@ -162,7 +186,7 @@ the 100 ps step.
 | part | rule | case | state |
 |---|---|---|---|
 | charge_small | phase errors of +-0.1 and +-0.2 ns at mid; each step, less the locked net charge, within 20 % of iref x error | 1 | built, row phase_gain_small |
-| charge | settling: from the locked cycles 2 to 4, d1 = q3 - q2, d2 = q4 - q3, r = d2 / d1; the drift to come, d2 r / (1 - r) for abs(r) < 1, under 0.1 fC; both changes under 0.005 fC count as settled; otherwise 999 fC (not settled in the fixed count) | 3 | built, row charge_settled |
+| charge | settling: from the locked cycles 6 to 8, d1 = q7 - q6, d2 = q8 - q7, r = d2 / d1; the drift to come, d2 r / (1 - r) for abs(r) < 1, under 0.1 fC; both changes under 0.005 fC count as settled; otherwise 999 fC (not settled in the fixed count) | 3 | built, row charge_settled |
 | sizing | tpulse so that abs(qnet) + 3 sigma iref tpulse <= 3 fC at the predicted qnet and sigma | 2 | built (sizing.json tpulse_rule), unmet |
 | charge, Monte Carlo | a fixed-seed Monte Carlo of the charge bench confirms the sizing rule | 2 | not built |
 
@@ -191,8 +215,8 @@ took about 1,360 CPU-s a corner and charge_small 329 CPU-s (tt, Magic's C extrac
 no room in CI's 90 CPU-minutes. The two charge benches were shortened to simulate fewer
 pump-cycles:
 
-- charge runs one pump a level through a sequence (four locked cycles, UP leading, locked, DN
-  leading, locked) in place of eleven pumps, and charge_small one pump through twelve cycles in
+- charge runs one pump a level through a sequence (four locked cycles, eight since the compact
+  block, UP leading, locked, DN leading, locked) in place of eleven pumps, and charge_small one pump through twelve cycles in
   place of five pumps. Each step is taken against the mean of the locked cycles either side of it.
   The two pumps that gave each side alone (qup_mid_fc, qdn_mid_fc, read by no row) are gone.
 - The charge into OUT is integrated by the simulator (the vm current, reversed, into 1 fF), which

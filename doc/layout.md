@@ -117,8 +117,8 @@ extraction: the sign-off run of doc/layout.md's After extraction):
 
 | figure at tt | schematic | schematic with the wiring estimate (`make prelayout`) | extraction |
 |---|---|---|---|
-| net_charge, fC | 1.80 | 1.88 | 1.65 |
-| phase_gain, % | 7.66 | 86.5 | 91.7 |
+| net_charge, fC | 1.77 | 1.87 | 1.74 |
+| phase_gain, % | 7.65 | 87.9 | 93.3 |
 | phase_gain_small, % | 7.84 | 81.9 | 87.2 |
 | supply current, uA | 19.5 | 22.7 | 23.5 |
 
@@ -138,7 +138,7 @@ tt and the worst corner.
 | MNI, MNCI, SNI at half width | pump current 20.02 / 20.03 uA at tt (MN mirrors iref by the ratio of W/L); at the same W/L with half L, 11.84 uA | dropped: MNI shrinks only with iref or MN |
 | reservoirs CDARS, CDBRS in fingers of 10 um (against 5 to 7) | a unit's lanes and gate bar take 13 % of a 10 um finger against 23 % of 5 um; 3.2 pF kept | kept (RESERVOIR_FINGER_MAX_UM) |
 | MIM capacitance (cap_mim_m3_1) over the arrays | the kit's KLayout deck flags capm that straddles nwell, diff, tap, poly, li or met1 (capm.10), so a MIM plate can lie over no array or MOS capacitor, whose fingers are edges of diff and poly | not drawn |
-| CKNC at 0.65 of the charge GNC draws (KICK_NC_TRIM) | after extraction, worst net charge: 2.40 fC at full size (fs_hot, vlo), 2.14 at 0.75, 2.03 at 0.65, 2.21 at 0.5 (sf_hot, vhi) | kept: doc/turn-on-study.md |
+| CKNC at 0.65 of the charge GNC draws (KICK_NC_TRIM) | after extraction, worst net charge read at cycle 4: 2.40 fC at full size (fs_hot, vlo), 2.14 at 0.75, 2.03 at 0.65, 2.21 at 0.5 (sf_hot, vhi); 2.15 fC at 0.65 read at cycle 8 | kept: doc/turn-on-study.md |
 
 ## Sign-off
 
@@ -169,7 +169,8 @@ hoglet:miss:extraction/sky130_rc).
 
 The rows on the schematic at tt (`signoff sim ... --schematic` at c10afb1) and on the extracted
 compact block at every corner (`signoff run signoff/chargepump_sky130.toml` on the working tree of
-the commit of this record; the first drawing's figures from `.ci/run` on a clean clone of c10afb1):
+the commit of this record, the charge bench of eight locked cycles (doc/benches.md); the first
+drawing's figures from `.ci/run` on a clean clone of c10afb1, four locked cycles):
 
 | row | limit | schematic, tt | first drawing, six corners | compact block, six corners | state |
 |---|---|---|---|---|---|
@@ -178,11 +179,11 @@ the commit of this record; the first drawing's figures from `.ci/run` on a clean
 | mismatch_window, % | 2 | 0.221 | 0.209 to 0.336 | 0.210 to 0.336 | met |
 | mismatch_sigma, % (30 samples, tt, ss_cold, ff_cold) | 1.5 | 0.932 | 0.797 to 0.942 | 0.944 to 1.115 | met |
 | current_window, % | 5 | 0.161 | 0.162 to 0.206 | 0.161 to 0.206 | met |
-| net_charge, fC | 3 | 0.69 | 1.05 to 1.90 | 1.19 to 2.03 | met |
-| case-2 goal, fC (net charge + 0.6 fC per % of sigma) | 3 | | 2.46 | 2.70 | met |
-| phase_gain, % | 20 | 5.76 | 91.8 to 97.1 | 88.8 to 95.4 | missed |
+| net_charge, fC | 3 | 0.69 | 1.05 to 1.90 | 1.31 to 2.15 | met |
+| case-2 goal, fC (net charge + 0.6 fC per % of sigma) | 3 | | 2.46 | 2.82 | met |
+| phase_gain, % | 20 | 5.76 | 91.8 to 97.1 | 90.9 to 96.3 | missed |
 | phase_gain_small, % | 20 | 6.03 | 89.9 to 99.2 | 82.3 to 93.6 | missed |
-| charge_settled, fC | 0.1 | 0.040 | 0.0007 to 999 | 0.003 to 0.77 (ss_cold; 0.72 at ff_cold) | missed |
+| charge_settled, fC | 0.1 | 0.040 | 0.0007 to 999 | 0.037 to 0.144 (sf_hot) | missed |
 | leakage, nA (85 C) | 1 | not run | 0.089 to 0.095 | 0.062 to 0.068 | met |
 | startup, uA | 9 | 9.998 | 9.991 to 10.001 | 9.991 to 10.001 | met |
 | startup_mismatch, uA (90 samples) | 9 | not run | 9.780 to 10.038 | 9.773 to 10.088 | met |

@@ -217,9 +217,11 @@ vhi); CKPC moves the other end 2.5 times as much. The sizing now gives CKNC a fr
 | 0.65 (0.45 x 2): adopted | 1.19 to 2.03 fC | fs_hot, vlo | 2.70 fC (sigma 1.115 %) |
 | 0.5 (0.42 x 1.63) | 1.17 to 2.21 fC | sf_hot, vhi | 2.81 fC (sigma 0.996 %) |
 
-This is a trim on the drawn block, not a cure: it weakens the down side's turn-on to match the up
-side's inside the dead zone, and it leaves phase gain, small steps and drift as they were (88.8 to
-95.4 %, 82.3 to 93.6 %, up to 0.77 fC). The turn-on sized with its wiring is the next issue's.
+These figures were read at the fourth locked cycle. The charge bench now reads the eighth (doc/
+benches.md, Settling after the start-up): at 0.65 net charge then reads 1.31 to 2.15 fC (fs_hot,
+vlo) and the case-2 goal 2.82 fC. This is a trim on the drawn block, not a cure: it weakens the
+down side's turn-on to match the up side's inside the dead zone, and it leaves phase gain and
+small steps as they were (90.9 to 96.3 %, 82.3 to 93.6 %).
 
 ## Attempts 4 and 5: the turn-on sized with its wiring (not adopted)
 
