@@ -618,16 +618,20 @@ class Pulse:
     rule_met: bool
 
 
+def reservoir_droop_c(precharge: Precharge, levels: Levels, v_out: float) -> float:
+    c_a, c_b = precharge.c_a_f, precharge.c_b_f
+    return (c_a * c_a * (levels.a_on_v - v_out) - c_b * c_b * (v_out - levels.b_on_v)) / RESERVOIR_F
+
+
 def choose_pulse(kit_spec: KitSpec, levels: Levels, precharge: Precharge, up: StackSide, down: StackSide,
                  current_a: float) -> Pulse:
-    c_a, c_b, a_on, b_on = precharge.c_a_f, precharge.c_b_f, levels.a_on_v, levels.b_on_v
     lo, mid, hi = kit_spec.window_lo_v, kit_spec.window_mid_v, kit_spec.window_hi_v
     sigma_pct = math.hypot(up.sigma_pct, down.sigma_pct)
     sigma_cold_pct = math.hypot(up.sigma_cold_pct, down.sigma_cold_pct)
 
     # each reservoir droops by the charge it gives A (B), which the source then makes up:
     # C^2 (V_on - V_before) / C_res, plus the on-levels' travel
-    qnet = {v: -c_a * c_a * (a_on - v) / RESERVOIR_F + c_b * c_b * (v - b_on) / RESERVOIR_F for v in (lo, mid, hi)}
+    qnet = {v: -reservoir_droop_c(precharge, levels, v) for v in (lo, mid, hi)}
     qnet_max = max(abs(q - qnet[mid]) for q in qnet.values())
 
     tpulse, rule_met = choose_tpulse(qnet_max, sigma_cold_pct, current_a)
@@ -731,11 +735,6 @@ def rout_mid_window(table: Table, stack: StackSide, bias_rail_v: float, out_rail
                             rout_ohm(current_a, source.gds_id_per_v))
 
 
-def reservoir_droop_c(precharge: Precharge, levels: Levels, v_out: float) -> float:
-    c_a, c_b = precharge.c_a_f, precharge.c_b_f
-    return (c_a * c_a * (levels.a_on_v - v_out) - c_b * c_b * (v_out - levels.b_on_v)) / RESERVOIR_F
-
-
 def turn_on_figures(devices: Devices, kit_spec: KitSpec, levels: Levels, switches: Switches, turnon: Turnon,
                     pulse: Pulse, sizes: PumpSizes) -> dict:
     vdd = kit_spec.vdd_v
@@ -784,7 +783,7 @@ def fault_figures(devices: Devices, kit_spec: KitSpec, up: StackSide, down: Stac
 
 def predict(spec: Spec, kit_spec: KitSpec, devices: Devices, up: StackSide, down: StackSide, levels: Levels,
             fingers: Fingers, switches: Switches, turnon: Turnon, bias: Bias, pulse: Pulse, sizes: PumpSizes,
-            area_total_um2: float) -> dict:
+            area_total_um2: float, wiring_ff: dict[str, float]) -> dict:
     current_a = spec.pump_current_ua * 1e-6
     vdd, mid = kit_spec.vdd_v, kit_spec.window_mid_v
     pmos, nmos = devices.pmos, devices.nmos
@@ -828,6 +827,7 @@ def predict(spec: Spec, kit_spec: KitSpec, devices: Devices, up: StackSide, down
         "idd_static_ua": round(idd_static_a * 1e6, 2),
         "idd_switched_ua": round(idd_switched_a * 1e6, 2),
         "area_um2": area_total_um2,
+        "wiring_ff": wiring_ff,    # each net's wiring on the recorded plan; the turn-on is sized without it yet
         "faults": fault_figures(devices, kit_spec, up, down, current_a),
     }
 
@@ -858,8 +858,7 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
     pulse = choose_pulse(kit_spec, levels, turnon.precharge, up, down, current_a)
     area, wiring = area_lines(sizes, kit)
     predictions = predict(spec, kit_spec, devices, up, down, levels, fingers, switches, turnon, bias, pulse, sizes,
-                          area["total"])
-    predictions["wiring_ff"] = wiring     # not yet in the sizes: the turn-on is sized without it
+                          area["total"], wiring)
     return Sizing(kit, sizes, pulse.tpulse_s, up, down, levels.vbpc_v, levels.vbnc_v, predictions, area)
 
 
@@ -869,7 +868,8 @@ def record(z: Sizing, spec: Spec, generator: str) -> str:
             "choices": {"sigma_aim_pct": SIGMA_AIM_PCT, "margin_v": MARGIN_V, "switch_drop_v": SWITCH_DROP_V,
                         "tau_switch_s": TAU_SWITCH_S, "tau_pass_s": TAU_PASS_S, "tau_precharge_s": TAU_PRECHARGE_S,
                         "tpulse_min_s": TPULSE_MIN_S, "decap_replica_f": DECAP_REPLICA_F, "decap_bias_f": DECAP_BIAS_F,
-                        "reservoir_f": RESERVOIR_F, "reservoir_finger_max_um": RESERVOIR_FINGER_MAX_UM, "keeper_fingers": KEEPER_FINGERS, "bias_ratio": BIAS_RATIO, "bias_min_a": BIAS_MIN_A,
+                        "reservoir_f": RESERVOIR_F, "reservoir_finger_max_um": RESERVOIR_FINGER_MAX_UM,
+                        "kick_nc_trim": KICK_NC_TRIM, "keeper_fingers": KEEPER_FINGERS, "bias_ratio": BIAS_RATIO, "bias_min_a": BIAS_MIN_A,
                         "buffer_tail_a": BUF_TAIL_A, "drive_factor": DRIVE_FACTOR,
                         "precharge_delay_l_um": PRECHARGE_DELAY_L_UM,
                         "gmid_cascode": GMID_CASCODE},

@@ -208,8 +208,6 @@ def most_fingers(kit, mos: Mos, fingers: int, inner_height_nm: int, width_nm: in
     return lo
 
 
-
-
 @dataclass(frozen=True)
 class Box:
     """A cell's outline about its ring's inner bottom edge, and the net of its n-well."""

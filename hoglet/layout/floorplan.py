@@ -5,6 +5,7 @@ drawing a shape; the least areas are then drawn and wired (hoglet.layout.pump).
 """
 from __future__ import annotations
 
+import itertools
 from dataclasses import dataclass
 
 from hoglet.layout import route
@@ -125,7 +126,7 @@ def floorplans(cells: Cells) -> list[tuple[int, Floorplan]]:
                 first_error = first_error or e
                 continue
             key = (template, tuple(sorted(array_rows.items())))
-            for heights in _product(options):
+            for heights in itertools.product(*options):
                 try:
                     plan = estimate(cells, template, array_rows, heights)
                 except DrawError as e:
@@ -156,12 +157,11 @@ def estimate(cells: Cells, template: tuple[tuple[str, ...], ...], array_rows: di
                 hi = mid
         plan = Floorplan(template, tuple(sorted(array_rows.items())), heights,
                          allocate(cells, template, heights, base, hi))
-        rows, width, height = plan_routes(cells, plan)
+        rows, used, width, height = plan_routes(cells, plan)
         try:
             route.plan(rows, PORTS)
             return width * height, plan
         except route.RoutingError as e:
-            used = [r for r, (names, h) in enumerate(zip(template, heights)) if cells.boxes(names, array_rows, h, plan.row_fills(r))]
             raised = list(heights)
             for r, need in zip(used, e.need):
                 raised[r] = max(raised[r], route.band_height_nm(need) + 2 * route.STRAP_END_NM)
@@ -181,9 +181,9 @@ def plan_boxes(cells: Cells, plan: Floorplan) -> list[Box]:
             for b, _, _ in cells.boxes(names, array_rows, h, plan.row_fills(r))]
 
 
-def plan_routes(cells: Cells, plan: Floorplan) -> tuple[list[route.Row], int, int]:
-    """The plan's rows as the router sees them, from the cells' outlines and straps, and the
-    block's width and height."""
+def plan_routes(cells: Cells, plan: Floorplan) -> tuple[list[route.Row], list[int], int, int]:
+    """The plan's rows as the router sees them, from the cells' outlines and straps; the template
+    rows they stand for (a row of empty fillers has none); and the block's width and height."""
     array_rows = dict(plan.array_rows)
     local = local_nets([cells.joined(items, h) for r, (names, h) in enumerate(zip(plan.template, plan.heights))
                         for n, items in segments(names, plan.row_fills(r)) if n not in ARRAY_NAMES],
@@ -193,13 +193,13 @@ def plan_routes(cells: Cells, plan: Floorplan) -> tuple[list[route.Row], int, in
     used = [r for r, row in enumerate(rows) if row]
     xs, bases, width, height = arrange([[b for b, _, _ in rows[r]] for r in used])
     return ([route.Row(f"row {k + 1}", tuple(p.moved(x, base) for (_, pins, _), x in zip(rows[r], row_xs) for p in pins))
-             for k, (r, row_xs, base) in enumerate(zip(used, xs, bases))], width, height)
+             for k, (r, row_xs, base) in enumerate(zip(used, xs, bases))], used, width, height)
 
 
 def plan_wiring(cells: Cells, plan: Floorplan) -> dict[str, float]:
     """Each net's wiring on the plan as drawn, fF (hoglet.layout.wiring)."""
     from hoglet.layout.wiring import wiring_ff
-    rows, _, _ = plan_routes(cells, plan)
+    rows, *_ = plan_routes(cells, plan)
     return wiring_ff(rows, route.plan(rows, PORTS))
 
 
@@ -225,10 +225,3 @@ def read_plan(body: object) -> Floorplan:
     if len(heights) != len(template) or min(heights, default=0) < 0:
         raise DrawError("floorplan record: a height a row is wanted")
     return Floorplan(template, array_rows, heights, fills)
-
-
-def _product(options: list[list]) -> list[tuple]:
-    out: list[tuple] = [()]
-    for opts in options:
-        out = [o + (x,) for o in out for x in opts]
-    return out

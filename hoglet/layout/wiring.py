@@ -8,6 +8,7 @@ extracted netlist.
 from __future__ import annotations
 
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -102,7 +103,6 @@ def main(argv: list[str] | None = None) -> int:
     a.add_argument("--sizing", required=True, type=Path, help="sizing.json, whose predictions.wiring_ff is the estimate")
     a.add_argument("extracted", type=Path, help="the block's extracted netlist")
     args = a.parse_args(argv)
-    import json
     try:
         body = json.loads(args.sizing.read_text())
         estimate = body["predictions"]["wiring_ff"]
