@@ -3,7 +3,7 @@
 The central design study of the plan (design review O2, L2, B1): at each turn-on, node A (B) must
 reach its on-level before the side's current reaches OUT, and what that takes out of the pump moves
 net charge with V(OUT). A row that stays out of reach needs analysis and three recorded attempts.
-Attempts 1 to 3 are recorded.
+Attempts 1 to 7 are recorded; the table below gives the first two.
 
 | attempt | what it is | up side lost, lo / mid / hi | down side lost, lo / mid / hi | verdict |
 |---|---|---|---|---|
@@ -259,3 +259,54 @@ C_Q (V(QC) - V(OUT)) a cycle, more at vlo where the up side loses most. Best: 2.
 leaves no room for what extraction adds. Neither attempt was adopted: each trades the dead zone
 for a missed net charge row. The committed block keeps attempt 3's turn-on with CKNC trimmed
 (above); phase_gain, phase_gain_small and charge_settled stay on the open list with their figures.
+
+## Attempts 6 and 7: a longer pulse, and attempt 5 drawn (not adopted)
+
+Attempt 6 tried the lever the wiring issue names first, a longer overlap. tpulse at 3 ns instead
+of 2 ns on the committed block's extraction (the sign-off's charge decks of c7e0f85 with tpulse
+set in the deck, six corners, scratch folder, not kept):
+
+| tpulse | worst net charge, fC | phase gain, % | qdrift, fC | case-2 goal, fC |
+|---|---|---|---|---|
+| 2 ns (committed) | 2.15 (fs_hot, vlo) | 90.9 to 96.3 | 0.037 to 0.144 | 2.82 |
+| 3 ns | 4.45 (ff_cold, vlo) | 58.7 to 87.5 | 0.063 to 0.205 | 5.45 (0.9 fC per percent) |
+
+A third more overlap leaves the dead zone (the windows still swallow the pump's current) and
+doubles net charge, so tpulse stays at 2 ns.
+
+Attempt 7 drew attempt 5: the sizing of attempt 4 (the turn-on sized with its drawing's wiring, at
+most four passes) with CKPC at 1.3 and CKN at 0.9 of their charges and the compensation node CQ
+(0.71 x 0.5 um) in a cell of its own beside the down side's cascodes. On the schematic with the
+wiring estimate, with the twelve-cycle charge bench, it read net charge -2.93 to +2.78 fC
+(ss_cold, vlo worst), phase gain 8.1 to 10.9 % and qdrift up to 0.164 fC (sf_hot). Drawn
+(6019 um2) and signed off whole in a scratch worktree over c7e0f85 (`signoff run
+signoff/chargepump_sky130.toml`; drc, lvs and pex pass):
+
+| corner | net charge lo / mid / hi, fC | phase gain, % | small steps, % | qdrift, fC |
+|---|---|---|---|---|
+| tt | 2.09 / 4.80 / 7.79 | 25.5 | 41.0 | 0.63 |
+| ss_cold | 0.67 / 2.88 / 7.30 | 17.3 | 36.5 | 999 |
+| ff_cold | 3.16 / 5.97 / 8.85 | 42.3 | 52.6 | 0.37 |
+| ss_hot | 1.10 / 2.79 / 6.13 | 15.8 | 21.5 | 0.73 |
+| sf_hot | 3.01 / 5.83 / 6.71 | 22.7 | 36.1 | 0.83 |
+| fs_hot | 2.30 / 3.40 / 6.48 | 18.2 | 30.3 | 0.69 |
+
+The block turns on inside the pulse, but the up side is still
+slow (at ff_cold a 1 ns lead of UP adds 6.0 fC, a lead of DN 8.4 fC), net charge sits 4 to 5 fC
+higher than on the pre-layout netlist and tilts twice as much, and the area row misses by 19 um2.
+Two probes on the extracted tt netlist placed the gap:
+
+- The extraction's coupling capacitors (491 of its 580, between two signal nets) tied to ground at
+  both ends instead: net charge 2.14 / 2.48 / 4.25 fC and phase gain 17.6 % at tt, 13.4 % at
+  ff_cold. About half of the gap is coupling, which the wiring estimate does not model: UPK into
+  VBPC 9.1 fF and DNK into VBNC 5.2 fF (a tenth and a sixth of CKPC and CKNC, uncancelled), PCUB
+  into A 4.2 fF, UP into GPC 5.4 fF, VBP into A 7.0 fF.
+- The wiring estimate against this drawing's extraction (`python -m hoglet.layout.wiring`): A
+  29.4 against 49.4 fF, B 25.5 against 38.5 fF, GPC 20.7 against 30.8 fF, and the logic nets 30 to
+  40 % over, so the sizing saw the analog nodes light and the logic heavy.
+
+Attempt 7 was not adopted: it trades the dead zone for net charge near 9 fC and misses the area
+row. The committed block keeps attempt 3's turn-on with CKNC trimmed. What an eighth attempt needs
+first is an estimate that holds on the drawing: coupling per net pair from the router's tracks,
+and the analog nodes (A, B, GPC, GNC, VBPC, VBNC) on tracks of their own, shielded from the logic
+nets, so that the sizing and the extraction see the same nodes.
