@@ -1,15 +1,17 @@
-"""Common-centroid arrays: a dummy at each row end, the centroids of A, B (and C), and the counts refused."""
+"""Common-centroid arrays: a dummy at each row end, the centroids of A, B (and C), the counts refused,
+and every bus mcon on li."""
 from pathlib import Path
 
 import pytest
 
+from hoglet.design import Matched, Mos
 from hoglet.kits import sky130
 from hoglet.layout.array import (PatternError, centroid_nm, centroid_offset_nm, common_centroid,
                                  frame_faults, interdigitate)
 from hoglet.layout.cells import arrays
 from hoglet.layout.draw import Drawing
 from hoglet.layout.matched import draw_matched, place_units, row_heights, row_pitch_nm
-from hoglet.layout.mos import Unit, unit_size_nm
+from hoglet.layout.mos import Unit, nm, unit_size_nm
 from hoglet.pump import devices, read_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -141,3 +143,32 @@ def test_cross_coupled_rows_are_centred_and_stacked_pairs_are_not():
 def test_counts_that_cannot_be_common_centroid_are_refused(units, rows):
     with pytest.raises(PatternError):
         interdigitate(units, rows)
+
+
+def own_array(kind: str, names: tuple[str, ...], w_finger_um: float, l_um: float) -> Matched:
+    """Devices alike but for their sources and drains, in four fingers, as the pump's source arrays are."""
+    devs = tuple(Mos(n, kind, f"D{n}", "G", f"S{n}", "B", round(w_finger_um * 4, 6), l_um, 4) for n in names)
+    return Matched("t", devs, ("B", "G", *(net for m in devs for net in (m.s, m.d))), 1, "")
+
+
+def bare_mcons(m: Matched) -> int:
+    """mcons not wholly on li (ct.4) in the drawn array."""
+    d, _ = draw_matched(sky130, m)
+    mcons = d.merged("mcon")
+    assert mcons.count() > 0
+    return (mcons - d.merged("li")).count()
+
+
+def test_5ua_nsrc_has_every_mcon_on_li():
+    # the 5 uA pump's cp_nsrc: 10.6 um in fingers of 2.65 um, 6 um long
+    assert bare_mcons(own_array("nmos", ("MN", "MNR", "MNI"), 2.65, 6.0)) == 0
+
+
+@pytest.mark.parametrize("kind, names", [("pmos", ("MP", "MPR")), ("nmos", ("MN", "MNR", "MNI"))])
+def test_every_mcon_is_on_li_at_every_finger_width(kind, names):
+    # Past 2.8 um (two devices 1.9 um) the contacts' own li covers the outer lanes at any width, and
+    # the gate length moves neither, so short gates keep the sweep quick.
+    top = 1900 if len(names) == 2 else 2800
+    bare = [w / 1000 for w in range(nm(sky130, "difftap.2"), top, 5)
+            if bare_mcons(own_array(kind, names, w / 1000, 0.5))]
+    assert bare == []

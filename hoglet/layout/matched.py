@@ -72,11 +72,12 @@ def row_pitch_nm(unit_h_nm: int) -> int:
 
 
 def place_units(d: Drawing, kit, pattern: tuple[str, ...], unit: Unit, row_y: list[int],
-                li_down: int = 0) -> list[PlacedUnit]:
-    """Every unit of the pattern, active units of `unit` and one-finger dummies at the row ends."""
+                reach: tuple[int, int] | None = None) -> list[PlacedUnit]:
+    """Every unit of the pattern, active units of `unit` and one-finger dummies at the row ends;
+    reach is the li span the active units' contact columns cover (draw_unit)."""
     dummy = Unit(unit.kind, unit.w_finger_um, unit.l_um, 1)
     xs = column_x_nm(pattern, unit_size_nm(kit, unit)[0], unit_size_nm(kit, dummy)[0])
-    return [draw_unit(d, kit, dummy if ch == "D" else unit, xs[c], row_y[r], ch, 0 if ch == "D" else li_down)
+    return [draw_unit(d, kit, dummy if ch == "D" else unit, xs[c], row_y[r], ch, None if ch == "D" else reach)
             for r, row in enumerate(pattern) for c, ch in enumerate(row)]
 
 
@@ -101,7 +102,12 @@ def draw_matched(kit, m: Matched, inner_height_nm: int = 0) -> tuple[Drawing, Ar
     chan = max(0, lanes * lane_pitch - uh + GRID_NM - 1) // GRID_NM * GRID_NM
     slots, strips = row_heights(kit, len(pattern), uh + chan, row_pitch_nm(uh + chan))
     row_y = [y + chan for y in slots]
-    units = place_units(d, kit, pattern, unit, row_y, chan)
+
+    # bus lanes from the diffusion's bottom edge. The contact columns' li is run on to the outer
+    # lanes, because on some finger widths the centred contacts leave up to 15 nm of their mcons bare.
+    ct = nm(kit, "ct.1")
+    lane_y = [-chan + round((uh + chan) * (2 * k + 1) / (2 * lanes) / GRID_NM) * GRID_NM for k in range(lanes)]
+    units = place_units(d, kit, pattern, unit, row_y, (lane_y[0] - ct // 2, lane_y[-1] + ct // 2))
     offset = max(_distance(centroid_nm(units, "A"), centroid_nm(units, x)) for x in letters[1:])
     if offset > GRID_NM:
         raise PatternError(f"{m.cell}: centroids differ by {offset:.1f} nm")
@@ -119,7 +125,6 @@ def draw_matched(kit, m: Matched, inner_height_nm: int = 0) -> tuple[Drawing, Ar
         x0 = x_hi + STRAP_CLEAR_NM + i * STRAP_PITCH_NM
         straps[net] = (x0, x0 + strap_w)
 
-    ct = nm(kit, "ct.1")
     via = nm(kit, "via.1a")
     gap = on_grid_nm(kit.GATE_BAR_GAP_UM)
     for y0 in row_y:
@@ -129,7 +134,7 @@ def draw_matched(kit, m: Matched, inner_height_nm: int = 0) -> tuple[Drawing, Ar
             nets[(x.s, letter, "s")] = len(nets)
             nets[(x.d, letter, "d")] = len(nets)
         for (net, dev, role), k in nets.items():
-            yc = y0 - chan + round((uh + chan) * (2 * k + 1) / (2 * lanes) / GRID_NM) * GRID_NM
+            yc = y0 + lane_y[k]
             xs = [x for u in row_units if u.device == dev for x, rr in u.columns if rr == role]
             _bus(d, net, yc, bus_w, xs, straps[net], ct, via)
         # gate bus over the poly-bar pads of the active units

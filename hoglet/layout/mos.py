@@ -55,9 +55,10 @@ def contact_row(length: int, cut: int, space: int, margin: int) -> list[int]:
 
 
 def draw_unit(d: Drawing, kit, unit: Unit, x0: int, y0: int, device: str,
-              li_down: int = 0) -> PlacedUnit:
-    """li_down: an active unit's contact columns run on below the diffusion by this much, for buses
-    that do not fit over a narrow finger."""
+              reach: tuple[int, int] | None = None) -> PlacedUnit:
+    """reach: the span (y0, y1 from the diffusion's bottom edge) that an active unit's contact
+    columns cover on li beyond their own contacts, so that every bus mcon laid on them lands on li;
+    over a narrow finger the buses run on below the diffusion."""
     if unit.kind not in ("nmos", "pmos"):
         raise DrawError(f"unit kind {unit.kind!r} is neither nmos nor pmos")
     width, w = unit_size_nm(kit, unit)
@@ -102,8 +103,10 @@ def draw_unit(d: Drawing, kit, unit: Unit, x0: int, y0: int, device: str,
             top = bar_y1 if j == 0 else y0 + ys[-1] + lic + li_enc
             d.rect("li", cx0, y0 - 600, cx0 + lic, top)
         else:
-            bottom = y0 - li_down if li_down else y0 + ys[0] - li_enc
-            d.rect("li", cx0, bottom, cx0 + lic, y0 + ys[-1] + lic + li_enc)
+            bottom, top = y0 + ys[0] - li_enc, y0 + ys[-1] + lic + li_enc
+            if reach:
+                bottom, top = min(bottom, y0 + reach[0]), max(top, y0 + reach[1])
+            d.rect("li", cx0, bottom, cx0 + lic, top)
 
     # gate contacts on the bar, npc around them, li pad over them
     xs = contact_row(bar_x1 - bar_x0, lic, lic_sp, poly_enc)
