@@ -8,7 +8,7 @@ SOURCES    := $(wildcard hoglet/*.py hoglet/*/*.py)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup layout plot tables size study test check-prediction check-rings check-wiring prelayout proof clean
+.PHONY: all setup layout plot tables size study test check-prediction check-rings check-wiring prelayout proof pump check-own-pump clean
 
 all: tables size layout
 
@@ -34,6 +34,23 @@ build/sky130/.layout: build/sky130/.sized $(SOURCES)
 plot: build/sky130/.layout
 	$(PY) -m hoglet.layout.plot build/sky130/chargepump.gds doc/chargepump_sky130.png --width 1200
 
+# A pump of your own, from its specification to a sign-off verdict (README, "Size your own pump"):
+# make pump SPEC=my.toml KIT=sky130 [OUT=folder] [CORNERS=tt,ss_cold,ff_cold] [REPLACE=1]
+KIT ?= sky130
+OUT ?= build/$(basename $(notdir $(SPEC)))_$(KIT)
+pump: build/tables/$(KIT)/.done
+	@test -n "$(SPEC)" || { echo "make pump: give SPEC=your.toml" >&2; exit 2; }
+	$(PY) -m hoglet size $(SPEC) --kit $(KIT) --out $(OUT) $(if $(REPLACE),--replace)
+	$(if $(filter sky130,$(KIT)),$(PY) -m hoglet layout --kit $(KIT) --sizing $(OUT)/sizing.json --out $(OUT))
+	$(if $(filter sky130,$(KIT)),$(PY) -m hoglet.layout.plot $(OUT)/chargepump.gds $(OUT)/chargepump.png --width 1200)
+	$(PY) -m hoglet configure $(SPEC) --kit $(KIT) --design $(OUT) $(if $(CORNERS),--corners $(CORNERS))
+	signoff run $(OUT)/signoff.toml
+
+# Its report, where signoff cannot end OPEN (signoff/pending, hoglet:miss:own_pump/verdict): lock,
+# drc, lvs and pex pass, and the pump carries its own current.
+check-own-pump:
+	$(PY) -m hoglet.own_report build/signoff/$(NAME)/report.json
+
 # The guard rings of the drawn cells: each closed, of the right tap, on its rail (the kick
 # capacitors' wells on their drivers).
 check-rings: build/sky130/.layout
@@ -55,7 +72,7 @@ build/tables/%/.done: hoglet/tables.py hoglet/mismatch.py hoglet/ngspice.py | $(
 size: build/sky130/.sized build/sg13g2/.sized
 
 build/%/.sized: build/tables/%/.done specs/cp_10u.toml $(SOURCES)
-	$(PY) -m hoglet size specs/cp_10u.toml --kit $* --out build/$*
+	$(PY) -m hoglet size specs/cp_10u.toml --kit $* --out build/$* --replace
 	touch $@
 
 # The sizing tool's predictions against the iout bench at tt and on fixed-seed mismatch samples:

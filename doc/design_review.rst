@@ -380,5 +380,12 @@ D6 are filled in as their issues land.
      - A pump sized for a lower current read 9.99 uA with every row met: the sign-off
        configuration included the locked 10 uA limits.
      - high (a user's pump is signed off against another specification)
-     - The own-pump issue.
-     - Not built yet.
+     - The sign-off configuration of a pump other than cp_10u is written from its own
+       specification (`hoglet configure`): the kit's corners and rows at its current, window and
+       comparison frequency, rows in uA and fC scaled with the current, and the project's benches
+       and own rows pointed at its folder. `make pump SPEC=... KIT=...` sizes, draws, configures
+       and signs it off; the 15 uA pump of tests/cases/own_15u.toml reads 14.98 and 15.01 uA
+       against rows of 13.5 to 16.5 uA. Its verdict is SIGNOFF FAIL (the dead zone and the
+       area), since signoff's open list takes rows of the locked configurations only.
+     - tests/test_own_pump.py; the walk in CI (`make pump` on a test specification at tt,
+       ss_cold and ff_cold, then `make check-own-pump`).

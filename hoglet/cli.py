@@ -14,6 +14,7 @@ from hoglet.layout.draw import DrawError
 from hoglet.layout.rules import implant_faults
 
 ARRAYS = ("cp_psrc", "cp_nsrc")
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def layout(kit: str, sizing_path: Path, out: Path) -> list[Path]:
@@ -80,10 +81,25 @@ The specification (specs/cp_10u.toml is one):
     vdd_v               the supply, V
     window_lo_v         the lowest V(OUT) the pump must hold its current at, V
     window_hi_v         the highest, V; inside 0 to vdd_v
-    limits              the signoff limits file whose corners the kit uses
+    limits              the limits file whose corners and rows the kit uses, a path from the
+                        specification's folder; vdd_v must be its corners' supply
 
 A window that leaves a side too little headroom for its switch, source and cascode is refused
-with the headroom it leaves; so is a pump current outside 1 to 50 uA.
+with the headroom it leaves; so is a pump current outside 1 to 50 uA. A folder that holds a design
+already is refused unless --replace is given. Each row the sizing predicts will miss (area, net
+charge by the tpulse rule, mismatch sigma, current over the window, leakage) is printed with its
+figure and limit; the design is written as sized all the same, and the exit status is 0. A refused
+specification or folder exits with 2 and writes nothing.
+"""
+
+CONFIGURE_HELP = """\
+Writes signoff.toml and limits.toml into a folder that hoglet size wrote, so that `signoff run
+FOLDER/signoff.toml`, from the project's root, measures that pump and no other (its name is
+NAME_KIT, NAME the specification's). The limits are the kit's limits file at the specification's
+current, window and comparison frequency; rows in uA and fC scale with the current. The cells,
+benches and the project's own rows are those of signoff/chargepump_KIT.toml, pointed at the
+folder; the case-2 goal takes the pump's tpulse and current. `make pump SPEC=... KIT=...` sizes,
+draws, configures and signs off in one go.
 """
 
 
@@ -97,11 +113,14 @@ def recorded_plan(sizing_path: Path):
     return None
 
 
-def check_out(out: Path, names: tuple[str, ...]) -> None:
-    """--out must be a folder, and the tool overwrites only files it wrote there before (their
-    first line names `hoglet size`), never another file of the same name."""
-    if out.exists() and not out.is_dir():
-        raise DesignError(f"--out {out} is a file, not a folder")
+def check_out(out: Path, names: tuple[str, ...], replace: bool) -> None:
+    """--out must be a folder, or a path where one can be made; a design already there (files
+    whose first line names `hoglet size`) is overwritten only with --replace, and another file of
+    the same name never."""
+    for parent in [out, *out.parents]:
+        if parent.exists() and not parent.is_dir():
+            raise DesignError(f"--out {out}: {parent} is a file, not a folder")
+    held = []
     for name in names:
         path = out / name
         if path.exists():
@@ -109,6 +128,31 @@ def check_out(out: Path, names: tuple[str, ...]) -> None:
             if "hoglet size" not in first:
                 raise DesignError(f"--out {out} holds a {name} that hoglet size did not write; "
                                   "give another folder or move the file")
+            held.append(name)
+    if held and not replace:
+        raise DesignError(f"--out {out} holds a design already ({', '.join(held)}); give another folder, "
+                          "or --replace to overwrite it")
+
+
+def predicted_misses(predictions: dict, area_um2: float, bounds: dict) -> list[str]:
+    """Each row the sizing's own predictions say will miss, with the figure and the limit."""
+    figures = {
+        "area": (area_um2, "um2", "the floorplan's area"),
+        "net_charge": (predictions["tpulse_rule"]["value_fc"], "fC",
+                       "the tpulse rule: the reservoirs' droop and three sigma of mismatch charge"),
+        "mismatch_sigma": (max(predictions["mismatch_sigma_pct"], predictions["mismatch_sigma_cold_pct"]), "%",
+                           "Pelgrom, the worse of 27 C and -40 C"),
+        "current_window": (predictions["ipump_dev_max_pct"], "%", "the output resistance over the window"),
+        "leakage": (predictions["ileak_bound_na"], "nA", "the cascodes' off current at 85 C"),
+    }
+    out = []
+    for row, (value, unit, how) in figures.items():
+        low, high = bounds.get(row, (None, None))
+        if high is not None and value > high:
+            out.append(f"{row}: {value:g} {unit} predicted, at most {high:g} {unit} ({how})")
+        if low is not None and value < low:
+            out.append(f"{row}: {value:g} {unit} predicted, at least {low:g} {unit} ({how})")
+    return out
 
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -179,9 +223,17 @@ def main(argv: list[str] | None = None) -> int:
                        formatter_class=argparse.RawDescriptionHelpFormatter)
     z.add_argument("spec", type=Path, help="the specification, a TOML file (keys below)")
     z.add_argument("--kit", required=True, help="sky130 or sg13g2; the specification must name it")
-    z.add_argument("--tables", default=Path("build/tables"), type=Path, help="gm/ID tables (make tables)")
-    z.add_argument("--out", type=Path, help="a folder for chargepump.spice, sizing.json and pump.param "
-                                             "(default build/KIT)")
+    z.add_argument("--tables", default=ROOT / "build" / "tables", type=Path,
+                   help="gm/ID tables (make tables; default the project's build/tables)")
+    z.add_argument("--out", required=True, type=Path,
+                   help="a folder for chargepump.spice, sizing.json and pump.param")
+    z.add_argument("--replace", action="store_true", help="overwrite the design already in --out")
+    g = sub.add_parser("configure", help="write a sized pump's own sign-off configuration",
+                       description=CONFIGURE_HELP, formatter_class=argparse.RawDescriptionHelpFormatter)
+    g.add_argument("spec", type=Path, help="the specification the pump was sized from")
+    g.add_argument("--kit", required=True)
+    g.add_argument("--design", required=True, type=Path, help="the folder hoglet size wrote")
+    g.add_argument("--corners", help="a comma-separated subset of the limits' corners (default all)")
     t = sub.add_parser("tables", help="sweep each kit's models into gm/ID tables and fit Pelgrom")
     t.add_argument("--kit", required=True)
     t.add_argument("--out", required=True, type=Path)
@@ -196,18 +248,30 @@ def main(argv: list[str] | None = None) -> int:
         elif args.command == "lookup":
             print("\n".join(lookup(args)))
         elif args.command == "size":
-            from hoglet import sizing, spec
+            from hoglet import configure, sizing, spec
+            sp = spec.load(args.spec)
+            kit_spec = sp.kit(args.kit)
+            check_out(args.out, sizing.WRITES, args.replace)
+            rows = configure.own_limits(configure.template(kit_spec.limits, configure.project_config(args.kit)),
+                                        sp, args.kit, None)["spec"]
+            bounds = {r["name"]: (r.get("min"), r.get("max")) for r in rows}
+            z = sizing.size(sp, args.kit, args.tables)
+            for path in sizing.write(z, sp, args.out, f"hoglet size {args.spec} --kit {args.kit}"):
+                print(f"wrote {path}")
+            misses = predicted_misses(z.predictions, z.area_um2["total"], bounds)
+            print(f"hoglet size: area {z.area_um2['total']:g} um2 predicted ({z.area_um2['note']})")
+            for line in misses:
+                print(f"hoglet size: predicted to miss {line}")
+            print(f"hoglet size: {args.out} holds the pump as sized"
+                  + (f", with {len(misses)} row{'s' if len(misses) > 1 else ''} predicted to miss; " if misses else "; ")
+                  + "signoff measures it (hoglet configure, then signoff run)")
+        elif args.command == "configure":
+            from hoglet import configure, spec
             sp = spec.load(args.spec)
             sp.kit(args.kit)
-            out = args.out or Path("build") / args.kit
-            check_out(out, sizing.WRITES)
-            z = sizing.size(sp, args.kit, args.tables)
-            for path in sizing.write(z, sp, out, f"hoglet size {args.spec} --kit {args.kit}"):
+            corners = tuple(c for c in args.corners.split(",") if c) if args.corners else None
+            for path in configure.write(args.spec, sp, args.kit, args.design, corners):
                 print(f"wrote {path}")
-            limit = sp.kit(args.kit).area_max_um2
-            if limit is not None and z.area_um2["total"] > limit:
-                print(f"hoglet size: the block is estimated at {z.area_um2['total']:g} um2, over the area "
-                      f"row's {limit:g} um2 ({z.area_um2['note']})")
         elif args.command == "tables":
             from hoglet import mismatch, tables
             tables.main(["--kit", args.kit, "--out", str(args.out)])

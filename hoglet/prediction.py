@@ -102,7 +102,7 @@ def _one(job: tuple) -> dict[str, float]:
 
 
 def check_point(point: str, kit: str, tables: Path, work: Path, pool: ProcessPoolExecutor) -> list[Figure]:
-    sp = spec.load(CASES / f"{point}.toml", ROOT)
+    sp = spec.load(CASES / f"{point}.toml")
     ks = sp.kit(kit)
     out = work / f"{point}_{kit}"
     z = sizing.size(sp, kit, tables)

@@ -1,14 +1,15 @@
 """The specification as frozen dataclasses, read from TOML (specs/cp_10u.toml).
 
-A missing, unknown or garbled key, a window outside the rails, a pump current outside 1-50 uA or
-a kit that is not on this machine stops with a SpecError naming the key; nothing is written.
-The corners are those of the locked limits file each kit names.
+A missing, unknown or garbled key, a window outside the rails, a supply other than the corners',
+a pump current outside 1-50 uA or a kit that is not on this machine stops with a SpecError naming
+the key; nothing is written. The corners and rows are those of the limits file each kit names, a
+path taken from the specification's own folder.
 """
 from __future__ import annotations
 
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from hoglet.kits import KitError, kit_path
@@ -36,7 +37,7 @@ class KitSpec:
     window_hi_v: float
     limits: Path
     corners: tuple[Corner, ...]
-    area_max_um2: float | None = None      # the limits file's area row
+    bounds: dict = field(default_factory=dict)    # each row of the limits file: name -> (min, max)
 
     @property
     def window_mid_v(self) -> float:
@@ -113,16 +114,16 @@ def corners(limits: Path, key: str) -> tuple[Corner, ...]:
     return tuple(out)
 
 
-def area_max(limits: Path, key: str) -> float | None:
-    """The area row's bound from the limits file, or None where it has none."""
+def bounds(limits: Path, key: str) -> dict[str, tuple[float | None, float | None]]:
+    """Each row of the limits file by name, with its bounds (None where it has none)."""
     data = tomllib.loads(Path(limits).read_text())
+    out = {}
     for row in data.get("spec", []):
-        if isinstance(row, dict) and row.get("name") == "area":
-            try:
-                return float(row["max"])
-            except (KeyError, TypeError, ValueError):
-                raise SpecError(f"key {key}: the area row of {limits} has no bound") from None
-    return None
+        try:
+            out[row["name"]] = tuple(None if row.get(b) is None else float(row[b]) for b in ("min", "max"))
+        except (KeyError, TypeError, ValueError):
+            raise SpecError(f"key {key}: a row of {limits} is garbled") from None
+    return out
 
 
 def parse(text: str, root: Path = Path(".")) -> Spec:
@@ -153,17 +154,30 @@ def parse(text: str, root: Path = Path(".")) -> Spec:
             raise SpecError(f"keys {where}window_lo_v and window_hi_v ({k['window_lo_v']:g}-{k['window_hi_v']:g} V) "
                             f"are not a window inside the rails 0-{k['vdd_v']:g} V")
         limits = root / k["limits"]
-        kits[name] = KitSpec(name, k["vdd_v"], k["window_lo_v"], k["window_hi_v"], limits,
-                             corners(limits, where + "limits"), area_max(limits, where + "limits"))
+        kit_corners = corners(limits, where + "limits")
+        supplies = sorted({c.vdd_v for c in kit_corners})
+        if supplies != [k["vdd_v"]]:
+            raise SpecError(f"key {where}vdd_v = {k['vdd_v']:g} V: the corners of {limits} are at "
+                            + ", ".join(f"{v:g}" for v in supplies) + " V")
+        kits[name] = KitSpec(name, k["vdd_v"], k["window_lo_v"], k["window_hi_v"], limits, kit_corners,
+                             bounds(limits, where + "limits"))
     if not kits:
         raise SpecError("key kit names no kit")
     return Spec(top["name"], top["pump_current_ua"], top["crystal_mhz"], top["reference_divider"],
                 top["lo_divider"], kits)
 
 
-def load(path: Path, root: Path = Path(".")) -> Spec:
+def load(path: Path, root: Path | None = None) -> Spec:
+    """The specification at path; its limits paths are taken from root, by default its own folder."""
+    path = Path(path)
+    if path.is_dir():
+        raise SpecError(f"specification {path} is a folder, not a file")
     try:
-        text = Path(path).read_text()
+        text = path.read_bytes().decode("utf-8")
     except FileNotFoundError:
         raise SpecError(f"specification {path} is missing") from None
-    return parse(text, root)
+    except UnicodeDecodeError:
+        raise SpecError(f"specification {path} is not a text file (UTF-8 TOML)") from None
+    except OSError as e:
+        raise SpecError(f"specification {path} cannot be read: {e.strerror}") from None
+    return parse(text, path.parent if root is None else root)

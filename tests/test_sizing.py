@@ -77,7 +77,8 @@ def test_too_little_headroom_stops():
 
 def test_a_window_past_the_headroom_is_refused_naming_the_devices(tmp_path, capsys):
     # gm/ID 24 and 15 need 0.010 + 0.0833 + 0.1333 + 0.05 = 0.277 V between window_hi_v and VDD
-    text = (ROOT / "specs" / "cp_10u.toml").read_text().replace("window_hi_v = 1.45", "window_hi_v = 1.53")
+    text = (ROOT / "specs" / "cp_10u.toml").read_text().replace("window_hi_v = 1.45", "window_hi_v = 1.53").replace(
+        "../signoff", str(ROOT / "signoff"))
     spec = tmp_path / "spec.toml"
     spec.write_text(text)
     out = tmp_path / "out"
@@ -141,7 +142,7 @@ def test_a_foreign_file_of_the_same_name_is_not_overwritten(tmp_path, capsys):
     assert main(["size", str(SPEC), "--kit", "sky130", "--tables", str(TABLES), "--out", str(tmp_path)]) == 2
     assert "did not write" in capsys.readouterr().err
     assert (tmp_path / "sizing.json").read_text() == "{}\n"
-    assert size_into(tmp_path / "own") == 0 and size_into(tmp_path / "own") == 0
+    assert size_into(tmp_path / "own") == 0
 
 
 def test_help_describes_the_specification(capsys):
@@ -160,7 +161,7 @@ def sized(point: str, kit: str):
     """Each grid point sized once for the tests below."""
     from hoglet.spec import load
     if (point, kit) not in SIZED:
-        SIZED[(point, kit)] = sizing.size(load(ROOT / "tests" / "cases" / f"{point}.toml", ROOT), kit, TABLES)
+        SIZED[(point, kit)] = sizing.size(load(ROOT / "tests" / "cases" / f"{point}.toml"), kit, TABLES)
     return SIZED[(point, kit)]
 
 

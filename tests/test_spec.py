@@ -8,7 +8,8 @@ import pytest
 from hoglet.spec import SpecError, load, parse
 
 ROOT = Path(__file__).resolve().parent.parent
-GOOD = (Path(__file__).parent / "cases" / "spec_ok.toml").read_text()
+CASES = ROOT / "tests" / "cases"
+GOOD = (CASES / "spec_ok.toml").read_text()
 
 
 def edited(old: str, new: str) -> str:
@@ -17,14 +18,14 @@ def edited(old: str, new: str) -> str:
 
 
 def test_good_spec():
-    s = parse(GOOD, ROOT)
+    s = parse(GOOD, CASES)
     assert s.fref_hz == pytest.approx(4.6035e6)
     assert [c.name for c in s.kit("sky130").corners] == ["tt", "ss_hot", "ss_cold", "ff_cold", "sf_hot", "fs_hot"]
     assert s.kit("sg13g2").window_mid_v == pytest.approx(0.6)
 
 
 def test_the_project_spec_reads():
-    assert load(ROOT / "specs" / "cp_10u.toml", ROOT).pump_current_ua == 10.0
+    assert load(ROOT / "specs" / "cp_10u.toml").pump_current_ua == 10.0
 
 
 @pytest.mark.parametrize("old, new, key", [
@@ -35,21 +36,25 @@ def test_the_project_spec_reads():
     ("vdd_v = 1.8\n", "", "kit.sky130.vdd_v"),
     ("window_hi_v = 0.9", "window_hi_v = true", "kit.sg13g2.window_hi_v"),
     ("[kit.sky130]", "[kit.nokit]", "kit.nokit"),
-    ('limits = "signoff/chargepump_sky130.limits.toml"', 'limits = "signoff/none.limits.toml"', "kit.sky130.limits"),
+    ('limits = "../../signoff/chargepump_sky130.limits.toml"', 'limits = "../../signoff/none.limits.toml"',
+     "kit.sky130.limits"),
+    ("vdd_v = 1.8", "vdd_v = 1.5", "kit.sky130.vdd_v"),
+    ("vdd_v = 1.8", "vdd_v = 3.3", "kit.sky130.vdd_v"),
+    ("vdd_v = 1.2", "vdd_v = 1.8", "kit.sg13g2.vdd_v"),
 ])
 def test_garbled_key_is_named(old, new, key):
     with pytest.raises(SpecError, match=key.replace(".", r"\.")):
-        parse(edited(old, new), ROOT)
+        parse(edited(old, new), CASES)
 
 
 @pytest.mark.parametrize("value, ok", [("1.0", True), ("0.999", False), ("50.0", True), ("50.001", False)])
 def test_pump_current_bounds(value, ok):
     text = edited("pump_current_ua = 10.0", f"pump_current_ua = {value}")
     if ok:
-        assert parse(text, ROOT).pump_current_ua == float(value)
+        assert parse(text, CASES).pump_current_ua == float(value)
     else:
         with pytest.raises(SpecError, match="pump_current_ua"):
-            parse(text, ROOT)
+            parse(text, CASES)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -59,14 +64,38 @@ def test_pump_current_bounds(value, ok):
 ])
 def test_window_outside_the_rails(old, new):
     with pytest.raises(SpecError, match="window"):
-        parse(edited(old, new), ROOT)
+        parse(edited(old, new), CASES)
 
 
 def test_not_toml():
     with pytest.raises(SpecError, match="garbled"):
-        parse("name = \n", ROOT)
+        parse("name = \n", CASES)
 
 
 def test_missing_file():
     with pytest.raises(SpecError, match="missing"):
-        load(ROOT / "specs" / "none.toml", ROOT)
+        load(ROOT / "specs" / "none.toml")
+
+
+def test_limits_are_found_from_the_specification_from_any_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    s = load(ROOT / "specs" / "cp_10u.toml")
+    assert s.kit("sky130").limits.resolve() == ROOT / "signoff" / "chargepump_sky130.limits.toml"
+    assert s.kit("sky130").bounds["area"] == (None, 6000)
+
+
+def test_the_rows_bounds_are_read():
+    b = parse(GOOD, CASES).kit("sky130").bounds
+    assert b["pump_current_up"] == (9, 11) and b["net_charge"] == (None, 3)
+
+
+def test_a_folder_is_not_a_specification(tmp_path):
+    with pytest.raises(SpecError, match="is a folder"):
+        load(tmp_path)
+
+
+def test_a_binary_file_is_not_a_specification(tmp_path):
+    spec = tmp_path / "spec.toml"
+    spec.write_bytes(bytes(range(256)))
+    with pytest.raises(SpecError, match="not a text file"):
+        load(spec)

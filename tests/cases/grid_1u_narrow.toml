@@ -9,10 +9,10 @@ lo_divider = 342
 vdd_v = 1.8
 window_lo_v = 0.7
 window_hi_v = 1.1
-limits = "signoff/chargepump_sky130.limits.toml"
+limits = "../../signoff/chargepump_sky130.limits.toml"
 
 [kit.sg13g2]
 vdd_v = 1.2
 window_lo_v = 0.45
 window_hi_v = 0.75
-limits = "signoff/chargepump_sg13g2.limits.toml"
+limits = "../../signoff/chargepump_sg13g2.limits.toml"

@@ -9,10 +9,10 @@ lo_divider = 342
 vdd_v = 1.8
 window_lo_v = 0.35
 window_hi_v = 1.45
-limits = "signoff/chargepump_sky130.limits.toml"
+limits = "../../signoff/chargepump_sky130.limits.toml"
 
 [kit.sg13g2]
 vdd_v = 1.2
 window_lo_v = 0.3
 window_hi_v = 0.9
-limits = "signoff/chargepump_sg13g2.limits.toml"
+limits = "../../signoff/chargepump_sg13g2.limits.toml"

@@ -31,21 +31,55 @@ signoff/pending, its wall time and its CPU time.
 
 ## Size your own pump
 
-Write a specification like specs/cp_10u.toml (`hoglet size --help` lists its keys and units), size
-it for a kit, and run a bench on the result. For a 25 uA pump on SKY130 with a 0.4 to 1.4 V window:
+Write a specification like tests/cases/own_15u.toml (`.venv/bin/hoglet size --help` lists its keys
+and units; its limits path is taken from its own folder), then, from the project's root:
 
-    cp specs/cp_10u.toml my.toml        # then set pump_current_ua = 25.0, window_lo_v = 0.4,
-                                        # window_hi_v = 1.4 under [kit.sky130]
-    make tables                         # once: the gm/ID tables the tool sizes from
-    .venv/bin/hoglet size my.toml --kit sky130 --out build/my
-    signoff sim signoff/chargepump_sky130.toml iout --corner tt --schematic
+    make pump SPEC=tests/cases/own_15u.toml KIT=sky130 CORNERS=tt,ss_cold,ff_cold
 
-The last line simulates the committed pump; to simulate yours, point the `schematic` of the
-configuration's chargepump cell and its `[spice] include` at build/my/chargepump.spice and
-build/my/pump.param in a copy of the configuration. build/my/sizing.json holds every size, the
-headroom and mismatch budgets, and the predicted figures that `make check-prediction` holds
-against the benches. A window that leaves too little headroom, or a current outside 1 to 50 uA,
-is refused with the limit and the devices it concerns.
+This sizes, draws, configures and signs off the pump in build/own_15u_sky130 (OUT=folder moves it).
+Each step can be run alone:
+
+| step | command | writes |
+|---|---|---|
+| size | `.venv/bin/hoglet size SPEC --kit sky130 --out OUT` | chargepump.spice, sizing.json, pump.param; prints the predicted area and each row the sizing predicts will miss |
+| draw | `.venv/bin/hoglet layout --kit sky130 --sizing OUT/sizing.json --out OUT` | chargepump.gds, cp_psrc.gds, cp_nsrc.gds, layout.txt, and chargepump.png, the picture of the block |
+| configure | `.venv/bin/hoglet configure SPEC --kit sky130 --design OUT [--corners tt,ss_cold,ff_cold]` | signoff.toml and limits.toml |
+| sign off | `signoff run OUT/signoff.toml` | build/signoff/own_15u_sky130/report.json and spec/table.md |
+
+The limits are the kit's locked rows at the pump's own current, window and comparison frequency.
+Rows in uA and fC follow the current (a 15 uA pump's current rows read 13.5 to 16.5 uA and its
+net charge row 4.5 fC), and the case-2 goal takes the pump's own tpulse. signoff needs the typical
+corner and two extremes; leave CORNERS out for all six. A folder that already holds a design is
+refused unless REPLACE=1 (`--replace`) is given, and a bad specification or folder stops with a
+message and exit status 2 before anything is written. SG13G2 is sized and signed off on its
+schematic, since its generator does not draw yet.
+
+`make pump SPEC=tests/cases/own_15u.toml KIT=sky130 CORNERS=tt,ss_cold,ff_cold` on the working tree
+over 199c6fd (2026-12-20) gave, over its three corners:
+
+| row | limit | figure | verdict |
+|---|---|---|---|
+| pump_current_up / pump_current_down | 13.5 to 16.5 uA | 14.98-14.99 / 15.01 uA | met |
+| mismatch_window | 2 % | 0.24-0.43 % | met |
+| mismatch_sigma (30 samples a corner) | 1.5 % | 1.02-1.19 % | met |
+| current_window | 5 % | 0.13-0.18 % | met |
+| net_charge | 4.5 fC | 1.94-3.15 fC | met |
+| phase_gain / phase_gain_small | 20 % | 85.4-93.1 / 87.5-92.4 % | missed: the SKY130 dead zone (doc/turn-on-study.md) |
+| leakage (85 C) | 1 nA | 0.063-0.066 nA | met |
+| area | 6000 um2 | 6059.7 um2 (6059.7 predicted by hoglet size) | missed |
+| charge_settled | 0.15 fC | 0.001-0.004 fC | met |
+| startup / startup_mismatch | 13.5 uA | 14.98 / 14.59 uA least | met |
+| case-2 goal | 4.5 fC | 4.23 fC | met |
+| supply_current (stretch) | 22.5 uA | 31.4-31.7 uA | missed (stretch) |
+
+drc, lvs and pex pass. `hoglet size` also predicted net charge at 8.0 fC from its tpulse rule, a
+model listed as missing by far (signoff/pending, prediction/sky130/turn_on).
+
+Only a last line of SIGNOFF PASS is signed off. This pump's verdict is SIGNOFF FAIL. signoff's
+open list takes rows of the locked configurations only, so a pump of one's own cannot read OPEN
+while a row misses. CI runs this walk whole and prints its verdict, and `make check-own-pump
+NAME=own_15u_sky130` stands in for it (lock, drc, lvs and pex pass, and both current rows are met;
+signoff/pending, hoglet:miss:own_pump/verdict).
 
 ## What is built
 
@@ -57,7 +91,7 @@ is refused with the limit and the devices it concerns.
 | the whole pump on SKY130: sized schematic from specs/cp_10u.toml (`hoglet size`) | sized; designs/sky130/ |
 | benches: iout (one pump, UP on then DN on), charge and charge_small (one pump a level through a sequence of cycles, reltol 1e-5), leak, powerup | built; doc/benches.md |
 | the pre-layout check (`make prelayout`): the charge benches at tt on the schematic with the sizing's wiring estimate | built, outside CI; doc/layout.md (Wiring) |
-| the turn-on plan and study | doc/turn-on-plan.md, with the findings of its review in doc/design_review.rst; attempts 1 to 5 and the compact block's CKNC trim in doc/turn-on-study.md |
+| the turn-on plan and study | doc/turn-on-plan.md, with the findings of its review in doc/design_review.rst; attempts 1 to 7 and the compact block's CKNC trim in doc/turn-on-study.md |
 | the SG13G2 pump: the same description sized from specs/cp_10u.toml | sized; signoff holds its schematic to every row (signoff/pending lists what misses) |
 | the sizing's proof: tests/cases/grid_*.toml, `make check-prediction`, `make proof` | built; doc/proof.md |
 | the SG13G2 layout, the LEFs, Verilog-A, the three circuit faults | not built yet: see signoff/pending |
