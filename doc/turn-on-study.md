@@ -305,6 +305,16 @@ Two probes on the extracted tt netlist placed the gap:
   29.4 against 49.4 fF, B 25.5 against 38.5 fF, GPC 20.7 against 30.8 fF, and the logic nets 30 to
   40 % over, so the sizing saw the analog nodes light and the logic heavy.
 
+Before attempt 7 was read, a trim search ran on attempt 5's pre-layout netlist (18 variants at six
+corners, the twelve-cycle charge deck, one at a time; scratch folder, not kept). CQ adds about 2.2
+to 2.7 fC per um of width at vlo and nothing at vhi, but at mid-window its effect depends on the
+corner, so it is no clean tilt control; CKPC and CKNC move every corner by 1.0 to 1.3 fC per 0.1 of
+their factor; CDARS sets the drift (0.13 fC at sf_hot at full size, 0.01 fC at 0.6). The best,
+CQ 1.1 um, CKPC x1.265, CKNC x0.83, CKP and CKN x0.9, CDARS x0.6, read net charge -2.14 to +2.15 fC
+(ss_cold against sf_hot, a spread none of the five capacitors moves), phase gain 9.4 to 13.6 % and
+qdrift at most 0.011 fC. It was not drawn: attempt 7 shows the extraction adding 4 to 5 fC to
+what this netlist reads.
+
 Attempt 7 was not adopted: it trades the dead zone for net charge near 9 fC and misses the area
 row. The committed block keeps attempt 3's turn-on with CKNC trimmed. What an eighth attempt needs
 first is an estimate that holds on the drawing: coupling per net pair from the router's tracks,
