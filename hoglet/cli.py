@@ -22,6 +22,7 @@ def layout(kit: str, sizing_path: Path, out: Path) -> list[Path]:
     memory and written only when every cell has passed the generator's own checks."""
     from hoglet.layout.matched import draw_matched
     from hoglet.layout.cells import arrays
+    from hoglet.layout.lef import lef_text
     from hoglet.layout.pump import draw_block
     from hoglet.pump import devices, read_sizes
     rules = layout_rules(kit)
@@ -38,8 +39,9 @@ def layout(kit: str, sizing_path: Path, out: Path) -> list[Path]:
         if faults:
             raise PatternError(f"{name}: " + "; ".join(faults))
 
-    out.mkdir(parents=True, exist_ok=True)
     generator = f"hoglet layout --kit {kit} --sizing {sizing_path}"
+    lef = lef_text(block.layout, block.cell, block.layers, generator)
+    out.mkdir(parents=True, exist_ok=True)
     written = []
     for name, drawing, m, report in made:
         drawing.write(str(out / f"{name}.gds"))
@@ -52,6 +54,7 @@ def layout(kit: str, sizing_path: Path, out: Path) -> list[Path]:
         print(f"{name}: {report.width_um:.2f} x {report.height_um:.2f} um = {report.area_um2:.0f} um2, "
               f"rows {m.rows}, drain diffusion {report.drain_area_um2:.2f} um2 / {report.drain_perimeter_um:.2f} um")
     block.write(str(out / "chargepump.gds"))
+    (out / "chargepump.lef").write_text(lef)
     lines = [f"# {generator}", "cell row x0_um y0_um x1_um y1_um area_um2"]
     for p in block_report.cells:
         x0, y0, x1, y1 = (v / 1000 for v in p.box)
@@ -61,7 +64,7 @@ def layout(kit: str, sizing_path: Path, out: Path) -> list[Path]:
     lines.append(f"chargepump width_um={block_report.width_um:.2f} height_um={block_report.height_um:.2f} "
                  f"area_um2={block_report.area_um2:.0f}")
     (out / "layout.txt").write_text("\n".join(lines) + "\n")
-    written += [out / "chargepump.gds", out / "layout.txt"]
+    written += [out / "chargepump.gds", out / "chargepump.lef", out / "layout.txt"]
     print(f"chargepump: {block_report.width_um:.2f} x {block_report.height_um:.2f} um = "
           f"{block_report.area_um2:.0f} um2, tracks " + ", ".join(f"{r} {u}/{h}" for r, u, h in block_report.tracks))
     return written

@@ -111,7 +111,7 @@ def own_config(t: Template, spec: Spec, kit: str, design: Path, tpulse_s: float,
     p = t.project
     words = {f"{t.iref_a * 1e6:g} uA": f"{spec.pump_current_ua:g} uA"}
     out: dict = {"include": f"{rel}/limits.toml", "name": f"{spec.name}_{kit}"}
-    out["cell"] = [{key: design_path(v, kit, rel) if key in ("layout", "schematic") else v for key, v in c.items()}
+    out["cell"] = [{key: design_path(v, kit, rel) if key in ("layout", "schematic", "lef") else v for key, v in c.items()}
                    for c in p.get("cell", [])]
     out["spice"] = {**p.get("spice", {}),
                     "include": [design_path(v, kit, rel) for v in p.get("spice", {}).get("include", [])]}

@@ -89,4 +89,5 @@ def test_good_run_writes_the_block_and_its_arrays(tmp_path):
     out = tmp_path / "out"
     assert run("sky130", SIZING, out) == 0
     assert sorted(p.name for p in out.iterdir()) == [
-        "chargepump.gds", "cp_nsrc.gds", "cp_nsrc.spice", "cp_psrc.gds", "cp_psrc.spice", "layout.txt"]
+        "chargepump.gds", "chargepump.lef", "cp_nsrc.gds", "cp_nsrc.spice", "cp_psrc.gds", "cp_psrc.spice",
+        "layout.txt"]

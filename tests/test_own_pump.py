@@ -85,6 +85,7 @@ def test_the_cells_point_at_the_design_folder(tmp_path):
     cells = {c["name"]: c for c in config["cell"]}
     assert cells["chargepump"]["layout"] == "build/mine/chargepump.gds"
     assert cells["chargepump"]["schematic"] == "build/mine/chargepump.spice"
+    assert cells["chargepump"]["lef"] == "build/mine/chargepump.lef"
     assert config["spice"]["include"] == ["build/mine/pump.param"]
     assert config["include"] == "build/mine/limits.toml" and config["name"] == "own_15u_sky130"
     assert "fault" not in config and "rebuilt" not in config
