@@ -26,8 +26,9 @@ On a fresh Debian machine, from the project's root:
 
 `.ci/run` does all of it from a clean clone: installs what it uses, `make`, `make test`,
 `make check-rings`, `make check-prediction`, both signoff runs (each with its time), `make
-check-wiring` (the sizing's wiring estimate against the sign-off's extraction), and prints
-signoff/pending, its wall time and its CPU time.
+check-wiring` (the sizing's wiring estimate against the sign-off's extraction), the own-pump walk
+below with `make check-own-pump`, and prints signoff/pending, its wall time and its CPU time. At
+332f880 a clean clone took 1265 s and 72.0 CPU-minutes.
 
 ## Size your own pump
 
@@ -94,7 +95,9 @@ signoff/pending, hoglet:miss:own_pump/verdict).
 | the turn-on plan and study | doc/turn-on-plan.md, with the findings of its review in doc/design_review.rst; attempts 1 to 7 and the compact block's CKNC trim in doc/turn-on-study.md |
 | the SG13G2 pump: the same description sized from specs/cp_10u.toml | sized; signoff holds its schematic to every row (signoff/pending lists what misses) |
 | the sizing's proof: tests/cases/grid_*.toml, `make check-prediction`, `make proof` | built; doc/proof.md |
-| the SG13G2 layout, the LEFs, Verilog-A, the three circuit faults | not built yet: see signoff/pending |
+| the block's LEF abstract, written by `hoglet layout` (designs/sky130/chargepump.lef) | built; signoff's lef check passes |
+| a pump of one's own from its specification (`make pump`, `hoglet configure`) | built; above, and in CI on tests/cases/own_15u.toml |
+| the SG13G2 layout and LEF, Verilog-A, the three circuit faults | not built yet: see signoff/pending |
 
 doc/design_review.rst lists each design-review finding, its severity
 and what covers it.
