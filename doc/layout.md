@@ -146,24 +146,35 @@ tt and the worst corner.
 deck and Magic's full rules), lvs (Magic's flat extraction against designs/sky130/chargepump.spice
 by netgen: 91 devices and 6 ports match after parallel fingers are merged and shorted dummies
 dropped) and pex pass for all three. Every row is read on Magic's extraction of the block with
-wiring capacitance (parasitics "c"): 209 transistors, 735 capacitors, 1475 fF of wiring. With
-wiring resistance as well ("rc", about 9,600 resistors on the first drawing) an iout run took 33
-CPU-s against 5.3, too dear for CI's budget; the two at tt on the first drawing (c10afb1,
-`signoff sim` of a scratch configuration, one corner, no samples; not run on the compact block):
+wiring capacitance (parasitics "c"): 209 transistors, 735 capacitors, 1475 fF of wiring.
+
+With wiring resistance as well (parasitics "rc") the compact block's netlist holds 8236 resistors
+(0.02 ohm to 641 Gohm) and 2813 capacitors, the same 1475 fF. The benches at tt on both, from a
+clean clone of c7e0f85 (`signoff sim` of a scratch configuration with "rc", one corner, no
+samples; the RC charge decks run by ngspice from copies, see below):
 
 | figure | C extraction | RC extraction |
 |---|---|---|
-| iup_mid_ua / idn_mid_ua | 9.9978 / 10.004 | 10.011 / 10.023 |
-| mismatch_mid_pct / mismatch_max_pct | -0.0607 / 0.2236 | -0.1154 / 0.2712 |
-| ipump_dev_max_pct | 0.1615 | 0.1567 |
-| rout_up_mohm / rout_dn_mohm | 112.3 / 63.5 | 117.4 / 68.7 |
-| ileak_max_na (85 C) | 0.0902 | 0.0903 |
-| istart_min_ua | 9.9978 | 10.011 |
+| iup_mid_ua / idn_mid_ua | 9.9978 / 10.0038 | 9.9654 / 10.0059 |
+| mismatch_mid_pct / mismatch_max_pct | -0.060 / 0.223 | -0.405 / 0.560 |
+| ipump_dev_max_pct | 0.161 | 0.154 |
+| rout_up_mohm / rout_dn_mohm | 112.1 / 63.4 | 118.2 / 69.4 |
+| qnet_lo_fc / qnet_mid_fc / qnet_hi_fc | -1.739 / -0.041 / 1.621 | -1.439 / -0.057 / 1.151 |
+| qgain_err_max_pct | 93.3 | 90.2 |
+| qgain_small_err_max_pct | 87.2 | 83.1 |
+| qdrift_max_fc | 0.091 (0.075 without KLU) | 0.084 |
+| idd_avg_ua | 23.51 | 23.61 |
+| CPU time of iout / charge / charge_small | 3.1 / 67 / 17 s | 31 / 2469 / 694 s |
 
-The wires' resistance moves the currents by 0.13 % and the mismatch at mid-window by 0.055
-points, far inside the rows. An RC run of the charge bench's first short form stopped at t = 0
-with too small a time step at IBIAS; the committed form was not run on RC (signoff/pending,
-hoglet:miss:extraction/sky130_rc).
+The wires' resistance moves the up current by 0.3 % and the mismatch at mid-window by 0.35
+points, inside the rows; net charge falls by 0.3 to 0.5 fC and the dead zone stays. Every row met
+on C is met on RC, and phase_gain and phase_gain_small miss on both. Under `signoff sim` the RC
+charge and charge_small decks stop at the start with "timestep too small" (at IBIAS and at ib):
+the deck's KLU solver fails on this netlist, whose resistances span about 13 decades, while the
+default solver runs it to the end. The figures above come from copies of the decks with `klu`
+dropped from `.options`. That costs 25 to 36 times the C run's CPU time, so a sign-off on RC
+(six corners and 90 samples) does not fit CI's budget, and the block stays signed off on C
+(signoff/pending, hoglet:miss:extraction/sky130_rc).
 
 ## After extraction
 
