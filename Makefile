@@ -8,7 +8,7 @@ SOURCES    := $(wildcard hoglet/*.py hoglet/*/*.py)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup layout plot tables size study test check-prediction check-rings check-wiring prelayout proof pump check-own-pump clean
+.PHONY: all setup layout plot tables size study test check-prediction check-rings check-wiring prelayout proof pump check-own-pump datasheet check-datasheet clean
 
 all: tables size layout
 
@@ -97,6 +97,14 @@ prelayout: build/sky130/.sized
 check-wiring:
 	$(PY) -m hoglet.layout.wiring --sizing designs/sky130/sizing.json \
 	  build/signoff/chargepump_sky130/netlists/chargepump.spice
+
+# The SKY130 datasheet from the last sign-off run (doc/datasheet_sky130.md and its plots), and in
+# CI, after the sign-off, the committed one against the one this run makes.
+datasheet:
+	$(PY) -m hoglet.datasheet
+
+check-datasheet:
+	$(PY) -m hoglet.datasheet --check
 
 # The turn-on study's runs (doc/turn-on-study.md), not part of `make` or CI.
 study: build/sky130/.sized
