@@ -760,19 +760,20 @@ def turn_on_figures(devices: Devices, kit_spec: KitSpec, levels: Levels, switche
 
 
 def fault_figures(devices: Devices, kit_spec: KitSpec, up: StackSide, down: StackSide, current_a: float) -> dict:
-    """What each seeded fault should do to the rows, and whether a row catches it."""
+    """What each planted fault (tests/faults) should do to the row that must catch it."""
     l_min_um = float(devices.nmos.l_um[0])
-    rout_down = rout_at_length(devices.nmos, down, l_min_um, current_a)
-    rout_up = rout_at_length(devices.pmos, up, l_min_um, current_a)
-    deviation_pct = max(current_deviation_pct(rout_down, kit_spec, current_a),
-                        current_deviation_pct(rout_up, kit_spec, current_a))
+    deviation_up = current_deviation_pct(rout_at_length(devices.pmos, up, l_min_um, current_a), kit_spec, current_a)
+    deviation_down = current_deviation_pct(rout_at_length(devices.nmos, down, l_min_um, current_a), kit_spec, current_a)
+    # at either end of the window the two currents part in opposite senses
+    mismatch_short_pct = deviation_up + deviation_down
     return {
-        "cascode_min_length": {"row": "current_window", "limit_pct": 5.0,
-                               "ipump_dev_max_pct": round(deviation_pct, 3),
-                               "caught": deviation_pct > 5.0},
+        "cascode_min_length": {"row": "mismatch_window", "limit_pct": 2.0,
+                               "mismatch_max_pct": round(mismatch_short_pct, 3),
+                               "caught": mismatch_short_pct > 2.0,
+                               "how": "cascodes at the kit's least L: each side's output resistance from the tables there"},
         "up_source_narrow": {"row": "mismatch_window", "limit_pct": 2.0,
                              "mismatch_max_pct": round(100 * (1 - 0.5) / 0.75, 1), "caught": True,
-                             "how": "the patch halves MP's W; Iup falls to about half of Idn"},
+                             "how": "half of MP's units off its drain bus: Iup falls to about half of Idn"},
         "buffer_node_a_open": {"row": "net_charge", "caught": False,
                                "how": "with the pre-charge from ARS at each turn-on, A starts from A_on whatever "
                                       "SW1 held, so opening SW1's net is expected to move net charge little"},
