@@ -8,9 +8,9 @@ SOURCES    := $(wildcard hoglet/*.py hoglet/*/*.py)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup layout plot tables size study test check-prediction check-rings check-wiring prelayout proof pump check-own-pump clean
+.PHONY: all setup layout plot tables size model model-cards check-model study test check-prediction check-rings check-wiring prelayout proof pump check-own-pump clean
 
-all: tables size layout
+all: tables size layout model
 
 # The environment: Debian's python3-venv where it is missing, then a venv with the project.
 $(VENV)/.done: pyproject.toml
@@ -92,6 +92,26 @@ prelayout: build/sky130/.sized
 	$(PY) -m hoglet.prelayout --kit sky130 --design build/sky130 --out build/sky130/prelayout
 	signoff sim build/sky130/prelayout/prelayout_sky130.toml charge charge_small --corner tt --schematic --samples 0 \
 	  --out build/sky130/prelayout/run
+
+# The behavioural model of the SKY130 pump, compiled for ngspice's osdi (doc/views.md).
+model: build/sky130/chargepump.osdi
+
+build/sky130/chargepump.osdi: designs/sky130/chargepump.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# Its cards, one a corner, fitted to the last sign-off run's figures: run by hand when the block
+# changes, with SOURCE naming the run (not part of `make` or CI). check-model holds them at tt and
+# at the worst corners of pump_current, mismatch_window, net_charge and phase_gain.
+MODEL_CORNERS ?= tt,ss_cold,ff_cold,fs_hot
+model-cards:
+	@test -n "$(SOURCE)" || { echo "make model-cards: give SOURCE='the sign-off of <commit>'" >&2; exit 2; }
+	$(PY) -m hoglet.model_card --spec build/signoff/chargepump_sky130/spec --corners $(MODEL_CORNERS) \
+	  --source "$(SOURCE)"
+
+# The model against the extracted block on the iout and charge benches (CI, after signoff run).
+check-model: build/sky130/chargepump.osdi
+	$(PY) -m hoglet.model_check --corners $(MODEL_CORNERS)
 
 # The wiring estimate against the extraction of the last sign-off run (CI, after signoff run).
 check-wiring:

@@ -23,10 +23,12 @@ On a fresh Debian machine, from the project's root:
   off; SIGNOFF OPEN means every failure is on the open list, signoff/pending.
 - ngspice, Magic, Netgen and KLayout (used by signoff), and the kits under `$PDK_ROOT` (sky130A,
   ihp-sg13g2).
+- OpenVAF (`openvaf`), which `make` uses to compile the behavioural model for ngspice.
 
 `.ci/run` does all of it from a clean clone: installs what it uses, `make`, `make test`,
 `make check-rings`, `make check-prediction`, both signoff runs (each with its time), `make
-check-wiring` (the sizing's wiring estimate against the sign-off's extraction), and prints
+check-wiring` (the sizing's wiring estimate against the sign-off's extraction), `make check-model`
+(the behavioural Verilog-A model against the extracted block, doc/views.md), and prints
 signoff/pending, its wall time and its CPU time.
 
 ## Size your own pump
@@ -94,7 +96,8 @@ signoff/pending, hoglet:miss:own_pump/verdict).
 | the turn-on plan and study | doc/turn-on-plan.md, with the findings of its review in doc/design_review.rst; attempts 1 to 7 and the compact block's CKNC trim in doc/turn-on-study.md |
 | the SG13G2 pump: the same description sized from specs/cp_10u.toml | sized; signoff holds its schematic to every row (signoff/pending lists what misses) |
 | the sizing's proof: tests/cases/grid_*.toml, `make check-prediction`, `make proof` | built; doc/proof.md |
-| the SG13G2 layout, the LEFs, Verilog-A, the three circuit faults | not built yet: see signoff/pending |
+| the SKY130 block's LEF (`hoglet layout`) and behavioural Verilog-A model (designs/sky130/chargepump.va, compiled by `make`, a card a corner in designs/sky130/model/) | built; the model held to the extracted block by `make check-model`; doc/views.md |
+| the SG13G2 layout and LEF, the three circuit faults | not built yet: see signoff/pending |
 
 doc/design_review.rst lists each design-review finding, its severity
 and what covers it.
