@@ -63,7 +63,7 @@ check-rings: build/sky130/.layout
 tables: build/tables/sky130/.done build/tables/sg13g2/.done
 
 build/tables/%/.done: hoglet/tables.py hoglet/mismatch.py hoglet/ngspice.py | $(VENV)/.done
-	$(PY) -m hoglet.tables --kit $* --out build/tables/$*
+	$(PY) -m hoglet.tables --kit $* --out build/tables/$* $(if $(JOBS),--jobs $(JOBS))
 	$(PY) -m hoglet.mismatch --kit $* --out build/tables/$*
 	touch $@
 
@@ -75,16 +75,17 @@ build/%/.sized: build/tables/%/.done specs/cp_10u.toml $(SOURCES)
 	$(PY) -m hoglet size specs/cp_10u.toml --kit $* --out build/$* --replace
 	touch $@
 
-# The sizing tool's predictions against the iout bench at tt and on fixed-seed mismatch samples:
-# the 10 uA points of the grid in tests/cases/ (CI), or the whole grid (proof).
+# The sizing tool's predictions against the iout bench and an operating point at tt, and against
+# fixed-seed mismatch samples: the 10 uA points of the grid in tests/cases/ (CI), or the whole grid
+# with the charge bench too (proof). JOBS=N runs N simulations at once (default: the core count).
 KITS ?= sky130 sg13g2
 POINTS ?= grid_10u_narrow grid_10u_wide
 check-prediction: tables
-	$(PY) -m hoglet.prediction --points $(POINTS) --kits $(KITS)
+	$(PY) -m hoglet.prediction --points $(POINTS) --kits $(KITS) $(if $(JOBS),--jobs $(JOBS))
 
 proof: tables
 	$(PY) -m hoglet.prediction --points $(basename $(notdir $(wildcard tests/cases/grid_*.toml))) --kits $(KITS) \
-	  --work build/proof
+	  --work build/proof --charge $(if $(JOBS),--jobs $(JOBS))
 
 # The pre-layout check: the charge benches at tt on the schematic with the sizing's wiring
 # estimate, net by net, so that a timing fails before the layout is drawn (not part of CI).

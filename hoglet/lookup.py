@@ -1,9 +1,12 @@
 """Lookups in the gm/ID tables that hoglet.tables writes (build/tables/KIT/DEVICE_TEMP.npz).
 
-A table holds, per um of width, id, gm, gds, cgg, cgd, the drain junction capacitance cdb and vth
-on a grid of L x VSB x VGS x VDS, in magnitudes (a PMOS reads VSG, VSD and body above source).
-A lookup takes the nearest tabulated L and VSB, interpolates linearly in VDS and then in VGS, and
-refuses any value past a table edge. This module never sweeps: a change here never rebuilds a table.
+A table holds, per um of width, id, gm, gds, gmb, cgg, cgd, the drain junction capacitance cdb and
+vth on a grid of L x VSB x VGS x VDS, in magnitudes (a PMOS reads VSG, VSD and body above source).
+The sizing's lookups (at_vgs, at_gmid, at_density) take the nearest tabulated L and VSB and
+interpolate linearly in VDS and then in VGS. The predictions' (at_bias, carrying) interpolate in
+VSB too, and take id, gm, gds and gmb in log space: near a device's saturation edge gds moves 1.6x
+per 25 mV step of VDS, where a straight line between the steps reads it 5-10 % high. Every lookup
+refuses a value past a table edge. This module never sweeps: a change here never rebuilds a table.
 """
 from __future__ import annotations
 
@@ -14,8 +17,9 @@ from pathlib import Path
 import numpy as np
 
 AXES = ("l_um", "vsb_v", "vgs_v", "vds_v")
-QUANTITIES = ("id_a_per_um", "gm_s_per_um", "gds_s_per_um", "cgg_f_per_um", "cgd_f_per_um",
-              "cdb_f_per_um", "vth_v")
+QUANTITIES = ("id_a_per_um", "gm_s_per_um", "gds_s_per_um", "gmb_s_per_um", "cgg_f_per_um",
+              "cgd_f_per_um", "cdb_f_per_um", "vth_v")
+LOG_QUANTITIES = ("id_a_per_um", "gm_s_per_um", "gds_s_per_um", "gmb_s_per_um")
 META = ("kit", "device", "model", "temp_c", "w_ref_um", "process")
 ID_FLOOR_A_PER_UM = 1e-12   # below this the gm/ID curve is leakage, not the device
 EDGE_TOL = 1e-9
@@ -49,6 +53,7 @@ class Point:
     id_a_per_um: float
     gm_s_per_um: float
     gds_s_per_um: float
+    gmb_s_per_um: float
     cgg_f_per_um: float
     cgd_f_per_um: float
     cdb_f_per_um: float
@@ -180,3 +185,56 @@ def at_density(table: Table, l_um: float, vds_v: float, vsb_v: float, id_a_per_u
             vgs = float(table.vgs_v[j] + t * (table.vgs_v[j + 1] - table.vgs_v[j]))
             return at_vgs(table, l, vds_v, vsb, vgs)
     raise TableError(f"ID/W = {id_a_per_um:g} A/um not reached")
+
+
+def _blend(q: str, a, b, t: float):
+    """(1 - t) a + t b, or its geometric form for id, gm, gds and gmb where both ends are positive."""
+    linear = (1 - t) * a + t * b
+    if q not in LOG_QUANTITIES:
+        return linear
+    both = (a > 0) & (b > 0)
+    ratio = np.where(both, b, 1.0) / np.where(both, a, 1.0)
+    return np.where(both, a * ratio ** t, linear)
+
+
+def log_curves(table: Table, l_um: float, vds_v: float, vsb_v: float,
+               quantities: tuple[str, ...] = QUANTITIES, rows: slice = slice(None)) -> tuple[float, dict]:
+    """Quantities against VGS (the rows asked for) at the nearest L, interpolated in VSB and then
+    in VDS. Between VDS = 0 and the first step a triode device's ID is near proportional to VDS,
+    so that interval is read linearly."""
+    il = nearest(table.l_um, l_um, "L (um)")
+    if len(table.vsb_v) > 1:
+        k, u = _bracket(table.vsb_v, vsb_v, "VSB (V)")
+    else:
+        k, u = nearest(table.vsb_v, vsb_v, "VSB (V)"), 0.0
+    i, t = _bracket(table.vds_v, vds_v, "VDS (V)")
+    out = {}
+    for q in quantities:
+        block = table.data[q][il, k:k + 2, rows, i:i + 2]
+        plane = _blend(q, block[0], block[1], u) if len(block) > 1 else block[0]
+        out[q] = _blend(q if table.vds_v[i] > 0 else "", plane[:, 0], plane[:, 1], t)
+    return float(table.l_um[il]), out
+
+
+def at_bias(table: Table, l_um: float, vds_v: float, vsb_v: float, vgs_v: float) -> Point:
+    """The point at a gate voltage, read as log_curves reads."""
+    j, t = _bracket(table.vgs_v, vgs_v, "VGS (V)")
+    l, c = log_curves(table, l_um, vds_v, vsb_v, rows=slice(j, j + 2))
+    vals = {q: float(_blend(q, c[q][0], c[q][1], t)) for q in QUANTITIES}
+    return Point(l, vsb_v, vds_v, vgs_v, **vals)
+
+
+def carrying(table: Table, l_um: float, vds_v: float, vsb_v: float, id_a_per_um: float) -> Point:
+    """The point that carries id_a_per_um, read as log_curves reads (ID is monotonic in VGS)."""
+    l, c = log_curves(table, l_um, vds_v, vsb_v, ("id_a_per_um",))
+    ids = c["id_a_per_um"]
+    lo, hi = float(ids.min()), float(ids.max())
+    if not lo <= id_a_per_um <= hi or id_a_per_um <= ID_FLOOR_A_PER_UM:
+        raise TableError(f"ID/W = {id_a_per_um:g} A/um is outside the table ({max(lo, ID_FLOOR_A_PER_UM):.3g} "
+                         f"to {hi:.3g}) at L = {l:g} um, VDS = {vds_v:.4g} V, VSB = {vsb_v:.4g} V")
+    j = int(np.clip(np.searchsorted(ids, id_a_per_um) - 1, 0, len(ids) - 2))
+    a, b = ids[j], ids[j + 1]
+    if not (a <= id_a_per_um <= b and a < b):
+        raise TableError(f"ID/W = {id_a_per_um:g} A/um: ID does not rise with VGS at L = {l:g} um in {table.path}")
+    t = float(np.log(id_a_per_um / a) / np.log(b / a)) if a > 0 else (id_a_per_um - a) / (b - a)
+    return at_bias(table, l, vds_v, vsb_v, float(table.vgs_v[j] + t * (table.vgs_v[j + 1] - table.vgs_v[j])))

@@ -65,8 +65,15 @@ def rout_ohm(id_a: float, lambda_v: float) -> float:
 
 
 def cascode_rout_ohm(gm_cas_s: float, ro_cas_ohm: float, ro_src_ohm: float) -> float:
-    """Output resistance of a cascoded source: ro_src + ro_cas + gm_cas ro_cas ro_src."""
+    """Output resistance of a cascoded source: ro_src + ro_cas + gm_cas ro_cas ro_src (gm_cas with
+    the cascode's gmb where its source moves against its body)."""
     return ro_src_ohm + ro_cas_ohm + gm_cas_s * ro_cas_ohm * ro_src_ohm
+
+
+def degenerated_rout_ohm(ro_ohm: float, gm_s: float, r_source_ohm: float) -> float:
+    """A source's output resistance over a resistance in its source (its switch): ro + R (1 + gm ro),
+    gm with gmb."""
+    return ro_ohm + r_source_ohm * (1 + gm_s * ro_ohm)
 
 
 # --- switches ----------------------------------------------------------------------------------

@@ -14,6 +14,8 @@ from pathlib import Path
 from hoglet.lookup import Table, TableError, at_density, at_gmid, at_vgs, load, table_path
 from hoglet.mismatch import Coefficients, sigma_ratio
 from hoglet.mismatch import load as load_pelgrom
+from hoglet.ngspice import SimError
+from hoglet.operating import Operating, OperatingError, drawn_devices, operating_point
 from hoglet.physics import (cascode_rout_ohm, cox_f_per_um2, gate_charge_over_swing_c, kick_charge_per_um2,
                             on_resistance_ohm_um, rout_ohm)
 from hoglet.pump import PumpSizes, Size
@@ -717,24 +719,6 @@ def rout_at_length(table: Table, stack: StackSide, l_cascode_um: float, current_
                             rout_ohm(current_a, source.gds_id_per_v))
 
 
-def rout_mid_window(table: Table, stack: StackSide, bias_rail_v: float, out_rail_v: float, drop_v: float,
-                    current_a: float) -> float:
-    """A side's output resistance at mid-window, where the iout bench reads it, in volts from the
-    side's own rail. The on-level there is the cascode's bias less its gate-source drop at its own
-    VDS there (three passes); the source sits between the switch's drop and that on-level; the
-    cascode's gm takes its body transconductance, read across the tables' VSB grid."""
-    cascode_density = current_a / stack.w_cascode_um
-    on_level = stack.on_level_v
-    for _ in range(3):
-        cascode = at_density(table, stack.l_cascode_um, out_rail_v - on_level, on_level, cascode_density)
-        on_level = bias_rail_v - cascode.vgs_v
-    source = at_density(table, stack.l_source_um, on_level - drop_v, 0.0, current_a / stack.w_source_um)
-    body = at_vgs(table, stack.l_cascode_um, out_rail_v - on_level, on_level + 0.2, cascode.vgs_v)
-    gmb = abs(cascode.id_a_per_um - body.id_a_per_um) / 0.2 * stack.w_cascode_um
-    return cascode_rout_ohm(cascode.gm_id_per_v * current_a + gmb, rout_ohm(current_a, cascode.gds_id_per_v),
-                            rout_ohm(current_a, source.gds_id_per_v))
-
-
 def turn_on_figures(devices: Devices, kit_spec: KitSpec, levels: Levels, switches: Switches, turnon: Turnon,
                     pulse: Pulse, sizes: PumpSizes) -> dict:
     vdd = kit_spec.vdd_v
@@ -781,24 +765,27 @@ def fault_figures(devices: Devices, kit_spec: KitSpec, up: StackSide, down: Stac
     }
 
 
+def current_variation_pct(points: dict[str, Operating]) -> float:
+    """The pump current's largest departure from its mid-window value at the window's ends, either
+    side, from the operating points there."""
+    mid = points["mid"]
+    return 100 * max(abs(getattr(points[end], side).current_a / getattr(mid, side).current_a - 1)
+                     for end in ("lo", "hi") for side in ("up", "down"))
+
+
 def predict(spec: Spec, kit_spec: KitSpec, devices: Devices, up: StackSide, down: StackSide, levels: Levels,
             fingers: Fingers, switches: Switches, turnon: Turnon, bias: Bias, pulse: Pulse, sizes: PumpSizes,
-            area_total_um2: float, wiring_ff: dict[str, float]) -> dict:
+            area_total_um2: float, wiring_ff: dict[str, float], points: dict[str, Operating]) -> dict:
     current_a = spec.pump_current_ua * 1e-6
-    vdd, mid = kit_spec.vdd_v, kit_spec.window_mid_v
-    pmos, nmos = devices.pmos, devices.nmos
+    vdd = kit_spec.vdd_v
+    pmos = devices.pmos
+    mid = points["mid"]
 
     # cascode leakage at 85 C
     nmos_hot, pmos_hot = devices.nmos_hot, devices.pmos_hot
     leak_n_a = at_vgs(nmos_hot, down.l_cascode_um, float(nmos_hot.vds_v[1]), 0.0, 0.0).id_a_per_um * down.w_cascode_um
     leak_p_a = at_vgs(pmos_hot, up.l_cascode_um, float(pmos_hot.vds_v[1]), 0.0, 0.0).id_a_per_um * up.w_cascode_um
     leak_a = leak_n_a + leak_p_a
-
-    # output resistance at mid-window, past the switch drops
-    drop_p = current_a * on_resistance_ohm_um(pmos, devices.pmos_min.l_um, vdd) / sizes.switch_p.w_um
-    drop_n = current_a * on_resistance_ohm_um(nmos, devices.nmos_min.l_um, vdd) / sizes.switch_n.w_um
-    rout_up_mid = rout_mid_window(pmos, up, vdd - levels.vbpc_v, vdd - mid, drop_p, current_a)
-    rout_down_mid = rout_mid_window(nmos, down, levels.vbnc_v, mid, drop_n, current_a)
 
     # supply: the static branches, and each cycle's switched charge from VDD at fref
     kicks = (sizes.kick_p, sizes.kick_pc, sizes.kick_n, sizes.kick_nc)
@@ -810,14 +797,14 @@ def predict(spec: Spec, kit_spec: KitSpec, devices: Devices, up: StackSide, down
 
     mismatch_c = 3 * pulse.sigma_cold_pct / 100 * current_a * pulse.tpulse_s
     return {
-        "iup_mid_ua": spec.pump_current_ua, "idn_mid_ua": spec.pump_current_ua,
-        "rout_up_mohm": round(up.rout_ohm / 1e6, 1), "rout_dn_mohm": round(down.rout_ohm / 1e6, 1),
-        "rout_up_mid_mohm": round(rout_up_mid / 1e6, 2), "rout_dn_mid_mohm": round(rout_down_mid / 1e6, 2),
-        "ipump_dev_max_pct": round(max(current_deviation_pct(up.rout_ohm, kit_spec, current_a),
-                                       current_deviation_pct(down.rout_ohm, kit_spec, current_a)), 4),
+        # the operating point of the drawn devices (hoglet.operating), tt, 27 C
+        "iup_mid_ua": round(mid.up.current_a * 1e6, 4), "idn_mid_ua": round(mid.down.current_a * 1e6, 4),
+        "rout_up_mid_mohm": round(mid.up.rout_ohm / 1e6, 4), "rout_dn_mid_mohm": round(mid.down.rout_ohm / 1e6, 4),
+        "ipump_dev_max_pct": round(current_variation_pct(points), 4),
+        "a_on_v": round(mid.a_on_v, 4), "b_on_v": round(mid.b_on_v, 4),
+        "vbpc_v": round(mid.bias.vbpc_v, 4), "vbnc_v": round(mid.bias.vbnc_v, 4), "vbn_v": round(mid.bias.vbn_v, 4),
+        "vbp_v": round(mid.vbp_v, 4),
         "mismatch_sigma_pct": round(pulse.sigma_pct, 3), "mismatch_sigma_cold_pct": round(pulse.sigma_cold_pct, 3),
-        "a_on_v": round(levels.a_on_v, 4), "b_on_v": round(levels.b_on_v, 4),
-        "vbpc_v": round(levels.vbpc_v, 4), "vbnc_v": round(levels.vbnc_v, 4),
         "turn_on": turn_on_figures(devices, kit_spec, levels, switches, turnon, pulse, sizes),
         "qmismatch_3sigma_fc": round(mismatch_c * 1e15, 3),
         "tpulse_rule": {"rule": "max abs(qnet) + 3 sigma iref tpulse <= 3 fC, qnet the reservoirs' droop about mid-window",
@@ -854,11 +841,17 @@ def size(spec: Spec, kit: str, tables_root: Path) -> Sizing:
     capacitors = size_capacitors(kit, devices, levels, turnon.kicks, vdd)
     sizes = pump_sizes(kit, devices, up, down, fingers, switches, turnon, bias, capacitors, current_a)
 
-    # pulse, area and predictions
+    # pulse, area, and predictions from the drawn devices at the window's ends and middle
     pulse = choose_pulse(kit_spec, levels, turnon.precharge, up, down, current_a)
     area, wiring = area_lines(sizes, kit)
+    ends = (("lo", kit_spec.window_lo_v), ("mid", kit_spec.window_mid_v), ("hi", kit_spec.window_hi_v))
+    try:
+        drawn = drawn_devices(tables_root, kit, sizes, devices.nmos, devices.pmos)
+        points = {end: operating_point(drawn, vdd, v, current_a) for end, v in ends}
+    except (OperatingError, TableError, SimError) as error:
+        raise SizingError(f"the sized devices' operating point: {error}") from None
     predictions = predict(spec, kit_spec, devices, up, down, levels, fingers, switches, turnon, bias, pulse, sizes,
-                          area["total"], wiring)
+                          area["total"], wiring, points)
     return Sizing(kit, sizes, pulse.tpulse_s, up, down, levels.vbpc_v, levels.vbnc_v, predictions, area)
 
 

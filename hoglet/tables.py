@@ -3,10 +3,14 @@ which every gate length L and source-body voltage VSB is its own instance of one
 swept over VGS x VDS by one nested DC sweep; the per-um operating-point figures go to
 build/tables/KIT/DEVICE_TEMP.npz. The lookup half reads these files; this module never imports it.
 
-| kit    | W ref  | L (um)                                   | VSB (V)      | VGS, VDS         |
-|--------|--------|------------------------------------------|--------------|------------------|
-| sky130 | 5 um   | 0.15 0.18 0.25 0.5 1 2 4 8               | 0, 0.4, 0.8  | 0 to 1.8, 25 mV  |
-| sg13g2 | 5 um   | 0.13 0.18 0.25 0.5 1 2 4 8               | 0, 0.3, 0.6  | 0 to 1.2, 25 mV  |
+| kit    | W ref  | L (um)                                   | VSB (V)             | VGS, VDS         |
+|--------|--------|------------------------------------------|---------------------|------------------|
+| sky130 | 5 um   | 0.15 0.18 0.25 0.5 1 2 3 4 6 8 12 16     | 0, 0.2, 0.4, 0.8    | 0 to 1.8, 25 mV  |
+| sg13g2 | 5 um   | 0.13 0.18 0.25 0.5 1 2 3 4 6 8 12 16     | 0, 0.15, 0.3, 0.6   | 0 to 1.2, 25 mV  |
+
+The predictions also sweep the sized pump's own devices, each at its drawn finger width and length
+(`drawn`, tt, 27 C, the same VSB rows and grid), into build/tables/KIT/drawn/; those files go with
+the kit's tables and are swept again only when the tables are.
 
 Method. All instances share one gate and one drain source; each (L, VSB) has its own body source.
 The sources are connected so that the swept values are magnitudes: for the PMOS the source is at
@@ -32,12 +36,12 @@ per um of width as magnitudes:
   and drain nodes; the kit's default series resistance (nrs = nrd = 0.14/W squares) sits outside
   it. The tables hold terminal figures: Rs and Rd are read per instance from the point of highest
   current (Rs = (VGS - vgs)/id, Rd = (VDS - vds)/id - Rs), and with D = 1 + (gm + gmbs + gds) Rs +
-  gds Rd, gm = gm/D, gds = gds/D, cgg = Cgg + (Cgd Rd - Cgs Rs) gm, cgd = Cgd (1 - Rd gds) +
+  gds Rd, gm = gm/D, gds = gds/D, gmb = gmbs/D, cgg = Cgg + (Cgd Rd - Cgs Rs) gm, cgd = Cgd (1 - Rd gds) +
   Cgs Rs gds, where Cgg = cgg + cgso + cgdo + cgbo, Cgd = -cgd + cgdo, Cgs = -cgs + cgso (the
   overlap capacitances are not in BSIM4's cgg). cdb is capbd, the drain junction.
 - SG13G2 (PSP103 OSDI instance n.xNAME.nsg13_lv_nmos, found with `show` on a one-device deck):
-  ids, gm, gds, cgg, cgd, cgsol, cgdol, cjd, vth. The OSDI model gives every operating-point
-  variable, charges included, in a DC sweep. PSP's gm and gds are terminal figures (no external
+  ids, gm, gds, gmb, cgg, cgd, cgsol, cgdol, cjd, vth. The OSDI model gives every operating-point
+  variable, charges included, in a DC sweep. PSP's gm, gds and gmb are terminal figures (no external
   resistance, nrs = nrd = 0); its cgg and cgd leave the overlaps out, so cgg = cgg + cgsol + cgdol
   and cgd = cgd + cgdol. cdb is cjd, the drain junction.
 Neither kit gives zero capacitances in a DC sweep, so no separate op-point loop is needed. When
@@ -57,8 +61,10 @@ folder under OUT/work/DEVICE_TEMP/.
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import resource
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -97,10 +103,11 @@ STEP_V = 0.025
 OPVARS = {
     "sky130": ("id", "gm", "gds", "gmbs", "vgs", "vds", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo",
                "capbd", "vth"),
-    "sg13g2": ("ids", "gm", "gds", "cgg", "cgd", "cgsol", "cgdol", "cjd", "vth"),
+    "sg13g2": ("ids", "gm", "gds", "gmb", "cgg", "cgd", "cgsol", "cgdol", "cjd", "vth"),
 }
-FIGURES = ("id_a_per_um", "gm_s_per_um", "gds_s_per_um", "cgg_f_per_um", "cgd_f_per_um",
-           "cdb_f_per_um", "vth_v")
+SHORT = {"id": "id_a_per_um", "gm": "gm_s_per_um", "gds": "gds_s_per_um", "gmb": "gmb_s_per_um",
+         "cgg": "cgg_f_per_um", "cgd": "cgd_f_per_um", "cdb": "cdb_f_per_um", "vth": "vth_v"}
+FIGURES = tuple(SHORT.values())
 
 
 @dataclass(frozen=True, eq=False)
@@ -114,6 +121,7 @@ class Table:
     id_a_per_um: np.ndarray
     gm_s_per_um: np.ndarray
     gds_s_per_um: np.ndarray
+    gmb_s_per_um: np.ndarray
     cgg_f_per_um: np.ndarray
     cgd_f_per_um: np.ndarray
     cdb_f_per_um: np.ndarray
@@ -165,10 +173,10 @@ def _num(x: float) -> str:
 
 
 def instance_line(kit: str, device: str, inst: str, d: str, g: str, s: str, b: str,
-                  l_um: float) -> str:
-    """One finger of the reference width, drain and source drawn as the layout draws them."""
+                  l_um: float, w_um: float | None = None) -> str:
+    """One finger of the reference width (or w_um), drain and source drawn as the layout draws them."""
     k = SWEEPS[kit]
-    w, ext = k.w_ref_um, k.drain_um
+    w, ext = k.w_ref_um if w_um is None else w_um, k.drain_um
     ad, pd = w * ext, 2 * ext
     model = k.models[device]
     if kit == "sky130":  # the kit's library sets scale = 1e-6: lengths in um, areas in um2
@@ -179,12 +187,15 @@ def instance_line(kit: str, device: str, inst: str, d: str, g: str, s: str, b: s
 
 
 def deck(kit: str, device: str, temp_c: float, models: Models, l_um: tuple[float, ...],
-         vsb_v: tuple[float, ...], step_v: float) -> str:
-    """The sweep deck: sources give magnitudes (PMOS gate and drain below the source, body above)."""
+         vsb_v: tuple[float, ...], step_v: float, w_um: tuple[float, ...] | None = None) -> str:
+    """The sweep deck: sources give magnitudes (PMOS gate and drain below the source, body above).
+    Instance il has length l_um[il] and width w_um[il], the reference width without w_um."""
     k = SWEEPS[kit]
     p = device == "pmos"
+    widths = w_um or (k.w_ref_um,) * len(l_um)
+    shown = f"W = {k.w_ref_um:g} um" if w_um is None else "W = " + " ".join(f"{w:g}" for w in widths) + " um"
     lines = [f"* hoglet tables: {kit} {device} {k.models[device]}, {models.process}, {temp_c:g} C, "
-             f"W = {k.w_ref_um:g} um, {len(l_um)} L x {len(vsb_v)} VSB",
+             f"{shown}, {len(l_um)} L x {len(vsb_v)} VSB",
              models.header().rstrip(),
              f".temp {temp_c:g}",
              # vg and vd read as VSG and VSD for the PMOS: the source is at 0 V, gate and drain below
@@ -194,7 +205,7 @@ def deck(kit: str, device: str, temp_c: float, models: Models, l_um: tuple[float
         lines.append(f"vb{iv} b{iv} 0 dc {_num(vsb)}" if p else f"vb{iv} 0 b{iv} dc {_num(vsb)}")
     for il, l in enumerate(l_um):
         for iv in range(len(vsb_v)):
-            lines.append(instance_line(kit, device, _inst(il, iv), "d", "g", "0", f"b{iv}", l))
+            lines.append(instance_line(kit, device, _inst(il, iv), "d", "g", "0", f"b{iv}", l, widths[il]))
     lines += [".control", "save v(g) v(d)"]
     for il in range(len(l_um)):
         for iv in range(len(vsb_v)):
@@ -263,13 +274,13 @@ def _column(raw: dict[str, np.ndarray], name: str, path: Path) -> np.ndarray:
 
 def _figures(kit: str, device: str, raw: dict[str, np.ndarray], path: Path, inst: str,
              vgs: np.ndarray, vds: np.ndarray) -> dict[str, np.ndarray]:
-    """The seven figures of one instance at every point, whole device (not per um), [ng, nd]."""
+    """The eight figures of one instance at every point, whole device (not per um), [ng, nd]."""
     dev = device_path(kit, device, inst)
     shape = (len(vgs), len(vds))
     op = {v: _column(raw, f"@{dev}[{v}]", path).reshape(shape) for v in OPVARS[kit]}
     if kit == "sg13g2":
         return {"id": np.abs(op["ids"]), "gm": np.abs(op["gm"]), "gds": np.abs(op["gds"]),
-                "cgg": op["cgg"] + op["cgsol"] + op["cgdol"], "cgd": op["cgd"] + op["cgdol"],
+                "gmb": np.abs(op["gmb"]), "cgg": op["cgg"] + op["cgsol"] + op["cgdol"], "cgd": op["cgd"] + op["cgdol"],
                 "cdb": op["cjd"], "vth": np.abs(op["vth"])}
     # BSIM4 reports the PMOS in magnitudes as well (id, vgs, vds positive in the on state).
     i_d, gm, gds, gmb = (np.abs(op[v]) for v in ("id", "gm", "gds", "gmbs"))
@@ -286,7 +297,7 @@ def _figures(kit: str, device: str, raw: dict[str, np.ndarray], path: Path, inst
     c_gg = op["cgg"] + op["cgso"] + op["cgdo"] + op["cgbo"]
     c_gd = -op["cgd"] + op["cgdo"]
     c_gs = -op["cgs"] + op["cgso"]
-    return {"id": i_d, "gm": gm_t, "gds": gds_t,
+    return {"id": i_d, "gm": gm_t, "gds": gds_t, "gmb": gmb / den,
             "cgg": c_gg + (c_gd * rd - c_gs * rs) * gm_t,
             "cgd": c_gd * (1 - rd * gds_t) + c_gs * rs * gds_t,
             "cdb": op["capbd"], "vth": np.abs(op["vth"])}
@@ -294,8 +305,10 @@ def _figures(kit: str, device: str, raw: dict[str, np.ndarray], path: Path, inst
 
 def assemble(kit: str, device: str, temp_c: float, process: str, raw: dict[str, np.ndarray],
              path: Path, l_um: tuple[float, ...], vsb_v: tuple[float, ...],
-             step_v: float) -> Table:
-    """The table from one run's raw vectors; checks the sweep is the expected grid."""
+             step_v: float, w_um: tuple[float, ...] | None = None) -> Table:
+    """The table from one run's raw vectors; checks the sweep is the expected grid. With w_um
+    (one width an instance, as in the deck) each instance is per um of its own width, and the
+    table's w_ref_um is the first."""
     k = SWEEPS[kit]
     vgs, vds = bias_grid(k.vdd_v, step_v), bias_grid(k.vdd_v, step_v)
     sign = -1.0 if device == "pmos" else 1.0
@@ -306,13 +319,13 @@ def assemble(kit: str, device: str, temp_c: float, process: str, raw: dict[str, 
             or np.max(np.abs(d - want_d)) > 1e-6):
         raise SimError(f"{path}: the sweep is not the {len(vgs)} x {len(vds)} grid of "
                        f"{step_v:g} V steps ({g.size} points)")
+    widths = w_um or (k.w_ref_um,) * len(l_um)
     out = {name: np.empty((len(l_um), len(vsb_v), len(vgs), len(vds))) for name in FIGURES}
-    keys = dict(zip(("id", "gm", "gds", "cgg", "cgd", "cdb", "vth"), FIGURES))
     for il in range(len(l_um)):
         for iv in range(len(vsb_v)):
             fig = _figures(kit, device, raw, path, _inst(il, iv), vgs, vds)
-            for short, name in keys.items():
-                scale = 1.0 if name == "vth_v" else 1.0 / k.w_ref_um
+            for short, name in SHORT.items():
+                scale = 1.0 if name == "vth_v" else 1.0 / widths[il]
                 out[name][il, iv] = fig[short] * scale
     for name, arr in out.items():
         if not np.all(np.isfinite(arr)):
@@ -322,26 +335,59 @@ def assemble(kit: str, device: str, temp_c: float, process: str, raw: dict[str, 
             raise SimError(f"{path}: {name} has {np.count_nonzero(arr < 0)} negative figures")
     return Table(l_um=np.array(l_um, float), vsb_v=np.array(vsb_v, float), vgs_v=vgs, vds_v=vds,
                  **out, kit=kit, device=device, model=k.models[device], temp_c=float(temp_c),
-                 w_ref_um=k.w_ref_um, process=process)
+                 w_ref_um=widths[0], process=process)
 
 
 def sweep(kit: str, device: str, temp_c: float, work: Path, process: str = "tt",
           l_um: tuple[float, ...] | None = None, vsb_v: tuple[float, ...] | None = None,
-          step_v: float = STEP_V) -> Table:
-    """One run: write the deck into its own folder, run ngspice, read the raw file."""
+          step_v: float = STEP_V, w_um: tuple[float, ...] | None = None,
+          folder: str | None = None) -> Table:
+    """One run: write the deck into its own folder, run ngspice, read the raw file. With w_um the
+    instances keep the order given (one width for each length)."""
     k = SWEEPS[kit]
-    l_um = k.l_um if l_um is None else tuple(sorted(l_um))
+    l_um = k.l_um if l_um is None else tuple(l_um) if w_um else tuple(sorted(l_um))
     vsb_v = k.vsb_v if vsb_v is None else tuple(sorted(vsb_v))
+    if w_um is not None and len(w_um) != len(l_um):
+        raise ValueError(f"{len(w_um)} widths for {len(l_um)} lengths")
     models = Models(kit, process)
-    folder = work / f"{device}_{temp_tag(temp_c)}"
-    raw_path = folder / "sweep.raw"
+    folder_path = work / (folder or f"{device}_{temp_tag(temp_c)}")
+    raw_path = folder_path / "sweep.raw"
     if raw_path.exists():
         raw_path.unlink()
-    run(models, deck(kit, device, temp_c, models, l_um, vsb_v, step_v), folder, name="sweep")
+    run(models, deck(kit, device, temp_c, models, l_um, vsb_v, step_v, w_um), folder_path, name="sweep")
     table = assemble(kit, device, temp_c, process, read_raw(raw_path), raw_path, l_um, vsb_v,
-                     step_v)
+                     step_v, w_um)
     raw_path.unlink()  # the table holds it all; the deck and ngspice's log stay beside it
     return table
+
+
+def drawn_path(out: Path, device: str, w_um: float, l_um: float) -> Path:
+    return out / f"{device}_w{w_um:g}_l{l_um:g}.npz"
+
+
+def drawn(kit: str, device: str, shapes: tuple[tuple[float, float], ...], out: Path,
+          process: str = "tt") -> tuple[Path, ...]:
+    """Tables of single fingers of the given (W, L) in um, at 27 C and the kit's VSB rows, one
+    file each (drawn_path); shapes already swept are read from their files. One run for the rest."""
+    if kit not in SWEEPS:
+        raise KitError(f"kit '{kit}' has no sweep in Hoglet")
+    if device not in DEVICES:
+        raise ValueError(f"device {device!r} is neither nmos nor pmos")
+    shapes = tuple(dict.fromkeys((round(w, 4), round(l, 4)) for w, l in shapes))
+    for w, l in shapes:
+        if not (math.isfinite(w) and math.isfinite(l) and w > 0 and l > 0):
+            raise ValueError(f"{device} finger W = {w} um, L = {l} um is not a size")
+    paths = tuple(drawn_path(out, device, w, l) for w, l in shapes)
+    todo = [shape for shape, path in zip(shapes, paths) if not path.is_file()]
+    if todo:
+        table = sweep(kit, device, 27.0, out / "work", process, tuple(l for _, l in todo),
+                      w_um=tuple(w for w, _ in todo), folder=device)
+        for i, (w, l) in enumerate(todo):
+            one = {name: getattr(table, name)[i:i + 1] for name in FIGURES}
+            part = Table(l_um=np.array([l]), vsb_v=table.vsb_v, vgs_v=table.vgs_v, vds_v=table.vds_v, **one,
+                         kit=kit, device=device, model=table.model, temp_c=27.0, w_ref_um=w, process=process)
+            save(part, drawn_path(out, device, w, l), out / "work")
+    return paths
 
 
 def save(table: Table, path: Path, tmp_dir: Path) -> None:
@@ -384,6 +430,7 @@ def build(kit: str, out: Path, process: str = "tt", devices: tuple[str, ...] = D
     wall = time.monotonic() - start
     end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (end_cpu.ru_utime - start_cpu.ru_utime) + (end_cpu.ru_stime - start_cpu.ru_stime)
+    shutil.rmtree(out / "drawn", ignore_errors=True)     # swept on the old tables
     paths = []
     for (dev, t), table in zip(jobs, tables):
         path = table_path(out, dev, t)
@@ -398,9 +445,10 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--kit", required=True)
     ap.add_argument("--out", required=True, type=Path)
     ap.add_argument("--process", default="tt")
+    ap.add_argument("--jobs", type=int, default=None, help="runs at once (default: the core count)")
     args = ap.parse_args(argv)
     try:
-        built = build(args.kit, args.out, args.process)
+        built = build(args.kit, args.out, args.process, workers=args.jobs)
     except (KitError, SimError, ValueError) as e:
         print(f"hoglet.tables: {e}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
 """A small analytic gm/ID table in the format hoglet.tables writes, for lookup and physics tests
 that need no ngspice: ID/W = I0 ln(1 + e^((VGS - VT) / (2 n Ut)))^2 (1 + lambda VDS), with
-lambda = A L^-B, VT rising with VSB. Written by the tests themselves (tmp_path)."""
+lambda = A L^-B, VT rising with VSB (gmb = 0.1 gm). Written by the tests themselves (tmp_path)."""
 from pathlib import Path
 
 import numpy as np
@@ -31,7 +31,7 @@ def write(path: Path, **drop) -> Path:
     gm = I0_A_PER_UM * 2 * soft / (1 + np.exp(-x)) / (2 * N * UT_V) * (1 + lam * D)
     gds = I0_A_PER_UM * soft ** 2 * lam
     data = dict(l_um=l_um, vsb_v=vsb_v, vgs_v=vgs_v, vds_v=vds_v,
-                id_a_per_um=ids, gm_s_per_um=gm, gds_s_per_um=gds,
+                id_a_per_um=ids, gm_s_per_um=gm, gds_s_per_um=gds, gmb_s_per_um=0.1 * gm,
                 cgg_f_per_um=np.full(ids.shape, 1e-15) * L, cgd_f_per_um=np.full(ids.shape, CGD_F_PER_UM),
                 cdb_f_per_um=np.full(ids.shape, CDB_F_PER_UM) * (1 + 0 * D), vth_v=vt_v(S) + 0 * G,
                 kit=np.array("sky130"), device=np.array("nmos"), model=np.array("analytic"),

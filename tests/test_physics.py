@@ -7,8 +7,8 @@ import pytest
 
 import synthetic_table as syn
 from hoglet.lookup import load
-from hoglet.physics import (channel_charge_c, feedthrough_c, fit_lambda, injected_charge_c,
-                            Coefficients, sigma_ratio, slew_charge_c, turn_on_charge_c)
+from hoglet.physics import (cascode_rout_ohm, channel_charge_c, degenerated_rout_ohm, feedthrough_c, fit_lambda,
+                            injected_charge_c, Coefficients, sigma_ratio, slew_charge_c, turn_on_charge_c)
 
 
 def test_channel_charge_by_hand():
@@ -63,3 +63,12 @@ def test_lambda_fit_follows_the_table(tmp_path):
         lam = syn.A_PER_V * l ** -syn.B
         assert fit.lambda_per_v(l) == pytest.approx(lam / (1 + lam * 0.9), rel=0.10)
     assert math.isfinite(fit.worst_error_pct) and fit.worst_error_pct < 15
+
+
+def test_cascoded_source_over_its_switch_by_hand():
+    # ro 680 kOhm, gm + gmb 165 uS over a 170 Ohm switch: 680e3 + 170 (1 + 112.2) = 699.2 kOhm;
+    # under a cascode of gm + gmb 187 uS, ro 845 kOhm: 699.2e3 + 845e3 + 187e-6 x 845e3 x 699.2e3 = 111.99 MOhm
+    source = degenerated_rout_ohm(680e3, 165e-6, 170.0)
+    assert source == pytest.approx(680e3 + 170 * (1 + 165e-6 * 680e3), rel=1e-12)
+    assert cascode_rout_ohm(187e-6, 845e3, source) == pytest.approx(111.99e6, rel=1e-3)
+    assert degenerated_rout_ohm(680e3, 165e-6, 0.0) == 680e3

@@ -1,10 +1,12 @@
 """check-prediction's verdicts: the bar just either side, a listed and an unlisted miss, a listed
-miss now within the bar, a run with no value, a garbled or missing open list."""
+miss now within the bar, a run with no value, a garbled or missing open list; the sampling band
+and the decks it writes."""
 import math
 
 import pytest
 
-from hoglet.prediction import BAR_PCT, Figure, listed_misses, sigma_band_pct, verdict
+from hoglet import spec
+from hoglet.prediction import BAR_PCT, CASES, Figure, bench_deck, listed_misses, op_deck, sigma_band_pct, verdict
 
 
 def fig(predicted: float, simulated: float | None) -> Figure:
@@ -49,5 +51,21 @@ def test_a_missing_open_list_fails(tmp_path):
 
 
 def test_sigma_band():
-    assert sigma_band_pct(60) == pytest.approx(100 / math.sqrt(118))
-    assert sigma_band_pct(20) > sigma_band_pct(60)
+    assert sigma_band_pct(60) == pytest.approx(196 / math.sqrt(118))
+    assert sigma_band_pct(20) > sigma_band_pct(60) > BAR_PCT
+    with pytest.raises(ValueError):
+        sigma_band_pct(1)
+
+
+def test_decks_take_the_points_own_window_and_current(tmp_path):
+    sp = spec.load(CASES / "grid_50u_narrow.toml")
+    ks = sp.kit("sg13g2")
+    charge = bench_deck("charge", sp, ks, tmp_path / "chargepump.spice", tmp_path / "pump.param", 7)
+    iref = next(line for line in charge.splitlines() if line.startswith(".param iref="))
+    assert float(iref.split("=")[1]) == pytest.approx(50e-6, rel=1e-9)
+    assert ".option seed=7" in charge and f".param vlo={ks.window_lo_v}" in charge
+    assert f".include {tmp_path / 'pump.param'}" in charge and "qnet_hi_fc" in charge
+    op = op_deck(sp, ks, tmp_path / "chargepump.spice", tmp_path / "pump.param")
+    assert f"vout out 0 {ks.window_mid_v}" in op and "print a_on_v b_on_v vbpc_v vbnc_v" in op
+    with pytest.raises(FileNotFoundError):
+        bench_deck("nobench", sp, ks, tmp_path / "chargepump.spice", tmp_path / "pump.param", None)

@@ -3,6 +3,32 @@
 Fitted figures of each kit that the sizing tool uses. The tables themselves are rebuilt by
 `make tables` and never committed.
 
+## The tables
+
+Each kit, device and temperature (27, 85 and -40 C) has one table of per-um figures on a grid of L x
+VSB x VGS x VDS, swept at one finger of 5 um (hoglet/tables.py gives the grid and method): id, gm,
+gds, gmb, cgg, cgd, the drain junction's cdb and vth. SKY130's gmb is BSIM4's gmbs brought to the
+device's terminals like its gm and gds; SG13G2's is PSP's own gmb. The VSB rows are 0, 0.2, 0.4 and
+0.8 V on SKY130 and 0, 0.15, 0.3 and 0.6 V on SG13G2.
+
+The sizing picks its sizes from these tables at its own targets. Its predictions read the sized
+pump's own devices instead. When the pump is sized, each of MP, MPC, MN, MNC, MBNS, MBPC and MBNC is
+swept at its drawn finger width and length (tt, 27 C, the same VSB rows and VGS x VDS grid) into
+build/tables/KIT/drawn/, and hoglet.operating solves the bias chain, the replica and both stacks on
+those tables (doc/proof.md). Narrow fingers matter here. On SKY130, MPC's 1.71 um fingers need
+about 26 mV less VSG than the 5 um table at equal current, and MBNC at 1.18 um sits about 23 mV
+off, so on-levels read from the 5 um tables missed the schematic's by 15 to 30 mV. A drawn table
+is swept once and read from its file after that, and `make tables` drops them with the old
+tables. The predictions read id, gm, gds and gmb in log space between grid points (lookup.at_bias,
+lookup.carrying) and interpolate between VSB rows, because near a source's saturation edge gds
+moves 1.6x per 25 mV step of VDS.
+
+Reading gmbs and gmb adds to each sweep's saved vectors. `python -m hoglet.tables` took 47.7 CPU-s
+of ngspice for SKY130 and 24.0 for SG13G2 (six decks each, `make tables JOBS=3`, working tree over
+332f880) against 41.5 and 21.1 for the same decks without gmb (332f880, one run at a time). The
+drawn tables of one SKY130 pump take about 2 s and of one SG13G2 pump under 1 s, the first time
+`hoglet size` sizes it.
+
 ## Channel-length modulation and gate capacitance
 
 lambda(L) = a (L / 1 um)^-b, with gds = lambda ID, fitted by `hoglet.physics.fit_lambda` over the
