@@ -1,7 +1,8 @@
 """The benches' own measurements, run by ngspice on an ideal pump (tests/cases/ideal_pump.spice)
 whose currents are set here, so every figure has a value known by hand: unequal currents in both
-orders (design review O4), a current that moves with V(OUT), a leak of either sign, a pump with a
-dead zone shorter than tphase (second review, case 1) and a net charge still drifting (case 3)."""
+orders (design review O4), a current that moves with V(OUT), a resistor across OUT behind a
+capacitance that moves with V(OUT), a leak of either sign, a pump with a dead zone shorter than
+tphase (second review, case 1) and a net charge still drifting (case 3)."""
 import math
 from pathlib import Path
 
@@ -51,6 +52,24 @@ def test_iout_current_over_the_window(tmp_path, kup, kdn):
     assert f[f"rout_{side}_mohm"] == pytest.approx(1 / (k * 10e-6) / 1e6, rel=2e-3)
     # the difference peaks at a window end: k x 0.55 of 10 uA over the smallest mean
     assert f["mismatch_max_pct"] >= 100 * k * 0.55 * 0.99
+
+
+def test_iout_reads_a_resistor_behind_a_capacitance_that_moves(tmp_path):
+    # 1 uA on the narrow window, 4 Gohm across OUT and 150 fF at mid-window falling e-fold in
+    # 0.2 V, as on the 1 uA grid pump: between the reading points the capacitance's current at the
+    # ramp's rate changes about as much as the resistor's, and the ramp alone read 32.6 Gohm
+    pump = tmp_path / "pump.spice"
+    pump.write_text(IDEAL.read_text().replace(".ends chargepump", (
+        "rout OUT VSS 4G\n"
+        "bcout OUT VSS i = ddt(150f * 0.2 * (1 - exp(-(v(OUT, VSS) - 0.9) / 0.2)))\n"
+        ".ends chargepump")))
+    f = run_bench_raw(tmp_path, (ROOT / "benches" / "iout.sp").read_text(),
+                      CORNER | PUMP | dict(vlo=0.7, vhi=1.1, iref=1e-6, iup=1e-6, idn=1e-6, kup=0.0, kdn=0.0),
+                      pump)
+    assert f["rout_up_mohm"] == pytest.approx(4000, rel=1e-3)
+    assert f["rout_dn_mohm"] == pytest.approx(4000, rel=1e-3)
+    assert f["iup_mid_ua"] == pytest.approx(1 - 0.9 / 4e9 * 1e6, rel=1e-6)
+    assert f["idn_mid_ua"] == pytest.approx(1 + 0.9 / 4e9 * 1e6, rel=1e-6)
 
 
 @pytest.mark.parametrize("ileak", [0.5e-9, -0.5e-9])

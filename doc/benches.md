@@ -7,7 +7,7 @@ known by hand.
 
 | bench | method | figures |
 |---|---|---|
-| iout | one pump, OUT held by a source ramped from vlo to vhi in 1.1 ms and read on a 10 us grid (111 points); run once with UP on and once with DN on (alterparam, reset) | iup_mid_ua, idn_mid_ua, mismatch_mid_pct, mismatch_max_pct, ipump_dev_max_pct, rout_up_mohm, rout_dn_mohm |
+| iout | one pump, OUT held by a source ramped from vlo to vhi in 1.1 ms and read on a 10 us grid (111 points) for the window's figures, then at three DC points (the grid's points 50, 55 and 60) for the mid-window currents and the output resistance; run once with UP on and once with DN on (alterparam, reset) | iup_mid_ua, idn_mid_ua, mismatch_mid_pct, mismatch_max_pct, ipump_dev_max_pct, rout_up_mohm, rout_dn_mohm |
 | charge | three pumps, OUT held at vlo, mid, vhi, through twelve cycles: eight locked from rest, UP leading by tphase, locked, DN leading, locked; charge by an integrator, step at most 1 ns between the edges, reltol 1e-5, KLU | qnet_lo_fc, qnet_mid_fc, qnet_hi_fc, qnet_max_fc, qgain_err_max_pct, idd_avg_ua, qdrift_lo/mid/hi/max_fc |
 | charge_small | one pump at mid through twelve cycles: four locked, then UP and DN leading by 0.1 and by 0.2 ns, each followed by a locked cycle; as charge | qgain_small_err_max_pct (row phase_gain_small, the project's own) |
 | leak | UP = DN = 0, OUT ramped as in iout, at 85 C by the row's `at` | ileak_max_na, ileak_mid_na |
@@ -21,7 +21,7 @@ UP on and then DN on, with `alterparam` and `reset` between the runs, and linear
 same 10 us grid so that point k is the same V(OUT) in each. A Monte Carlo sample keeps its
 mismatch across the reset (the same up current to ten digits in both runs of one ff_cold sample,
 and a different one with another seed). mismatch_max_pct is the largest pointwise
-abs(abs(Iup) - abs(Idn)) / mean over the 111 points.
+abs(abs(Iup) - abs(Idn)) / mean over the 111 points and the DC point at mid-window (below).
 
 An earlier form took Iup from one pump instance and Idn from another, so each Monte Carlo sample
 carried a second pump's input mirror. Both forms on the nominal pump at tt (`signoff sim
@@ -44,6 +44,67 @@ Every nominal figure agrees within 0.0004 percentage points or 0.03 %. The sigma
 second mirror plus chance. A DC sweep of the same netlist gave iup_mid_ua 9.951354 against
 9.95134 from a ramp (an earlier pump). At reltol 1e-5 and 1e-6 the iout figures moved by under
 0.0003 percentage points and 0.1 % from the default tolerance, so iout keeps the defaults.
+
+## DC points of the iout bench
+
+The ramp reads the pump's current less the current into OUT's capacitance, C dV/dt. On the
+committed 10 uA pump that capacitance is 13 fF at mid-window with UP on (an AC run at 10 Hz), but
+on the 1 uA pump of the narrow window (grid_1u_narrow on SKY130, UP on) the same run gives 175 fF
+at 0.73 V, 144 fF at mid-window and 15 fF at 1.09 V. At the ramp's 0.36 V/ms on that window the
+ramp read below a DC sweep by C dV/dt within 2 % at each point (62 pA at 0.73 V, 53 pA at
+mid-window, 5 pA at 1.09 V). A constant capacitance would cancel in the difference that gives the
+output resistance, but this one falls by about 1 pF/V at mid-window. Between the reading points 50
+and 60 its current changed by 12.8 pA, against 9.0 pA of the pump's own, so the up side read 9445
+Mohm where DC gives 4048. With both sides off the capacitance is 4 fF, so the leak bench is not
+affected.
+
+The bench now runs `dc vout` over the grid's points 50, 55 and 60 after each ramp (mid-window and
+5/110 of the window either side: 50 mV on SKY130's specification window, 18 mV on the narrow one)
+and reads iup_mid_ua, idn_mid_ua, mismatch_mid_pct and both output resistances there. The ramp
+still gives mismatch_max_pct and ipump_dev_max_pct, whose error is at most C dV/dt over the
+current (0.007 % at 1 uA); mismatch_max_pct takes the DC point's mismatch at mid-window as well, so
+it cannot read below abs(mismatch_mid_pct). Two cheaper fixes were tried on the 1 uA pump and
+dropped. A ramp ten times slower, as scaling it with iref would give, still read 4726 Mohm (17 %
+high), and holding OUT for 50 us at each reading point after the ramp did not settle (47 Mohm).
+
+Output resistance up / down in Mohm, SKY130 at tt:
+
+| pump | earlier bench (ramp) | this bench (DC points) | DC sweep, mid-window +/- 50 mV | ramp 100 times slower |
+|---|---|---|---|---|
+| 1 uA, narrow window | 9445 / 1946 | 4048 / 1514 | 4044 / 1512 | 4107 / 1517 |
+| 1 uA, wide window | 1255 / 3954 | 2422 / 1513 | 2422 / 1513 | 2499 / 1523 |
+| 10 uA, narrow window | 81.32 / 63.82 | 81.31 / 63.70 | 81.25 / 63.64 | |
+| 50 uA, narrow window | 19.17 / 10.53 | 19.17 / 10.53 | 19.15 / 10.52 | |
+
+The bench agrees with the DC sweep within 0.1 % at every current. On the wide window it reads the
+same two points as the sweep; on the narrow one it reads 18 mV either side of mid-window where the
+sweep reads 50 mV. The mid-window currents moved by under 0.01 % (iup_mid_ua 0.99984 to 0.99990 at
+1 uA on the narrow window). On SG13G2 the ramp read low instead: 767 Mohm up at 1 uA on the narrow
+window, where the bench now reads 1025 and a DC sweep 1003.
+
+Runs: `hoglet size tests/cases/grid_1u_narrow.toml --kit sky130 --out build/g1`, and likewise the
+other points, each run at tt in the deck that hoglet/prediction.py's iout_deck writes, with ngspice
+45 in a folder of its own (not kept). The earlier bench is benches/iout.sp of 332f880, and the slow
+ramp is that deck with every time multiplied by 100. The DC sweep is the bench's circuit with `dc
+vout` from mid-window - 50 mV to + 50 mV in 10 mV steps, UP on and then DN on. The AC runs are that
+circuit at 10 Hz, one a voltage.
+
+Most of the added time is gmin stepping, which the DC points need at each point at most corners
+and on most samples (685 steppings in the 96 extracted runs below, against 168 for the ramps alone).
+CPU time of iout, one ngspice thread a run:
+
+| run | earlier bench, CPU-s | this bench, CPU-s |
+|---|---|---|
+| one run, extracted SKY130 block, tt | 1.53 | 1.89 |
+| one run, SKY130 schematic, tt | 0.73 | 1.01 |
+| one run, 1 uA narrow-window pump, schematic, tt | 0.67 | 0.82 |
+| the sign-off's 96 runs (6 corners, 90 samples), extracted SKY130 block | 215 | 329 |
+| the same 96 runs on SG13G2's schematic | 123 | 167 |
+
+Runs: the decks that `signoff sim signoff/chargepump_sky130.toml iout` wrote (with `--corner tt`,
+`--schematic`, and for SG13G2 `signoff sim signoff/chargepump_sg13g2.toml iout --schematic`), each
+rerun by hand with the earlier bench's body swapped in, on a shared machine. Single runs are the
+median of 15 runs taken in turn, the 96 runs were taken two at a time.
 
 ## The powerup bench
 
@@ -173,9 +234,11 @@ cycles in all, half as long again as before.
 ## Method notes
 
 - DC sweeps of this pump needed gmin stepping at every point (about 0.4 s a point, 80 s a sweep),
-  so iout and leak sweep OUT by a slow ramp in a transient instead. OUT's capacitance, 9 fF by an
-  AC run at 100 kHz, takes 9 pA at 1 V/ms: under 0.0001 % of the pump current, and read as leakage
-  on the leak bench (about 1 % of its 1 nA limit, reading high).
+  so iout and leak sweep OUT by a slow ramp in a transient instead, and iout reads its mid-window
+  figures at three DC points (above). With both sides off OUT's capacitance is about 10 fF at
+  mid-window on the committed pump and 4 fF on the 1 uA one (AC runs at 10 Hz), which takes about
+  10 pA at 1 V/ms and reads as leakage on the leak bench (about 1 % of its 1 nA limit, reading
+  high).
 - A `par()` expression in a `.meas` adds a behavioural source to the circuit, which broke DC
   convergence; the benches measure raw vectors and compute figures with `param=` lines, or in the
   iout deck with vector arithmetic in its `.control` block (which holds the analyses, so the deck
