@@ -303,6 +303,23 @@ def _figures(kit: str, device: str, raw: dict[str, np.ndarray], path: Path, inst
             "cdb": op["capbd"], "vth": np.abs(op["vth"])}
 
 
+NOISE_FLOOR = 0.01    # of a figure's median magnitude
+
+
+def checked(arr: np.ndarray, name: str, path: Path) -> np.ndarray:
+    """Every figure finite and none below zero. A figure that vanishes can read a hair below zero
+    through the terminal correction (cgd in deep saturation at L 0.15 um: 38 of 63948 points, at
+    most 0.0004 fF/um against a median of 0.07); those under NOISE_FLOOR of the median are read as
+    zero. A larger negative is a sign convention read wrongly, and stops."""
+    if not np.all(np.isfinite(arr)):
+        raise SimError(f"{path}: {name} has {np.count_nonzero(~np.isfinite(arr))} figures that are not finite")
+    floor = NOISE_FLOOR * float(np.median(np.abs(arr)))
+    wrong = arr < -floor
+    if np.any(wrong):
+        raise SimError(f"{path}: {name} has {np.count_nonzero(wrong)} negative figures")
+    return np.where(arr < 0, 0.0, arr)
+
+
 def assemble(kit: str, device: str, temp_c: float, process: str, raw: dict[str, np.ndarray],
              path: Path, l_um: tuple[float, ...], vsb_v: tuple[float, ...],
              step_v: float, w_um: tuple[float, ...] | None = None) -> Table:
@@ -327,12 +344,7 @@ def assemble(kit: str, device: str, temp_c: float, process: str, raw: dict[str, 
             for short, name in SHORT.items():
                 scale = 1.0 if name == "vth_v" else 1.0 / widths[il]
                 out[name][il, iv] = fig[short] * scale
-    for name, arr in out.items():
-        if not np.all(np.isfinite(arr)):
-            raise SimError(f"{path}: {name} has {np.count_nonzero(~np.isfinite(arr))} figures "
-                           "that are not finite")
-        if np.any(arr < 0):  # a sign convention read wrongly, never a magnitude
-            raise SimError(f"{path}: {name} has {np.count_nonzero(arr < 0)} negative figures")
+    out = {name: checked(arr, name, path) for name, arr in out.items()}
     return Table(l_um=np.array(l_um, float), vsb_v=np.array(vsb_v, float), vgs_v=vgs, vds_v=vds,
                  **out, kit=kit, device=device, model=k.models[device], temp_c=float(temp_c),
                  w_ref_um=widths[0], process=process)

@@ -140,3 +140,17 @@ def test_a_new_build_drops_the_drawn_tables(tmp_path):
     (tmp_path / "drawn" / "pmos_w1_l0.5.npz").write_bytes(b"old")
     tables.build("sg13g2", tmp_path, devices=("pmos",), temps_c=(27.0,), l_um=(0.5,), vsb_v=(0.0,), step_v=0.1)
     assert not (tmp_path / "drawn").exists()
+
+
+def test_a_figure_a_hair_below_zero_reads_zero_and_a_negative_one_stops(tmp_path):
+    import numpy as np
+    from hoglet.ngspice import SimError
+    from hoglet.tables import NOISE_FLOOR, checked
+    arr = np.full(101, 1.0)
+    arr[0] = -0.999 * NOISE_FLOOR
+    assert checked(arr.copy(), "cgd_f_per_um", tmp_path)[0] == 0.0
+    arr[0] = -1.001 * NOISE_FLOOR
+    with pytest.raises(SimError, match="1 negative"):
+        checked(arr, "cgd_f_per_um", tmp_path)
+    with pytest.raises(SimError, match="not finite"):
+        checked(np.array([1.0, np.nan]), "id_a_per_um", tmp_path)

@@ -19,9 +19,10 @@ extracted copy); Iup under up_source_narrow from `signoff sim ... iout --corner 
 with the patch applied by hand. CI runs all four in the sign-off's faults check.
 
 Two predictions were wrong in size or in kind. The short cascodes' mismatch is predicted at 5.14 %
-against 1.18 % measured at tt: the prediction reads each side's output resistance from the tables
-at the sizing's own operating point, which the prediction proof shows low by 25 to 90 %
-(doc/proof.md), so the fault is caught by less margin than predicted, at one corner. Opening SW1's
+against 1.18 % measured at tt: the fault's prediction reads each side's output resistance from
+the tables at the sizing's target operating point, not from the solve of the pump as drawn that
+the prediction proof now uses (doc/proof.md), so the fault is caught by less margin than
+predicted, at one corner. Opening SW1's
 net was expected to move net charge little, since the pre-charge from ARS sets node A at each
 turn-on; it reads 5.17 to 14.18 fC against 2.15 fC at worst for the committed block, so node A,
 held by nothing while UP is low, no longer starts each turn-on where the pre-charge window can set
