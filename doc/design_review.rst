@@ -315,8 +315,7 @@ Review of the first drawing
 
 The drawn SKY130 block of c10afb1 was read and measured: its extraction at the six corners, a
 second Monte Carlo draw, three specifications the tool had not seen, and probes on copies of the
-extracted netlist ("Hoglet: design review", section "Review of the first drawing"). D2, D3, D5 and
-D6 are filled in as their issues land.
+extracted netlist ("Hoglet: design review", section "Review of the first drawing").
 
 .. list-table::
    :header-rows: 1
@@ -374,8 +373,13 @@ D6 are filled in as their issues land.
      - The output-resistance prediction read the wrong operating point: 60.8 / 42.6 MOhm against
        112.2 / 63.5 measured at the 10 uA wide point.
      - medium (the proof fails where the figure is right)
-     - The prediction issue.
-     - `make proof` (signoff/pending).
+     - The predictions come from the pump as drawn (hoglet/operating.py): tables of each stack
+       device at its drawn finger width keep gmb and are read in log space, the bias chain and
+       on-levels are solved, and Rout takes gmb and the switch's degeneration (110.3 / 61.45 MOhm
+       against 112.0 / 63.18 at that point). The iout bench reads its resistances at DC points,
+       which at 1 uA moved them by up to a factor of 2.3 (doc/benches.md, doc/proof.md).
+     - `make proof` and `make check-prediction` (CI): every current, resistance and sigma within
+       15 % at all twelve points; the net-charge slope and one variation figure listed.
    * - D6
      - A pump sized for a lower current read 9.99 uA with every row met: the sign-off
        configuration included the locked 10 uA limits.

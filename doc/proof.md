@@ -65,28 +65,25 @@ voltages' differences from the operating point.
 
 | kit | point | current up / down, error % | Rout up / down, MOhm predicted / measured | variation, % predicted / measured | sigma, % predicted / measured | on-levels, worst mV | net-charge slope, fC predicted / measured |
 |---|---|---|---|---|---|---|---|
-| sky130 | 10 uA narrow | 0.0 / 0.0 | 80.33 / 81.32, 61.91 / 63.82 (-1.2 / -3.0) | 0.0369 / 0.0346 (+6.6) | 0.963 / 0.964 (-0.1) | 0.4 | 4.38 / 0.244 |
-| sg13g2 | 10 uA narrow | 0.0 / 0.0 | 31.96 / 32.64, 6.196 / 6.35 (-2.1 / -2.4) | 0.25 / 0.259 (-3.4) | 0.877 / 0.851 (+3.0) | 0.2 | 0.641 / 0.0927 |
-| sky130 | 10 uA wide | 0.0 / 0.0 | 110.3 / 112.1, 61.45 / 63.52 (-1.7 / -3.3) | 0.163 / 0.161 (+1.5) | 0.925 / 0.928 (-0.3) | 0.4 | 14.0 / 0.943 |
-| sg13g2 | 10 uA wide | 0.0 / 0.0 | 53.3 / 53.48, 5.681 / 5.709 (-0.3 / -0.5) | 0.641 / 0.648 (-1.1) | 0.747 / 0.733 (+1.9) | 0.5 | 4.72 / 2.22 |
-| sky130 | 50 uA narrow | 0.0 / 0.0 | 19.08 / 19.17, 10.4 / 10.53 (-0.5 / -1.2) | 0.0371 / 0.0418 (-11.3) | 0.877 / 0.801 (+9.4) | 1.5 | 26 / 8.29 |
-| sg13g2 | 50 uA narrow | 0.0 / 0.0 | 6.294 / 6.379, 1.175 / 1.182 (-1.3 / -0.6) | 0.281 / 0.274 (+2.5) | 0.776 / 0.818 (-5.1) | 0.5 | 9.18 / 5.89 |
-| sky130 | 50 uA wide | 0.0 / 0.0 | 21.68 / 21.68, 10.44 / 10.56 (+0.0 / -1.2) | 0.237 / 0.205 (+15.7) | 0.859 / 0.788 (+9.0) | 1.5 | 88.3 / 27.7 |
-| sg13g2 | 50 uA wide | 0.0 / 0.0 | 7.429 / 7.451, 0.875 / 0.8838 (-0.3 / -1.0) | 0.849 / 0.835 (+1.6) | 0.884 / 0.789 (+12.1) | 0.5 | 41.8 / 25.4 |
-| sky130 | 1 uA narrow | 0.0 / 0.0 | 4031 / 9445, 1501 / 1946 (-57.3 / -22.9) | 0.016 / 0.0162 (-1.0) | 1.02 / 1.03 (-1.8) | 0.2 | 1.72 / 0.0119 |
-| sg13g2 | 1 uA narrow | -0.2 / -0.0 | 1091 / 767.2, 173.7 / 175.4 (+42.2 / -1.0) | 0.0946 / 0.0966 (-2.1) | 0.927 / 0.902 (+2.7) | 0.3 | 0.057 / 0.0113 |
-| sky130 | 1 uA wide | 0.0 / 0.0 | 2381 / 1255, 1502 / 3954 (+89.8 / -62.0) | 0.114 / 0.11 (+4.1) | 0.995 / 1.02 (-2.2) | 0.3 | 7.22 / -0.43 |
-| sg13g2 | 1 uA wide | -0.3 / -0.0 | 1300 / 934.2, 134.1 / 134.3 (+39.1 / -0.1) | 0.418 / 0.413 (+1.3) | 0.862 / 0.87 (-0.9) | 0.2 | 0.506 / -0.253 |
+| sky130 | 10 uA narrow | 0.0 / 0.0 | 80.33 / 81.31, 61.91 / 63.7 (-1.2 / -2.8) | 0.0369 / 0.03463 (+6.6) | 0.963 / 0.964 (-0.1) | 0.4 | 4.381 / 0.244 |
+| sg13g2 | 10 uA narrow | 0.0 / 0.0 | 31.96 / 32.98, 6.196 / 6.324 (-3.1 / -2.0) | 0.2498 / 0.2585 (-3.4) | 0.877 / 0.8511 (+3.0) | 0.2 | 0.641 / 0.09273 |
+| sky130 | 10 uA wide | 0.0 / 0.0 | 110.3 / 112, 61.45 / 63.18 (-1.5 / -2.7) | 0.1632 / 0.1608 (+1.5) | 0.925 / 0.9277 (-0.3) | 0.4 | 14.03 / 0.9429 |
+| sg13g2 | 10 uA wide | 0.0 / 0.0 | 53.3 / 53.56, 5.681 / 5.709 (-0.5 / -0.5) | 0.6414 / 0.6485 (-1.1) | 0.747 / 0.733 (+1.9) | 0.5 | 4.718 / 2.217 |
+| sky130 | 50 uA narrow | 0.0 / 0.0 | 19.08 / 19.17, 10.4 / 10.53 (-0.5 / -1.2) | 0.0371 / 0.0418 (-11.3) | 0.877 / 0.8014 (+9.4) | 1.5 | 25.99 / 8.294 |
+| sg13g2 | 50 uA narrow | 0.0 / 0.0 | 6.294 / 6.447, 1.175 / 1.178 (-2.4 / -0.2) | 0.2808 / 0.2739 (+2.5) | 0.776 / 0.8176 (-5.1) | 0.5 | 9.176 / 5.889 |
+| sky130 | 50 uA wide | 0.0 / 0.0 | 21.68 / 21.66, 10.44 / 10.56 (+0.1 / -1.2) | 0.2369 / 0.2048 (+15.7) | 0.859 / 0.7879 (+9.0) | 1.5 | 88.28 / 27.72 |
+| sg13g2 | 50 uA wide | 0.0 / 0.0 | 7.429 / 7.451, 0.875 / 0.8838 (-0.3 / -1.0) | 0.8489 / 0.8353 (+1.6) | 0.884 / 0.7887 (+12.1) | 0.2 | 41.77 / 25.38 |
+| sky130 | 1 uA narrow | 0.0 / 0.0 | 4031 / 4048, 1501 / 1514 (-0.4 / -0.8) | 0.016 / 0.01617 (-1.0) | 1.016 / 1.035 (-1.8) | 0.2 | 1.715 / 0.0119 |
+| sg13g2 | 1 uA narrow | -0.2 / 0.0 | 1091 / 1025, 173.7 / 174.2 (+6.4 / -0.3) | 0.0946 / 0.09662 (-2.1) | 0.927 / 0.9024 (+2.7) | 0.3 | 0.057 / 0.01132 |
+| sky130 | 1 uA wide | 0.0 / 0.0 | 2381 / 2422, 1502 / 1513 (-1.7 / -0.7) | 0.1144 / 0.1099 (+4.1) | 0.995 / 1.017 (-2.1) | 0.1 | 7.223 / -0.4297 |
+| sg13g2 | 1 uA wide | -0.3 / 0.0 | 1300 / 1268, 134.1 / 134.2 (+2.5 / -0.1) | 0.4183 / 0.4128 (+1.3) | 0.862 / 0.8695 (-0.9) | 0.2 | 0.506 / -0.2528 |
 
-Every pump current, output resistance and sigma at 10 and 50 uA lies within 15 % on both kits,
-the resistances within 3.3 %, and every on-level and bias within 1.5 mV. The listed misses:
+Every pump current, output resistance and sigma at every point, 1 uA included, lies within 15 %
+on both kits, the resistances within 6.4 %, and every on-level and bias within 1.5 mV. The iout
+bench reads its mid-window currents and resistances at DC points (doc/benches.md); its earlier
+ramp read the 1 uA resistances off by up to a factor of 2.3 through OUT's capacitance. The listed
+misses:
 
-- Output resistance at 1 uA, four SKY130 and two SG13G2 figures. At 1 uA the current moves by tens
-  of pA over the iout bench's 100 mV span, and the bench's figure is off there. An operating point
-  of the same schematic at mid-window +-50 mV reads 4044 / 1512 MOhm (SKY130 narrow), 2422 / 1513
-  (SKY130 wide), 1000 / 174.7 (SG13G2 narrow) and 1254 / 134.1 (SG13G2 wide), each within 9.1 % of
-  the prediction (+9.1 % for SG13G2's narrow up side, the others within 3.7 %). The bench is
-  being changed to read the DC value.
 - The current's variation at SKY130's 50 uA wide point, +15.7 %. It is set by the down side at
   0.35 V, where MNC sits 0.12 V from its saturation edge and the read between the drawn tables'
   25 mV steps is 0.03 % of the current off. Tables swept in 12.5 mV steps give 0.2144 % against
@@ -96,7 +93,7 @@ the resistances within 3.3 %, and every on-level and bias within 1.5 mV. The lis
   (prediction/sky130/turn_on). It sets tpulse through the sizing's rule and is held here as it
   stands.
 
-Runs: `make proof JOBS=2` on the working tree over 332f880, tt, 27 C, ngspice 45
+Runs: `make proof JOBS=3` on the working tree over 0921dec, tt, 27 C, ngspice 45
 (build/proof/table.md). The DC output resistances come from an operating-point deck of each sized
 pump (build/proof/POINT_KIT/chargepump.spice) at mid-window and +-50 mV, one side on, not kept.
 
