@@ -47,8 +47,8 @@ and with both sides off OUT sinks the leakage current.
 | parameter | meaning | fitted to | tt |
 |---|---|---|---|
 | iup, idn | each side's current at mid-window | iout.iup_mid_ua, iout.idn_mid_ua | 9.9978, 10.0038 uA |
-| rup, rdn | output resistance about mid-window | iout.rout_up_mohm, iout.rout_dn_mohm | 112.1, 63.4 MOhm |
-| kup, kdn | tanh width of the compliance at VDD (up) and VSS (down) | iout.mismatch_max_pct and iout.ipump_dev_max_pct | 78.6, 88.7 mV |
+| rup, rdn | output resistance about mid-window | iout.rout_up_mohm, iout.rout_dn_mohm | 111.8, 63.1 MOhm |
+| kup, kdn | tanh width of the compliance at VDD (up) and VSS (down) | iout.mismatch_max_pct and iout.ipump_dev_max_pct | 78.8, 88.6 mV |
 | tdup_lo, _mid, _hi | the up ramp's delay at vlo, mid, vhi | charge.gup_lo_pct, gup_mid_pct, gup_hi_pct | 1.31, -0.58, -2.92 ns |
 | trup | the up ramp's rise | charge_small.gs_u2_pct with charge.gup_mid_pct | 19.3 ns |
 | tddn_lo, _mid, _hi, trdn | the down ramp's, as the up ramp's | charge.gdn_*_pct, charge_small.gs_d2_pct | -1.64, -0.55, 0.33 ns; 13.0 ns |
@@ -61,10 +61,10 @@ fit (hoglet/model_card.py) inverts what the benches do. Each 1 ns step gives the
 the lead after a lock pulse, from tpulse + tedge to that plus 1 ns, and charge_small's 0.2 ns step at
 mid-window gives its slope there, so the rise is fitted at mid-window and the delays at each
 level. The knees are chosen so that the largest mismatch and deviation over the iout bench's 111
-points come out as the bench printed them. The cards of this commit were fitted to CI's sign-off
-run of 332f880, whose block is the one committed here:
+points come out as the bench printed them. The cards of this commit were fitted to the sign-off
+run of b2eb8bb (with the iout bench's DC points), whose block is the one committed here:
 
-    make model-cards SOURCE="the CI sign-off of 332f880"
+    make model-cards SOURCE="signoff run signoff/chargepump_sky130.toml on b2eb8bb"
 
 This reads build/signoff/chargepump_sky130/spec of the last `signoff run`. When the block changes,
 `make check-model` fails until the cards are written again from a sign-off run of the new block,
@@ -85,15 +85,15 @@ the transistors again. A missing or unreadable run fails the check.
 | qnet_lo_fc, qnet_mid_fc, qnet_hi_fc, qnet_max_fc | 0.3 fC |
 | gup_lo/mid/hi_pct, gdn_lo/mid/hi_pct, qgain_err_max_pct (phase gain) | 2 percentage points |
 
-Transistors against model, from CI's sign-off run of 332f880 and `make check-model` on this
+Transistors against model, from the sign-off run of b2eb8bb and `make check-model` on this
 commit's cards (hoglet/model_check.py prints the same table row by row). Every figure is within its
 tolerance.
 
 | figure | tt | ss_cold | ff_cold | fs_hot |
 |---|---|---|---|---|
-| iout.iup_mid_ua | 9.9978 / 9.9978 | 9.9912 / 9.9912 | 9.9937 / 9.9937 | 10.0012 / 10.0012 |
-| iout.idn_mid_ua | 10.0038 / 10.0038 | 10.0038 / 10.0038 | 10.0053 / 10.0053 | 10.0035 / 10.0035 |
-| iout.mismatch_mid_pct | -0.060 / -0.060 | -0.126 / -0.126 | -0.116 / -0.116 | -0.022 / -0.022 |
+| iout.iup_mid_ua | 9.9978 / 9.9978 | 9.9912 / 9.9912 | 9.9937 / 9.9937 | 10.0013 / 10.0013 |
+| iout.idn_mid_ua | 10.0037 / 10.0037 | 10.0037 / 10.0037 | 10.0052 / 10.0052 | 10.0034 / 10.0034 |
+| iout.mismatch_mid_pct | -0.059 / -0.059 | -0.125 / -0.125 | -0.115 / -0.115 | -0.021 / -0.021 |
 | iout.mismatch_max_pct | 0.223 / 0.223 | 0.336 / 0.336 | 0.314 / 0.314 | 0.214 / 0.220 |
 | charge.qnet_lo_fc | -1.739 / -1.732 | -1.305 / -1.293 | -1.504 / -1.501 | -2.148 / -2.141 |
 | charge.qnet_mid_fc | -0.041 / -0.040 | 0.091 / 0.091 | 0.005 / 0.007 | -0.869 / -0.869 |
