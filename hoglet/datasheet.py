@@ -22,6 +22,15 @@ DESIGN_PATHS = ("designs/sky130", "benches", "signoff/chargepump_sky130.toml", "
 PORT_ROLE = {"VDD": "supply, 1.8 V", "VSS": "ground", "IBIAS": "reference current in, iref (10 uA)",
              "UP": "up pulse from the PFD, 1.8 V logic", "DN": "down pulse from the PFD, 1.8 V logic",
              "OUT": "pump output to the loop filter"}
+# the window's 111 points of V(OUT), |Iup| and |Idn| as the iout deck leaves them, in a plot of
+# their own so that wrdata pairs them with one scale
+WRITE_CURVE = """set dcplot = $curplot
+setplot new
+let vw = {$upplot}.vo[1,111]
+let iuw = {$dcplot}.iu
+let idw = {$dcplot}.id
+wrdata curve.txt vw iuw idw
+"""
 CORNER_COLOURS = ("#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#ff7f0e", "#8c564b")
 
 
@@ -141,7 +150,7 @@ def current_curves(run: Path, corners: list[str], work: Path) -> dict[str, list[
         here = work / c
         here.mkdir(parents=True, exist_ok=True)
         (here / "cells.spice").write_text(read_text(folder / "cells.spice"))
-        (here / "run.sp").write_text(deck.replace(".endc", "wrdata curve.txt vw iu id\n.endc", 1))
+        (here / "run.sp").write_text(deck.replace(".endc", WRITE_CURVE + ".endc", 1))
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=here, capture_output=True, text=True,
                               env={"OMP_NUM_THREADS": "1", "PATH": "/usr/local/bin:/usr/bin:/bin"})
         if done.returncode != 0 or not (here / "curve.txt").is_file():

@@ -1,6 +1,6 @@
 # Charge pump, SKY130: datasheet
 
-Made by `make datasheet` from `signoff run signoff/chargepump_sky130.toml` on the design of 1332ff5 (2026-12-20), the last commit that changed designs/sky130, the benches or the configuration; its last line read SIGNOFF OPEN chargepump_sky130. Every figure below is read on Magic's extraction of the drawn block (wiring capacitance), at the corners of the specification.
+Made by `make datasheet` from `signoff run signoff/chargepump_sky130.toml` on the design of f9a9db6 (2026-12-21), the last commit that changed designs/sky130, the benches or the configuration; its last line read SIGNOFF OPEN chargepump_sky130. Every figure below is read on Magic's extraction of the drawn block (wiring capacitance), at the corners of the specification.
 
 The block is the source-switched charge pump with cascodes, switches and an auxiliary buffer of "A Fully Integrated Low-IF CMOS GPS Radio With On-Chip Analog Image Rejection" (Section IV-C, Fig. 9).
 
@@ -35,7 +35,7 @@ Margin is the distance from the worst reading to the nearer limit; a negative ma
 | row | limit | unit | worst | at | margin | verdict |
 |---|---|---|---|---|---|---|
 | pump_current_up | 9 to 11 | uA | 9.991 | ss_cold | 0.9912 | met |
-| pump_current_down | 9 to 11 | uA | 10.01 | ff_cold | 0.9947 | met |
+| pump_current_down | 9 to 11 | uA | 10.01 | ff_cold | 0.9948 | met |
 | mismatch_window | at most 2 | % | 0.3355 | ss_cold | 1.664 | met |
 | mismatch_sigma | at most 1.5 | % | 1.115 | ff_cold, sigma of 30 samples | 0.3852 | met |
 | current_window | at most 5 | % | 0.2062 | fs_hot | 4.794 | met |
