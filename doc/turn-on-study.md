@@ -89,7 +89,7 @@ mismatch_sigma 1.23-1.40 %, current_window 0.27-0.48 %, leakage 0.010-0.013 nA, 
 met; net_charge 0.14-4.12 fC, phase_gain 87-95 %, phase_gain_small 90-107 % and charge_settled
 (999 fC at three corners: not settled in five cycles) missed.
 
-## Attempt 3: the reviewed plan
+## Attempt 3: the plan after the design review
 
 Attempt 3 builds doc/turn-on-plan.md after its review: each side's node A (B) is pre-charged from a
 reservoir of its own (ARS, BRS, 3.2 pF each) that a keeper holds at the on-level outside the replica
