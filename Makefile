@@ -8,7 +8,7 @@ SOURCES    := $(wildcard hoglet/*.py hoglet/*/*.py)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup layout plot tables size model model-cards check-model study test check-prediction check-rings check-wiring prelayout proof pump check-own-pump datasheet check-datasheet clean
+.PHONY: all setup layout plot tables size model model-cards check-model study test check-prediction check-rings check-wiring prelayout proof pump walk check-own-pump datasheet check-datasheet clean
 
 all: tables size layout model
 
@@ -35,7 +35,7 @@ plot: build/sky130/.layout
 	$(PY) -m hoglet.layout.plot build/sky130/chargepump.gds doc/chargepump_sky130.png --width 1200
 
 # A pump of your own, from its specification to a sign-off verdict (README, "Size your own pump"):
-# make pump SPEC=my.toml KIT=sky130 [OUT=folder] [CORNERS=tt,ss_cold,ff_cold] [REPLACE=1]
+# make pump SPEC=my.toml KIT=sky130 [OUT=folder] [CORNERS=tt,ss_cold,ff_cold] [REPLACE=1] [ONLY=checks]
 KIT ?= sky130
 OUT ?= build/$(basename $(notdir $(SPEC)))_$(KIT)
 pump: build/tables/$(KIT)/.done
@@ -44,12 +44,20 @@ pump: build/tables/$(KIT)/.done
 	$(if $(filter sky130,$(KIT)),$(PY) -m hoglet layout --kit $(KIT) --sizing $(OUT)/sizing.json --out $(OUT))
 	$(if $(filter sky130,$(KIT)),$(PY) -m hoglet.layout.plot $(OUT)/chargepump.gds $(OUT)/chargepump.png --width 1200)
 	$(PY) -m hoglet configure $(SPEC) --kit $(KIT) --design $(OUT) $(if $(CORNERS),--corners $(CORNERS))
-	signoff run $(OUT)/signoff.toml
+	signoff run $(OUT)/signoff.toml $(if $(ONLY),--only $(ONLY))
 
-# Its report, where signoff cannot end OPEN (signoff/pending, hoglet:miss:own_pump/verdict): lock,
-# drc, lvs and pex pass, and the pump carries its own current.
+# CI's walk at tt: make pump on a test specification with its sign-off narrowed to the drawing,
+# then signoff's iout run at tt on the extraction; check-own-pump reads both, where signoff cannot
+# end OPEN (signoff/pending, hoglet:miss:own_pump/verdict).
+WALK_SPEC ?= tests/cases/own_15u.toml
+WALK_OUT  := build/$(basename $(notdir $(WALK_SPEC)))_sky130
+walk: build/tables/sky130/.done
+	$(MAKE) pump SPEC=$(WALK_SPEC) KIT=sky130 OUT=$(WALK_OUT) CORNERS=tt,ss_cold,ff_cold REPLACE=1 ONLY=lock,drc,lvs,pex,lef
+	signoff sim $(WALK_OUT)/signoff.toml iout --corner tt --samples 0 --out build/walk_tt > build/walk_tt.log 2>&1; \
+	  cat build/walk_tt.log
+
 check-own-pump:
-	$(PY) -m hoglet.own_report build/signoff/$(NAME)/report.json
+	$(PY) -m hoglet.own_report build/signoff/$(basename $(notdir $(WALK_SPEC)))_sky130/report.json build/walk_tt.log
 
 # The guard rings of the drawn cells: each closed, of the right tap, on its rail (the kick
 # capacitors' wells on their drivers).

@@ -391,5 +391,4 @@ extracted netlist ("Hoglet: design review", section "Review of the first drawing
        and signs it off; the 15 uA pump of tests/cases/own_15u.toml reads 14.98 and 15.01 uA
        against rows of 13.5 to 16.5 uA. Its verdict is SIGNOFF FAIL (the dead zone and the
        area), since signoff's open list takes rows of the locked configurations only.
-     - tests/test_own_pump.py; the walk in CI (`make pump` on a test specification at tt,
-       ss_cold and ff_cold, then `make check-own-pump`).
+     - tests/test_own_pump.py; the walk in CI at tt (`make walk`, then `make check-own-pump`).

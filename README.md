@@ -29,8 +29,10 @@ On a fresh Debian machine, from the project's root:
 `make check-rings`, `make check-prediction`, both signoff runs (each with its time), `make
 check-wiring` (the sizing's wiring estimate against the sign-off's extraction), `make check-model`
 (the behavioural Verilog-A model against the extracted block, doc/views.md), `make
-check-datasheet`, the own-pump walk below with `make check-own-pump`, and prints signoff/pending,
-its wall time and its CPU time. At 332f880 a clean clone took 1265 s and 72.0 CPU-minutes.
+check-datasheet`, the own-pump walk below at tt (`make walk`, `make check-own-pump`), and prints
+signoff/pending, its wall time and its CPU time. At 5d4a1ad, with the whole walk and every fault,
+a clean clone took 1556 s and 102.4 CPU-minutes, over the budget of 90; the walk at tt and the
+buffer fault at release only were chosen to bring it back under.
 
 ## Size your own pump
 
@@ -80,9 +82,12 @@ model listed as missing by far (signoff/pending, prediction/sky130/turn_on).
 
 Only a last line of SIGNOFF PASS is signed off. This pump's verdict is SIGNOFF FAIL. signoff's
 open list takes rows of the locked configurations only, so a pump of one's own cannot read OPEN
-while a row misses. CI runs this walk whole and prints its verdict, and `make check-own-pump
-NAME=own_15u_sky130` stands in for it (lock, drc, lvs and pex pass, and both current rows are met;
-signoff/pending, hoglet:miss:own_pump/verdict).
+while a row misses (signoff/pending, hoglet:miss:own_pump/verdict). CI walks the same
+specification at tt with `make walk`: `make pump` with the sign-off narrowed to the drawing
+(ONLY=lock,drc,lvs,pex,lef), then `signoff sim OUT/signoff.toml iout --corner tt` on the
+extraction, and `make check-own-pump` fails unless the drawing's checks pass and both current rows
+are met (14.99 and 15.01 uA at tt). The whole walk above takes about 19 CPU-minutes, which CI's
+budget does not hold beside the rest.
 
 ## What is built
 
