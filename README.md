@@ -30,9 +30,9 @@ On a fresh Debian machine, from the project's root:
 check-wiring` (the sizing's wiring estimate against the sign-off's extraction), `make check-model`
 (the behavioural Verilog-A model against the extracted block, doc/views.md), `make
 check-datasheet`, the own-pump walk below at tt (`make walk`, `make check-own-pump`), and prints
-signoff/pending, its wall time and its CPU time. At 5d4a1ad, with the whole walk and every fault,
-a clean clone took 1556 s and 102.4 CPU-minutes, over the budget of 90; the walk at tt and the
-buffer fault at release only were chosen to bring it back under.
+signoff/pending, its wall time and its CPU time. At 5d4a1ad, with the whole walk, a clean clone
+took 1556 s and 102.4 CPU-minutes, over the budget of 90; with the walk at tt, 842 s and 52.3
+CPU-minutes (e5b680c, the buffer fault then left to --release).
 
 ## Size your own pump
 

@@ -16,9 +16,7 @@ beside it below. The design is never changed so that a fault gets caught.
 Runs: the faults check of `signoff run signoff/chargepump_sky130.toml --only faults` on the
 working tree over 826de95 (each fault's row at the six corners of its patched, rebuilt and
 extracted copy); Iup under up_source_narrow from `signoff sim ... iout --corner tt` on a copy
-with the patch applied by hand. CI runs three of them in the sign-off's faults check. buffer_node_a_open runs with `--release`
-only: its row takes the charge bench at six corners on the faulty copy and on a clean one, about
-20 CPU-min, and with it CI read 102.4 CPU-min against its budget of 90 (clean clone of 5d4a1ad).
+with the patch applied by hand. CI runs all four in the sign-off's faults check.
 
 Two predictions were wrong in size or in kind. The short cascodes' mismatch is predicted at 5.14 %
 against 1.18 % measured at tt: the fault's prediction reads each side's output resistance from
