@@ -1,6 +1,6 @@
 # Charge pump, SKY130: datasheet
 
-Made by `make datasheet` from `signoff run signoff/chargepump_sky130.toml` on the design of ec57682 (2026-12-21), the last commit that changed designs/sky130, the benches or the configuration; its last line read SIGNOFF OPEN chargepump_sky130. Every figure below is read on Magic's extraction of the drawn block (wiring capacitance), at the corners of the specification.
+Made by `make datasheet` from `signoff run signoff/chargepump_sky130.toml` on the design of c6e0948 (2026-12-21), the last commit that changed designs/sky130, the benches or the configuration; its last line read SIGNOFF OPEN chargepump_sky130. Every figure below is read on Magic's extraction of the drawn block (wiring capacitance), at the corners of the specification.
 
 The block is the source-switched charge pump with cascodes, switches and an auxiliary buffer of "A Fully Integrated Low-IF CMOS GPS Radio With On-Chip Analog Image Rejection" (Section IV-C, Fig. 9).
 
