@@ -15,6 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hoglet.layout.lef import PORTS
+from hoglet.ngspice import figures
 
 ROOT = Path(__file__).resolve().parent.parent
 IF_MHZ = 1.023                     # the GPS radio's IF (reference paper, Section IV-A)
@@ -109,14 +110,11 @@ def limit_text(row: Row) -> str:
 
 
 def log_figures(log: Path, names: tuple[str, ...]) -> dict[str, float]:
-    text = read_text(log)
-    out = {}
-    for name in names:
-        m = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
-        if m is None:
-            raise DatasheetError(f"{log}: no {name}")
-        out[name] = float(m.group(1))
-    return out
+    found = figures(read_text(log))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"{log}: no {', '.join(missing)}")
+    return {name: found[name] for name in names}
 
 
 def charge_curves(run: Path, corners: list[str]) -> dict[str, dict[str, list[float]]]:

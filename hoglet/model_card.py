@@ -210,8 +210,8 @@ def fit_knees(c: Corner, iup: float, idn: float, rup: float, rdn: float, mismatc
 
 
 def fit_delay(c: Corner, share: float, rise: float) -> float:
-    """The delay whose ramp carries `share` of the current on average over the lead after a lock
-    pulse (tpulse + tedge to that plus tphase)."""
+    """The delay whose ramp carries `share` of the current on average over the phase error that
+    follows the locked overlap (tpulse + tedge to that plus tphase)."""
     a, b = c.width, c.width + c.tphase
     if not 0 < share < 1:
         raise CardError(f"a phase step of {share:.3f} of iref x tphase cannot be fitted by a ramp")

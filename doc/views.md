@@ -58,7 +58,7 @@ and with both sides off OUT sinks the leakage current.
 
 Each card's parameter lines name the figures they come from, and its first line names the run. The
 fit (hoglet/model_card.py) inverts what the benches do. Each 1 ns step gives the ramp's mean over
-the lead after a lock pulse, from tpulse + tedge to that plus 1 ns, and charge_small's 0.2 ns step at
+the phase error (tphase) that follows the locked overlap, from tpulse + tedge to that plus 1 ns, and charge_small's 0.2 ns step at
 mid-window gives its slope there, so the rise is fitted at mid-window and the delays at each
 level. The knees are chosen so that the largest mismatch and deviation over the iout bench's 111
 points come out as the bench printed them. The cards of this commit were fitted to the sign-off
