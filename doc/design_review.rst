@@ -199,10 +199,10 @@ copies of its netlist.
 Review of the turn-on plan
 --------------------------
 
-One reviewer, given only the requirements and the first version of doc/turn-on-plan.md, worked
-cases through it by hand and with ngspice test circuits of the plan's devices with ideal bias
-sources (SKY130 at all six corners, SG13G2 at tt, ss_cold and ff_cold; no project bench, no
-extracted netlist). Sizes the plan did not give were guessed by the reviewer. The plan now carries
+One review pass, given only the requirements and the first version of doc/turn-on-plan.md, worked
+cases through it in hand calculations and with ngspice test circuits of the plan's devices with
+ideal bias sources (SKY130 at all six corners, SG13G2 at tt, ss_cold and ff_cold; no project bench,
+no extracted netlist). Sizes the plan did not give were guessed for the probes. The plan now carries
 each fix; "the turn-on issue" is the next issue, which builds it.
 
 .. list-table::
@@ -392,3 +392,22 @@ extracted netlist ("Hoglet: design review", section "Review of the first drawing
        against rows of 13.5 to 16.5 uA. Its verdict is SIGNOFF FAIL (the dead zone and the
        area), since signoff's open list takes rows of the locked configurations only.
      - tests/test_own_pump.py; the walk in CI at tt (`make walk`, then `make check-own-pump`).
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At leads of 5 ns or more the model gave far less charge than the transistors. VDD 1.62 V
+       or a 3 ns overlap fails a row.
+     - medium (a user is misled)
+     - Stated in doc/views.md and the datasheet.
+     - None.

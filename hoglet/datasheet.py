@@ -258,7 +258,11 @@ def make(run: Path, config: Path, spec_path: Path, out: Path, work: Path) -> dic
     p = limits["corner"][0]["params"]
     lines += ["", f"Output window {p['vlo']:g} to {p['vhi']:g} V; reference current {p['iref'] * 1e6:g} uA into "
               f"IBIAS; UP and DN edges {p['tedge'] * 1e12:g} ps; UP and DN overlap in lock (tpulse) "
-              f"{tpulse.group(1)}s, the phase error of the phase-gain row {p['tphase'] * 1e9:g} ns."]
+              f"{tpulse.group(1)}s, the phase error of the phase-gain row {p['tphase'] * 1e9:g} ns. "
+              "The net_charge row holds at a 2 ns overlap. The net charge grows with the overlap, and a 3 ns "
+              "overlap fails the row at tt.",
+              "", "Every row is read at VDD = 1.8 V. At 1.62 V the up side leaves compliance at the window's "
+              "top, and the mismatch_window row fails at 1.45 V."]
 
     lines += ["", "## Rows", "", "Margin is the distance from the worst reading to the nearer limit; a "
               "negative margin is a missed row.", "",

@@ -102,7 +102,7 @@ budget does not hold beside the rest.
 | the turn-on plan and study | doc/turn-on-plan.md, with the findings of its review in doc/design_review.rst; attempts 1 to 7 and the compact block's CKNC trim in doc/turn-on-study.md |
 | the SG13G2 pump: the same description sized from specs/cp_10u.toml | sized; signoff holds its schematic to every row (signoff/pending lists what misses) |
 | the sizing's proof: tests/cases/grid_*.toml, `make check-prediction`, `make proof` | built; doc/proof.md |
-| the SKY130 block's LEF (`hoglet layout`, designs/sky130/chargepump.lef) and behavioural Verilog-A model (designs/sky130/chargepump.va, compiled by `make`, a card a corner in designs/sky130/model/) | built; signoff's lef check passes; the model held to the extracted block by `make check-model`; doc/views.md |
+| the SKY130 block's LEF (`hoglet layout`, designs/sky130/chargepump.lef) and behavioural Verilog-A model (designs/sky130/chargepump.va, compiled by `make`, cards for tt, ss_cold, ff_cold and fs_hot in designs/sky130/model/) | built; signoff's lef check passes; the model held to the extracted block by `make check-model`; doc/views.md |
 | a pump of one's own from its specification (`make pump`, `hoglet configure`) | built; above, and in CI on tests/cases/own_15u.toml |
 | the SKY130 datasheet (`make datasheet`, doc/datasheet_sky130.md) and the circuit faults (tests/faults, doc/faults.md) | built; `make check-datasheet` and signoff's faults check in CI |
 | the SG13G2 layout and LEF | not built yet: see signoff/pending |

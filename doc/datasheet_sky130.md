@@ -26,7 +26,9 @@ The block is the source-switched charge pump with cascodes, switches and an auxi
 | sf_hot | sf | 1.8 | 85 |
 | fs_hot | fs | 1.8 | 85 |
 
-Output window 0.35 to 1.45 V; reference current 10 uA into IBIAS; UP and DN edges 100 ps; UP and DN overlap in lock (tpulse) 2ns, the phase error of the phase-gain row 1 ns.
+Output window 0.35 to 1.45 V; reference current 10 uA into IBIAS; UP and DN edges 100 ps; UP and DN overlap in lock (tpulse) 2ns, the phase error of the phase-gain row 1 ns. The net_charge row holds at a 2 ns overlap. The net charge grows with the overlap, and a 3 ns overlap fails the row at tt.
+
+Every row is read at VDD = 1.8 V. At 1.62 V the up side leaves compliance at the window's top, and the mismatch_window row fails at 1.45 V.
 
 ## Rows
 

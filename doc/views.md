@@ -3,7 +3,8 @@
 The SKY130 charge pump is one block, `chargepump`, with six ports (VDD, VSS, IBIAS, UP, DN, OUT).
 Besides its schematic and layout it has two views for the people who place it and simulate a loop
 around it: a LEF abstract for placement and routing, and a behavioural Verilog-A model for loop
-simulations that would take hours on the transistors.
+simulations in lock and at phase errors near 1 ns, which would take hours on the transistors. The
+model does not serve acquisition, where the phase errors are long.
 
 | view | file | what it holds | made by |
 |---|---|---|---|
@@ -11,7 +12,7 @@ simulations that would take hours on the transistors.
 | layout | build/sky130/chargepump.gds | the drawn block, 100.19 x 57.19 um (doc/layout.md) | `hoglet layout` (`make`) |
 | extracted netlist | build/signoff/chargepump_sky130/netlists/ | Magic's extraction with wiring capacitance, on which every row is read | `signoff run signoff/chargepump_sky130.toml` |
 | LEF | designs/sky130/chargepump.lef | MACRO chargepump, CLASS BLOCK, 100.19 x 57.19 um; each port a PIN on its 0.4 x 1 um met4 rectangle at the top edge; obstructions over the whole block on li1 to met3, and on met4 below the pins' 1 um band | `hoglet layout` (hoglet/layout/lef.py), held to the committed copy by [[rebuilt]]; signoff's lef check passes |
-| behavioural model | designs/sky130/chargepump.va, a card a corner in designs/sky130/model/, the subcircuit designs/sky130/chargepump_model.spice | the pump's currents, turn-on, edge charge, supply current and leakage (below) | `make` compiles it with OpenVAF into build/sky130/chargepump.osdi; `python -m hoglet.model_card` writes the cards |
+| behavioural model | designs/sky130/chargepump.va, cards for tt, ss_cold, ff_cold and fs_hot in designs/sky130/model/, the subcircuit designs/sky130/chargepump_model.spice | the pump's currents, turn-on, edge charge, supply current and leakage (below) | `make` compiles it with OpenVAF into build/sky130/chargepump.osdi; `python -m hoglet.model_card` writes the cards |
 
 ## The behavioural model
 
@@ -28,8 +29,8 @@ signoff/chargepump_sky130_model.toml runs the benches on the model, one corner's
 In a deck of your own, put `osdi build/sky130/chargepump.osdi` in the start-up file and include the
 card and the subcircuit.
 
-In normal operation UP or DN high (above half of VDD) turns its side on. A side left on carries its
-DC current, which follows the reference and sags linearly with V(OUT) about mid-window by the
+In the model, a side left on carries its DC current. UP or DN high (above half of VDD) turns its
+side on, and its current follows the reference, sags linearly with V(OUT) about mid-window by the
 side's output resistance, and falls off at its rail through a tanh compliance. The reference is
 read as the current into IBIAS, which sees 68.7 kOhm to VSS (0.687 V at 10 uA, the extracted
 block's operating point at tt), and every current scales with it.
@@ -133,10 +134,10 @@ only. The drift row reads nothing of the model, which has no settling (below).
 ### Time per run
 
 One run of each bench, one thread, CPU seconds (user and system) on the decks as signoff wrote them,
-run by hand with ngspice 45 and signoff's start-up file in a scratch folder (not kept), against the
+run in ngspice 45 alone with signoff's start-up file in a scratch folder (not kept), against the
 analysis time that CI's sign-off log printed for the transistors:
 
-| bench | transistors, by hand | transistors, CI's log | model, by hand | model, through `signoff sim` |
+| bench | transistors, ngspice alone | transistors, CI's log | model, ngspice alone | model, through `signoff sim` |
 |---|---|---|---|---|
 | iout | 1.9 to 2.4 s | not printed | 0.22 to 0.26 s | 2.0 to 2.2 s |
 | charge | 71 to 85 s | 204 to 250 s | 0.25 to 0.40 s | 1.9 to 2.3 s |
@@ -154,10 +155,11 @@ model.
 - The benches see only the difference of the two sides' charges in lock, so each edge carries half
   of it. A side alone (the turn_on bench of `make study`) is not modelled.
 - The rise is read at mid-window from steps of 0.03 to 0.3 fC and spreads from 2.8 ns (ff_cold, down
-  side) to 45 ns (fs_hot, down side) over the cards. No bench reads a pulse longer than 3.1 ns, so
-  what a side gives in a longer pulse is not held. Between the window's ends the delays, edge charge
-  and leakage follow a parabola through their three levels, and outside the window they keep the
-  values at its ends.
+  side) to 45 ns (fs_hot, down side) over the cards. In a pulse longer than a few ns the model
+  fails. At leads of 5 ns and more it gives much less charge than the transistors, whose current
+  also overshoots its DC value early in a long pulse. Between the window's ends the delays, edge
+  charge and leakage follow a parabola through their three levels, and outside the window they keep
+  the values at its ends.
 - The lock charge has no memory. The transistors settle over about eight cycles (charge_settled,
   0.04 to 0.14 fC still to come), while the model gives its lock charge from the first cycle, with
   cycle-to-cycle changes of up to 0.012 fC from the simulator's step.
