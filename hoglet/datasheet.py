@@ -256,6 +256,8 @@ def make(run: Path, config: Path, spec_path: Path, out: Path, work: Path) -> dic
     lines += ["", "## Operating conditions", "", "| corner | process | VDD, V | temperature, C |", "|---|---|---|---|"]
     lines += [f"| {c['name']} | {c['process']} | {c['vdd']:g} | {c['temp']:g} |" for c in limits["corner"]]
     p = limits["corner"][0]["params"]
+    # The overlap and supply sentences are fixed text from runs on the design of c6e0948, not read
+    # from the run. Measure them again when the block changes.
     lines += ["", f"Output window {p['vlo']:g} to {p['vhi']:g} V; reference current {p['iref'] * 1e6:g} uA into "
               f"IBIAS; UP and DN edges {p['tedge'] * 1e12:g} ps; UP and DN overlap in lock (tpulse) "
               f"{tpulse.group(1)}s, the phase error of the phase-gain row {p['tphase'] * 1e9:g} ns. "
